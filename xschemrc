@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------------------
+# xschemrc  Kit set-up plus the project's cell folder
+# ------------------------------------------------------------------------------
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
+set top_is_subckt 1
