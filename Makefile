@@ -11,9 +11,11 @@ PYTHON ?= python3
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist sim cmfb test pytest signoff pending clean
 
-all: netlist
+all: netlist sar-cosim
+
+include tb/sar.mk
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -26,6 +28,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Simulation outside sign-off
+# ------------------------------------------------------------------------------
+sim: netlist sar-cosim
+	$(PYTHON) benches/chip.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+cmfb: netlist
+	signoff sim signoff/filter.toml cmfb --corner typical
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: pytest sar-tb sar-reset signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist sar-cosim
+	signoff run signoff/filter.toml
+
+pending:
+	@cat signoff/pending
 
 clean:
 	rm -rf build

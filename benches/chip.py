@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# chip.py  Whole-chip bench: calibration, tone, AC and noise
+# ==============================================================================
+"""Runs the calibrated filter in two ngspice runs and prints its figures.
+
+Under signoff the header, cell netlist and run folder come from SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. Outside signoff (make sim) they are made here
+for the corner given on the command line.
+"""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from litgm import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+VCM = 1.2
+VREF = 0.25               # differential reference, V
+TONE_HZ = 100e3
+TONE_VPP = 0.3            # differential, at the source
+CLOCK_HZ = 4e6
+RAMP_S = 2e-6
+RELEASE_S = 12e-6         # reset release, 10 us after the ramp
+STOP_S = 80e-6
+WINDOW_S = 60e-6          # tone measured over two periods from here
+RESET_CODE = 20
+CM_BAND_V = 0.020
+BIAS_BAND_V = 1e-3        # on nbias, about 1% of the bias current
+OFFSET_MATCH_V = 1e-6
+NGSPICE_TIMEOUT_S = 1800
+
+HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice",
+               "calibrator.spice", "sar_logic.spice"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"]
+KIT_CELL_FILE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+CORE = "xchip.xfilter"
+NODES = {"v1": (f"{CORE}.v1p", f"{CORE}.v1n"),
+         "vl": (f"{CORE}.vlp", f"{CORE}.vln"),
+         "v3": ("outp", "outn")}
+
+# Bulk-driven devices of the seven ladder OTAs: (tail node, well node).
+LADDER_INPUTS = {"xa1": ("inp", "inn"), "xa2": ("v1n", "v1p"),
+                 "xa3": ("vln", "vlp"), "xa4": ("v1p", "v1n"),
+                 "xa5": ("outn", "outp"), "xa6": ("vlp", "vln"),
+                 "xa7": ("outn", "outp")}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+def kit_cells_spice():
+    """The kit's buffer and inverter subcircuits, cut from its cell library."""
+    text = (pathlib.Path(os.environ["PDK_ROOT"]) / KIT_CELL_FILE).read_text()
+    found, out, keep = set(), [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in KIT_CELLS:
+            keep = True
+            found.add(words[1])
+        if keep:
+            out.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    missing = set(KIT_CELLS) - found
+    if missing:
+        raise BenchError(f"kit cells not found: {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def local_setup(args):
+    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD."""
+    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}"
+    run.mkdir(parents=True, exist_ok=True)
+    header = run / "header.spice"
+    with open(header, "w") as stream:
+        subprocess.run([str(ROOT / "scripts" / "header.sh"), args.corner,
+                        str(args.temp), str(args.vdd)], stdout=stream, check=True)
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise BenchError("no cell netlists in build/xschem: run make netlist")
+    netlist = run / "cells.spice"
+    netlist.write_text("".join(c.read_text() for c in cells) + kit_cells_spice())
+    return header, netlist, run, float(args.vdd)
+
+
+def signoff_setup():
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    return header, netlist, run, float(os.environ["SIGNOFF_VDD"])
+
+
+def link_logic(run):
+    """d_cosim finds the compiled logic relative to the run folder."""
+    vvp = ROOT / "build" / "sar" / "sar_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run make sar-cosim")
+    target = run / "build" / "sar"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if target.is_symlink() or target.exists():
+        target.unlink()
+    target.symlink_to(vvp.parent)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck_head(title, header, netlist, vdd, ramped=False):
+    """Common part of every deck. ramped starts the supply and references
+    from zero with a transient; otherwise they hold their DC values, because
+    ngspice solves a transient's first point from the DC values where given."""
+
+    def ramp(value, unit=""):
+        if ramped:
+            return f"pwl(0 0 {RAMP_S} {value}{unit})"
+        return f"dc {value}{unit}"
+
+    levels = "\n".join(f".include {ROOT / 'spice' / name}" for name in HIER_LEVELS)
+    period = 1 / CLOCK_HZ
+    return f"""* {title}
+.include {header}
+{levels}
+.include {netlist}
+
+* ------------------------------------------------------------------------------
+* Device under test and its load
+* ------------------------------------------------------------------------------
+xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n done cal_fail
++ code0 code1 code2 code3 code4 code5 vdd 0 chip
+xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vdd 0 ota
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xlbp lpbias lpbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlbn lnbias lnbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ilbp lpbias 0 20u
+ilbn vdd lnbias 20u
+
+* ------------------------------------------------------------------------------
+* Supply, bias and references
+* ------------------------------------------------------------------------------
+vdd vdd 0 {ramp(vdd)}
+ibias vdd ibias {ramp(10, "u")}
+vcmsrc cmsrc 0 {ramp(VCM)}
+rcm cmsrc vcm 1k
+vrefp refsp 0 {ramp(VCM + VREF / 2)}
+vrefn refsn 0 {ramp(VCM - VREF / 2)}
+rsensep refsp refp 1k
+rsensen refsn refn 1k
+rforcep refsp frefp 100
+rforcen refsn frefn 100
+
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
+vrst rst_n 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})
+"""
+
+
+def run1_saves():
+    saves = ["v(sigp)", "v(sign)", "v(outp)", "v(outn)", "v(vcm)",
+             "v(done)", "v(cal_fail)", "i(vdd)", "v(xchip.cmp_l)",
+             "v(xchip.nbias)"]
+    saves += [f"v(code{bit})" for bit in range(6)]
+    saves += [f"v({node})" for pair in NODES.values() for node in pair]
+    for ota in LADDER_INPUTS:
+        saves.append(f"v({CORE}.xcore.{ota}.tail)")
+    saves += [f"v({CORE}.{n})" for n in ("v1p", "v1n", "vlp", "vln")]
+    saves += ["v(inp)", "v(inn)"]
+    return sorted(set(saves))
+
+
+def run1_deck(header, netlist, vdd, analysis):
+    amp = TONE_VPP / 4
+    saves = run1_saves()
+    if analysis == "op":
+        control = ('op\n'
+                   'let offset_v = v(outp) - v(outn)\n'
+                   'echo "offset_v = $&offset_v"')
+    else:
+        control = f"""tran 5n {STOP_S} 0 20n
+wrdata run1.dat {' '.join(saves)}"""
+    return deck_head("chip run 1: calibration and tone", header, netlist, vdd,
+                     ramped=analysis == "tran") + f"""
+* ------------------------------------------------------------------------------
+* Tone through 1 kohm a side
+* ------------------------------------------------------------------------------
+vsigp sigp 0 sin({VCM} {amp} {TONE_HZ})
+vsign sign 0 sin({VCM} {-amp} {TONE_HZ})
+rsigp sigp inp 1k
+rsign sign inn 1k
+
+* XSPICE lowers trtol to 1 for the whole circuit. The logic changes only at
+* clock edges, so the analog default of 7 is kept, which halves the run time.
+.option xtrtol=7
+
+.control
+set wr_singlescale
+option noinit
+save {' '.join(saves)}
+{control}
+.endc
+.end
+"""
+
+
+def run2_deck(header, netlist, vdd, code):
+    sources = "\n".join(f"vcode{bit} code{bit} 0 dc {vdd if (RESET_CODE >> bit) & 1 else 0}"
+                        for bit in range(6))
+    alter = "\n".join(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}"
+                      for bit in range(6))
+    return deck_head("chip run 2: AC and noise at a held code", header, netlist, vdd) + f"""
+* ------------------------------------------------------------------------------
+* Signal through 1 kohm a side, code held by static sources
+* ------------------------------------------------------------------------------
+vsigp sigp 0 dc {VCM} ac 0.5
+vsign sign 0 dc {VCM} ac -0.5
+rsigp sigp inp 1k
+rsign sign inn 1k
+{sources}
+
+.options sparse
+.control
+set wr_singlescale
+op
+let offset_v = v(outp) - v(outn)
+echo "offset_v = $&offset_v"
+ac dec 100 1k 30meg
+let gain = db(v(outp) - v(outn))
+wrdata ac_reset.dat gain
+{alter}
+ac dec 100 1k 30meg
+let gain = db(v(outp) - v(outn))
+wrdata ac_code.dat gain
+noise v(outp, outn) vsigp dec 50 1k 10meg
+setplot previous
+wrdata noise_code.dat onoise_spectrum
+.endc
+.end
+"""
+
+
+def ngspice(run, name, text, offset=True):
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log = run / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run,
+                                stdout=stream, stderr=subprocess.STDOUT,
+                                timeout=NGSPICE_TIMEOUT_S)
+    output = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited {result.returncode}, see {log}")
+    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if bad in output:
+            raise BenchError(f"ngspice {name}: '{bad}' in {log}")
+    values = [line.split("=")[1] for line in output.splitlines()
+              if line.startswith("offset_v =")]
+    if not offset:
+        return None
+    if len(values) != 1:
+        raise BenchError(f"ngspice {name}: no operating-point offset in {log}")
+    return float(values[0])
+
+
+# ------------------------------------------------------------------------------
+# Run 1 figures
+# ------------------------------------------------------------------------------
+class Record:
+    """A wrdata file with the names that the deck saved, in order."""
+
+    def __init__(self, data, saved):
+        self.path, self.scale, self.vectors, self.saved = data.path, data.scale, data.vectors, saved
+
+
+def column(data, name):
+    if name not in data.saved:
+        raise BenchError(f"{name} missing from {data.path}")
+    return data.vectors[data.saved.index(name)]
+
+
+def last_outside(t, values, target, band, start, stop):
+    """Last time in [start, stop] at which values leave target +- band."""
+    window = (t >= start) & (t <= stop)
+    outside = window & (np.abs(values - target) > band)
+    return t[outside][-1] if outside.any() else start
+
+
+def code_at(t, data, vdd, when):
+    index = np.searchsorted(t, when)
+    return sum((1 << bit) for bit in range(6)
+               if column(data, f"v(code{bit})")[index] > vdd / 2)
+
+
+def pass_result(t, data, vdd, start, period, cycles, inverted):
+    """Code a pass ends at, from its last trial code and its last decision."""
+    bit_time = cycles * period
+    trial = code_at(t, data, vdd, start + 5.5 * bit_time)
+    cmp_index = np.searchsorted(t, start + 6 * bit_time - period / 4)
+    high = column(data, "v(xchip.cmp_l)")[cmp_index] > vdd / 2
+    return trial & ~1 if high != inverted else trial
+
+
+def run1_figures(run, vdd):
+    saved = run1_saves()
+    data = Record(measure.read_wrdata(run / "run1.dat", kinds="r" * len(saved)), saved)
+    t = data.scale
+    period = 1 / CLOCK_HZ
+    figures = {}
+
+    # start-up of every integrating node's common mode
+    vcm = column(data, "v(vcm)")
+    settled = RAMP_S
+    for positive, negative in NODES.values():
+        cm = (column(data, f"v({positive})") + column(data, f"v({negative})")) / 2
+        settled = max(settled, last_outside(t, cm, vcm, CM_BAND_V, RAMP_S, RELEASE_S))
+    figures["startup_us"] = (settled - RAMP_S) * 1e6
+
+    # search
+    done = column(data, "v(done)")
+    after = (t > RELEASE_S) & (done > vdd / 2)
+    if not after.any():
+        raise BenchError("done never rose")
+    done_time = t[after][0]
+    codes = [code_at(t, data, vdd, when) for when in t[(t > RELEASE_S) & (t < done_time)]]
+    moved = [i for i, c in enumerate(codes) if c != RESET_CODE]
+    if not moved:
+        raise BenchError("the code never left the reset code")
+    start_a = t[(t > RELEASE_S) & (t < done_time)][moved[0]]
+    cycles = 8
+    code_a = pass_result(t, data, vdd, start_a, period, cycles, False)
+    code_b = pass_result(t, data, vdd, start_a + 6 * cycles * period, period, cycles, True)
+    final = code_at(t, data, vdd, WINDOW_S)
+    if final != (code_a + code_b + 1) // 2:
+        raise BenchError(f"code {final} is not the mean of passes {code_a} and {code_b}")
+    nbias = column(data, "v(xchip.nbias)")
+    steady = np.mean(nbias[(t > WINDOW_S - 5e-6) & (t < WINDOW_S)])
+    bias_time = last_outside(t, nbias, steady, BIAS_BAND_V, RELEASE_S, WINDOW_S)
+    figures["settle_us"] = (max(done_time, bias_time) - RELEASE_S) * 1e6
+    figures["code"] = final
+    figures["code_a"] = code_a
+    figures["code_b"] = code_b
+    figures["cal_fail"] = int(column(data, "v(cal_fail)")[np.searchsorted(t, WINDOW_S)] > vdd / 2)
+
+    # tone
+    out = column(data, "v(outp)") - column(data, "v(outn)")
+    source = column(data, "v(sigp)") - column(data, "v(sign)")
+    gain = (measure.fundamental_amplitude(t, out, TONE_HZ, WINDOW_S)
+            / measure.fundamental_amplitude(t, source, TONE_HZ, WINDOW_S))
+    figures["gain_db"] = measure.db(gain)
+    figures["thd_db"] = measure.thd_db(t, out, TONE_HZ, WINDOW_S)
+
+    # forward bias of the bulk-driven junctions over the tone
+    window = (t >= WINDOW_S) & (t <= WINDOW_S + 2 / TONE_HZ)
+    worst = -np.inf
+    for ota, wells in LADDER_INPUTS.items():
+        tail = column(data, f"v({CORE}.xcore.{ota}.tail)")
+        for well in wells:
+            name = well if well in ("inp", "inn", "outp", "outn") else f"{CORE}.{well}"
+            worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
+    figures["junction_fwd_v"] = worst
+
+    current = -column(data, "i(vdd)")
+    figures["idd_ma"] = np.mean(current[window]) * 1e3
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Run 2 figures
+# ------------------------------------------------------------------------------
+def run2_figures(run):
+    figures = {}
+    code = measure.read_wrdata(run / "ac_code.dat")
+    reset = measure.read_wrdata(run / "ac_reset.dat")
+    f, gain = code.scale, code.vectors[0]
+    figures["fc_error_pct"] = measure.fc_error_pct(f, gain)
+    figures["fc_uncal_error_pct"] = measure.fc_error_pct(reset.scale, reset.vectors[0])
+    figures["ripple_db"] = measure.ripple_db(f, gain)
+    figures["atten_db"] = measure.atten_db(f, gain)
+    figures["notch_mhz"] = measure.notch_hz(f, gain) / 1e6
+    noise = measure.read_wrdata(run / "noise_code.dat")
+    figures["noise_uvrms"] = measure.noise_uvrms(noise.scale, noise.vectors[0])
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--kit-cells", action="store_true",
+                        help="print the kit cells that the bench includes, and stop")
+    args = parser.parse_args()
+    if args.kit_cells:
+        print(kit_cells_spice(), end="")
+        return
+
+    if "SIGNOFF_DIR" in os.environ:
+        header, netlist, run, vdd = signoff_setup()
+    else:
+        header, netlist, run, vdd = local_setup(args)
+    link_logic(run)
+
+    # The cosimulated logic starts once per ngspice process, so the operating
+    # point of run 1 is a process of its own on the same deck.
+    offset1 = ngspice(run, "run1_op", run1_deck(header, netlist, vdd, "op"))
+    ngspice(run, "run1", run1_deck(header, netlist, vdd, "tran"), offset=False)
+    figures = run1_figures(run, vdd)
+    offset2 = ngspice(run, "run2", run2_deck(header, netlist, vdd, figures["code"]))
+    if abs(offset1 - offset2) > OFFSET_MATCH_V:
+        raise BenchError(f"offsets {offset1:.3e} and {offset2:.3e} V differ: "
+                         "the runs drew different mismatch")
+    figures["offset_mv"] = offset1 * 1e3
+    figures.update(run2_figures(run))
+    print("note: noise_uvrms is from .noise with the clock stopped, an estimate "
+          "for a clocked circuit")
+    measure.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
+        print(f"chip bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+* ==============================================================================
+* filter_core.spice  Third-order elliptic OTA-C ladder
+* ==============================================================================
+* Integrating nodes V1 (v1p, v1n), VL (vlp, vln) and V3 (outp, outn). The sense
+* nets of each node's OTAs are ports so that the cmfb bench can break the loops.
+* Capacitors put the cut-off at 1.01 MHz with the bias DAC at code 20, where
+* the replica balances the switched capacitors at typical.
+
+.subckt filter_core inp inn outp outn v1p v1n vlp vln s1p s1n slp sln s3p s3n
++ vcm pbias nbias vdd vss
+
+* ------------------------------------------------------------------------------
+* OTAs
+* ------------------------------------------------------------------------------
+* input and V1 termination
+xa1 inp inn v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+xa2 v1n v1p v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+
+* gyrator for L2
+xa3 vln vlp v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+xa4 v1p v1n vlp vln slp sln vcm pbias nbias vdd vss ota
+xa5 outn outp vlp vln slp sln vcm pbias nbias vdd vss ota
+
+* V3 and its termination
+xa6 vlp vln outp outn s3p s3n vcm pbias nbias vdd vss ota
+xa7 outn outp outp outn s3p s3n vcm pbias nbias vdd vss ota
+
+* ------------------------------------------------------------------------------
+* Capacitors, cap_mim_m3_1, 2 fF/um2 on (w + 0.15)(l + 0.15)
+* ------------------------------------------------------------------------------
+* Floating capacitors are two halves with opposite bottom plates.
+* C1, 9.17 pF
+xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+
+* C_L, 5.72 pF floating plus 0.83 pF a side to ground for the CM loop of VL
+xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=37.66 l=37.66 m=1
+xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=37.66 l=37.66 m=1
+xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=20.25 l=20.25 m=1
+xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=20.25 l=20.25 m=1
+
+* C3, as C1
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+
+* bridge C2, 2 x 0.62 pF a side
+xcbp v1p outp sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
+xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
+
+* ------------------------------------------------------------------------------
+* Well diodes
+* ------------------------------------------------------------------------------
+* One per driven pair well, estimated as 21 x 6 um (area 126 um2, perimeter
+* 54 um). Each OTA's wells sit on its two inputs.
+dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+
+* ------------------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------------------
+cw1p v1p vss 20f
+cw1n v1n vss 20f
+cwlp vlp vss 20f
+cwln vln vss 20f
+cw3p outp vss 20f
+cw3n outn vss 20f
+
+.ends filter_core

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -80 -100 80 {}
+L 4 100 -80 100 80 {}
+L 4 -120 -60 -100 -60 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 20 -100 20 {}
+L 4 100 -60 120 -60 {}
+L 4 100 -20 120 -20 {}
+L 4 -120 40 -100 40 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=inp dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=inn dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=clk dir=in}
+B 5 117.5 -62.5 122.5 -57.5 {name=q dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=qb dir=out}
+B 5 -122.5 37.5 -117.5 42.5 {name=vdd dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=vss dir=inout}
+T {inp} -95 -67 0 0 0.2 0.2 {}
+T {inn} -95 -27 0 0 0.2 0.2 {}
+T {clk} -95 13 0 0 0.2 0.2 {}
+T {q} 95 -67 0 1 0.2 0.2 {}
+T {qb} 95 -27 0 1 0.2 0.2 {}
+T {vdd} -95 33 0 0 0.2 0.2 {}
+T {vss} -95 53 0 0 0.2 0.2 {}
+T {@symname} -50 -75 0 0 0.3 0.3 {}
+T {@name} -50 85 0 0 0.2 0.2 {}
