@@ -5,9 +5,9 @@
 """Steps the calibrator's code as the search does and reads V_o at each strobe.
 
 Each trial code is held for TRIAL_CYCLES clock cycles after a cycle at code 32,
-so the hold capacitor starts from the large positive V_o that the first trial
-leaves. V_o at the eighth strobe is compared with its value after the full
-hold. The whole sequence is run with a 50 % clock and with phi2 taking 60 %.
+so the hold capacitor starts from the large V_o that the first trial leaves.
+V_o at the eighth strobe is compared with its value after the full hold. V_o at the twelfth strobe is read as well. The whole sequence is run with a
+50 % clock and with phi2 taking 60 %.
 """
 
 import argparse
@@ -93,7 +93,7 @@ def hold_voltage_at_strobes(path, edges, high):
         # strobe k falls at the end of phi2 (clk high) in the k-th cycle after the step
         strobes = when + high + PERIOD * np.arange(TRIAL_CYCLES) - 2e-9
         samples = np.interp(strobes, t, vo)
-        results.append((code, samples[7], samples[-1]))
+        results.append((code, samples[7], samples[11], samples[-1]))
     return results
 
 
@@ -125,16 +125,15 @@ def main():
                            stderr=subprocess.STDOUT, check=True, timeout=1800)
         (run / "steps.dat").rename(run / f"{label}.dat")
         rows = hold_voltage_at_strobes(run / f"{label}.dat", edges, high)
-        for code, eighth, final in rows:
+        for code, eighth, twelfth, final in rows:
             print(f"{label} code {code}: V_o at strobe 8 = {eighth * 1e3:8.3f} mV, "
-                  f"settled = {final * 1e3:8.3f} mV")
-        finals = np.array([final for _, _, final in rows])
-        lsb = np.polyfit([code for code, _, _ in rows], finals, 1)[0]
-        residual = max(abs(eighth - final) for _, eighth, final in rows)
-        figures[f"{label}_residual_lsb"] = residual / abs(lsb)
+                  f"at strobe 12 = {twelfth * 1e3:8.3f} mV, settled = {final * 1e3:8.3f} mV")
+        finals = np.array([row[-1] for row in rows])
+        lsb = np.polyfit([row[0] for row in rows], finals, 1)[0]
         figures[f"{label}_lsb_mv"] = lsb * 1e3
-        figures[f"{label}_wrong_decisions"] = sum(
-            (eighth > 0) != (final > 0) for _, eighth, final in rows)
+        for strobe, index in (("8", 1), ("12", 2)):
+            residual = max(abs(row[index] - row[-1]) for row in rows)
+            figures[f"{label}_residual{strobe}_lsb"] = residual / abs(lsb)
         figures[f"{label}_finals"] = finals
     shift = figures["duty60_finals"] - figures["duty50_finals"]
     figures["duty_shift_lsb"] = float(np.max(np.abs(shift)) / abs(figures["duty50_lsb_mv"] * 1e-3))

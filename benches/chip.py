@@ -35,9 +35,11 @@ RELEASE_S = 12e-6         # reset release, 10 us after the ramp
 STOP_S = 80e-6
 WINDOW_S = 60e-6          # tone measured over two periods from here
 RESET_CODE = 20
+CYCLES_PER_BIT = 12      # as the search logic
 CM_BAND_V = 0.020
 BIAS_BAND_V = 1e-3        # on nbias, about 1% of the bias current
 OFFSET_MATCH_V = 1e-6
+FORCE_OHMS = 100          # source resistance of frefp, frefn
 NGSPICE_TIMEOUT_S = 1800
 
 HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice",
@@ -85,7 +87,7 @@ def kit_cells_spice():
 
 def local_setup(args):
     """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD."""
-    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}"
+    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}_{args.force_ohms:g}ohm"
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
     with open(header, "w") as stream:
@@ -164,8 +166,8 @@ vrefp refsp 0 {ramp(VCM + VREF / 2)}
 vrefn refsn 0 {ramp(VCM - VREF / 2)}
 rsensep refsp refp 1k
 rsensen refsn refn 1k
-rforcep refsp frefp 100
-rforcen refsn frefn 100
+rforcep refsp frefp {FORCE_OHMS}
+rforcen refsn frefn {FORCE_OHMS}
 
 * ------------------------------------------------------------------------------
 * Clock and reset
@@ -345,7 +347,7 @@ def run1_figures(run, vdd):
     if not moved:
         raise BenchError("the code never left the reset code")
     start_a = t[(t > RELEASE_S) & (t < done_time)][moved[0]]
-    cycles = 8
+    cycles = CYCLES_PER_BIT
     code_a = pass_result(t, data, vdd, start_a, period, cycles, False)
     code_b = pass_result(t, data, vdd, start_a + 6 * cycles * period, period, cycles, True)
     final = code_at(t, data, vdd, WINDOW_S)
@@ -405,17 +407,21 @@ def run2_figures(run):
 # Main
 # ------------------------------------------------------------------------------
 def main():
+    global FORCE_OHMS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--kit-cells", action="store_true",
                         help="print the kit cells that the bench includes, and stop")
+    parser.add_argument("--force-ohms", type=float, default=FORCE_OHMS,
+                        help="source resistance of the force pins frefp, frefn")
     args = parser.parse_args()
     if args.kit_cells:
         print(kit_cells_spice(), end="")
         return
 
+    FORCE_OHMS = args.force_ohms
     if "SIGNOFF_DIR" in os.environ:
         header, netlist, run, vdd = signoff_setup()
     else:

@@ -4,8 +4,10 @@
 
 `timescale 1ns / 1ps
 
+// Twelve cycles a bit let the hold voltage settle to about 0.4% of a trial
+// step. Eight cycles left half an LSB, enough to flip a decision.
 module sar #(
-  parameter int CYCLES_PER_BIT = 8
+  parameter int CYCLES_PER_BIT = 12
 ) (
   input  logic       clk,
   input  logic       rst_n,

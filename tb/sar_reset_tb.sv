@@ -6,7 +6,7 @@
 
 module sar_reset_tb;
 
-  localparam int  CYCLES_PER_BIT = 8;
+  localparam int  CYCLES_PER_BIT = 12;
   localparam int  RUN_EDGES      = 2 * 6 * CYCLES_PER_BIT + 8;
   localparam real HALF_PERIOD    = 125.0;
   localparam real TARGET         = 25.3;

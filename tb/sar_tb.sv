@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module sar_tb #(
-  parameter int CYCLES_PER_BIT = 8
+  parameter int CYCLES_PER_BIT = 12
 );
 
   localparam int  PASS_CYCLES    = 6 * CYCLES_PER_BIT;

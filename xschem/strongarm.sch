@@ -16,12 +16,12 @@ C {devices/opin.sym} -330 -250 0 0 {name=p4 lab=q}
 C {devices/opin.sym} -330 -210 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -430 -120 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -430 -80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Mtail W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Mtail W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l2 lab=tail}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l4 lab=vss}
-T {tail 4/0.15, minimum length for a fast start} 140 350 0 0 0.2 0.2 {}
+T {tail 1/0.5, weak so the pair integrates before the latch fires} 140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Minp W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l6 lab=dp}
