@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim cmfb test pytest signoff pending clean
+.PHONY: all netlist sim cmfb r1 steps test pytest signoff pending clean
 
 all: netlist sar-cosim
 
@@ -37,6 +37,16 @@ sim: netlist sar-cosim
 
 cmfb: netlist
 	signoff sim signoff/filter.toml cmfb --corner typical
+
+# Force pins driven at 10 ohm and at 1 kohm, typical corner
+r1: netlist sar-cosim
+	$(PYTHON) benches/chip.py --force-ohms 10 > build/r1_10ohm.txt
+	$(PYTHON) benches/chip.py --force-ohms 1000 > build/r1_1kohm.txt
+	@grep -H "code =\|fc_error_pct" build/r1_10ohm.txt build/r1_1kohm.txt
+
+# Hold-voltage settling per bit and clock duty, calibrator alone
+steps: netlist
+	$(PYTHON) benches/calibrator_steps.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

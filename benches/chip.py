@@ -37,6 +37,7 @@ WINDOW_S = 60e-6          # tone measured over two periods from here
 RESET_CODE = 20
 CYCLES_PER_BIT = 12      # as the search logic
 CM_BAND_V = 0.020
+DECISION_BAND_V = 1e-3   # hold voltages closer to zero are not judged
 BIAS_BAND_V = 1e-3        # on nbias, about 1% of the bias current
 OFFSET_MATCH_V = 1e-6
 FORCE_OHMS = 100          # source resistance of frefp, frefn
@@ -180,7 +181,8 @@ vrst rst_n 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})
 def run1_saves():
     saves = ["v(sigp)", "v(sign)", "v(outp)", "v(outn)", "v(vcm)",
              "v(done)", "v(cal_fail)", "i(vdd)", "v(xchip.cmp_l)",
-             "v(xchip.nbias)"]
+             "v(xchip.nbias)", "v(xchip.xcal.hp)", "v(xchip.xcal.hn)",
+             "v(xchip.xcal.strobe)"]
     saves += [f"v(code{bit})" for bit in range(6)]
     saves += [f"v({node})" for pair in NODES.values() for node in pair]
     for ota in LADDER_INPUTS:
@@ -321,6 +323,20 @@ def pass_result(t, data, vdd, start, period, cycles, inverted):
     return trial & ~1 if high != inverted else trial
 
 
+def wrong_decisions(t, data, vdd):
+    """Strobes whose latched decision disagrees with the hold voltage."""
+    strobe = column(data, "v(xchip.xcal.strobe)")
+    hold = column(data, "v(xchip.xcal.hp)") - column(data, "v(xchip.xcal.hn)")
+    decision = column(data, "v(xchip.cmp_l)")
+    rises = np.where((strobe[1:] > vdd / 2) & (strobe[:-1] <= vdd / 2))[0]
+    count = 0
+    for index in rises:
+        later = np.searchsorted(t, t[index] + 50e-9)
+        if abs(hold[index]) > DECISION_BAND_V and (decision[later] > vdd / 2) != (hold[index] > 0):
+            count += 1
+    return count
+
+
 def run1_figures(run, vdd):
     saved = run1_saves()
     data = Record(measure.read_wrdata(run / "run1.dat", kinds="r" * len(saved)), saved)
@@ -360,6 +376,7 @@ def run1_figures(run, vdd):
     figures["code"] = final
     figures["code_a"] = code_a
     figures["code_b"] = code_b
+    figures["wrong_decisions"] = wrong_decisions(t, data, vdd)
     figures["cal_fail"] = int(column(data, "v(cal_fail)")[np.searchsorted(t, WINDOW_S)] > vdd / 2)
 
     # tone

@@ -116,10 +116,10 @@ C {devices/lab_pin.sym} 1420 120 0 1 {name=l74 lab=nqb}
 C {devices/lab_pin.sym} 1420 180 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l76 lab=vss}
 T {NAND gates 1/0.15: light, equal loads on xp and xn} 860 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} -200 540 0 0 {name=Cwire_xp value=2f m=1}
+C {devices/capa.sym} -200 540 0 0 {name=Cwire_xp value=15f m=1}
 C {devices/lab_pin.sym} -200 510 0 0 {name=l77 lab=xp}
 C {devices/lab_pin.sym} -200 570 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 0 540 0 0 {name=Cwire_xn value=2f m=1}
+C {devices/capa.sym} 0 540 0 0 {name=Cwire_xn value=15f m=1}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l79 lab=xn}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l80 lab=vss}
 C {devices/capa.sym} 200 540 0 0 {name=Cwire_q value=5f m=1}
@@ -131,7 +131,8 @@ C {devices/lab_pin.sym} 400 570 0 0 {name=l84 lab=vss}
 C {devices/capa.sym} 600 540 0 0 {name=Cwire_clk value=5f m=1}
 C {devices/lab_pin.sym} 600 510 0 0 {name=l85 lab=clk}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l86 lab=vss}
-T {wire estimates: 2 fF on the latch nodes, 5 fF on the clock and the outputs to the logic} -240 600 0 0 0.2 0.2 {}
+T {estimated loads: 15 fF on each latch node (junctions, buffer gates and wire), 5 fF on the clock and the outputs to the logic.
+With 2 fF the latch regenerated faster than the chip transient resolves, and the simulated decision went wrong} -240 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 350 0 0 {name=Mbuffer_xp1_p W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l87 lab=xp}
 C {devices/lab_pin.sym} 920 320 0 1 {name=l88 lab=vdd}

@@ -1,0 +1,143 @@
+.. ==============================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ==============================================================================
+
+=============
+Design review
+=============
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by readers who had no part in it and
+who worked concrete cases by hand. Their ten findings, R1 to R10, were fixed in
+the plan. The table below gives each finding as it stands in this design, with
+the test or run that covers it. A run named "make sim" is the chip bench of
+benches/chip.py on the schematic at the stated corner, run outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The switched capacitors draw 10 uA in pulses through the 1 kohm
+       reference, so the replica integrates a sagging reference and Gm is set
+       4 to 9% high.
+     - blocking
+     - Kelvin pins. The replica reads refp, refn (no current), the switched
+       capacitors charge from frefp, frefn.
+     - ``make r1`` (tt, 27 C): force pins at 10 ohm give code 19 and
+       fc_error -0.61%, at 1 kohm code 18 and -2.25%. The two differ by one
+       code, more than the 0.1% asked, and the miss is listed in
+       signoff/pending.
+   * - R2
+     - Finite OTA gain and excess phase move the cut-off by several percent,
+       unseen by the replica.
+     - blocking
+     - The typical value is folded into the ladder capacitors (cut-off at
+       1.01 MHz at code 20, tt). The gneg cell was not needed at typical and
+       is not built.
+     - chip fc_error_pct and ripple_db at every corner (signoff run).
+   * - R3
+     - The replica's large-signal Gm at 250 mV lies below its small-signal Gm,
+       by an amount that moves with corner and code.
+     - major
+     - Typical value folded into C_sc. The code-indexed correction in the
+       search logic is not built, because the model that would supply it is
+       not built yet.
+     - Measured ratio 0.940 at tt, 0.919 at ss -40 C and 0.938 at ff 85 C
+       (DC sweep of one OTA at code 20). Listed in signoff/pending.
+   * - R4
+     - A DAC of 20 + code pins slow-hot, high-MIM corners at code 63.
+     - major
+     - I_u (19 + code), reset code 20, range 0.70 to 1.45 of the nominal Gm.
+     - chip code at each corner (signoff run). The crossings are not run yet.
+   * - R5
+     - A strobe from the logic lands a few ns off the end of phi2.
+     - major
+     - The comparator is clocked by clock_phases at the edge that ends phi2,
+       gated by strobe_en.
+     - chip fc_error_pct at slow_cold and fast_hot (signoff run).
+   * - R6
+     - The two chip runs could not be shown to share one mismatch draw.
+     - blocking
+     - Both runs solve an operating point at vdd, reset held and code 20, and
+       compare the filter's output offset. Run 1's operating point is its own
+       ngspice process, because the cosimulated logic starts once a process.
+     - chip bench, which fails when the offsets differ by more than 1 uV.
+   * - R7
+     - A dead comparator gives code 32 with done raised.
+     - major
+     - Reset code 20, cal_fail at 0 or 63 or when the passes differ by more
+       than 12.
+     - sar_tb (stuck-0 and stuck-1 cases), failures = 0.
+   * - R8
+     - Averaging the two codes leaves about 1.5 (Vos / 250 mV)^2.
+     - major
+     - Pair 40 um2 a device, followers 40 um2.
+     - fc_error_mismatch, 10 fixed seeds at typical (signoff run).
+   * - R9
+     - VL has the least common-mode load, so its CMFB crossover sits among
+       the mirror poles.
+     - major
+     - 0.83 pF of C_L a side is grounded MIM.
+     - cmfb: at least 88 degrees for every loop at codes 0, 20 and 63 at the
+       three corners (signoff sim, schematic).
+   * - R10
+     - The replica's output ramp on a small C_h gives a Gm error that chopping
+       does not cancel.
+     - major
+     - C_h is 20 pF. The two halves of C_sc now dump together (case S3).
+     - chip fc_error_pct at slow_cold (signoff run).
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave four more cases. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A bit of 8 clock cycles ends before the hold voltage settles, so a
+       decision can follow the previous trial.
+     - major
+     - Twelve cycles a bit (36.75 us of search). The case held: after a step
+       from code 32, V_o at the 8th strobe was still 0.91 LSB from its settled
+       value at tt and flipped the decision at code 20. At the 12th strobe the
+       residual is 0.19 LSB.
+     - ``benches/calibrator_steps.py`` at tt, 27 C, 1.8 V; chip settle_us.
+   * - S2
+     - The ladder's common mode may latch near vdd after an overload.
+     - major
+     - None needed. With every integrating node started at vdd, the common
+       mode returns to within 6.3 mV of vcm in 10 us at the three corners.
+     - cm_recover bench, held as a project row (worst_cm_mv at most 20).
+   * - S3
+     - With the halves of C_sc in antiphase, the balance read at the end of
+       phi2 depends on the clock's duty cycle.
+     - major
+     - Both halves charge in phi1 and dump in phi2, so the balance at the end
+       of phi2 covers a whole period. A 40/60 clock moves the settled V_o by
+       0.12 LSB against a 50% clock.
+     - ``benches/calibrator_steps.py`` (duty60 against duty50).
+   * - S4
+     - The strobe could fall on the clock edge at which the logic reads the
+       decision.
+     - major
+     - phi2 is clk high. The strobe comes at the falling edge inside the last
+       cycle of a bit, and the logic reads cmp at the next rising edge.
+     - sar_tb; chip bench, which fails unless the final code is the mean of
+       the two passes it rebuilds from the strobed decisions.
