@@ -42,7 +42,8 @@ benches/chip.py on the schematic at the stated corner, run outside sign-off.
      - The typical value is folded into the ladder capacitors (cut-off at
        1.01 MHz at code 20, tt). The gneg cell was not needed at typical and
        is not built.
-     - chip fc_error_pct and ripple_db at every corner (signoff run).
+     - chip fc_error_pct (-0.61, +0.91, -0.44%) and ripple_db (at most
+       0.63 dB) at the three corners (signoff run, schematic).
    * - R3
      - The replica's large-signal Gm at 250 mV lies below its small-signal Gm,
        by an amount that moves with corner and code.
@@ -80,7 +81,8 @@ benches/chip.py on the schematic at the stated corner, run outside sign-off.
      - Averaging the two codes leaves about 1.5 (Vos / 250 mV)^2.
      - major
      - Pair 40 um2 a device, followers 40 um2.
-     - fc_error_mismatch, 10 fixed seeds at typical (signoff run).
+     - fc_error_mismatch, 10 fixed seeds at typical (signoff run): -3.60 to
+       +1.99%, within the specification's 4%.
    * - R9
      - VL has the least common-mode load, so its CMFB crossover sits among
        the mirror poles.
