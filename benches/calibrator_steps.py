@@ -19,8 +19,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from litgm import measure  # noqa: E402
+from chip import write_models  # noqa: E402
 
 PERIOD = 250e-9
 VCM = 1.2
@@ -104,17 +106,7 @@ def main():
     parser.add_argument("--vdd", default="1.8")
     args = parser.parse_args()
     run = ROOT / "build" / "steps" / f"{args.corner}_{args.temp}_{args.vdd}"
-    run.mkdir(parents=True, exist_ok=True)
-    header = run / "header.spice"
-    with open(header, "w") as stream:
-        subprocess.run([str(ROOT / "scripts" / "header.sh"), args.corner, args.temp,
-                        args.vdd], stdout=stream, check=True)
-    cells = run / "cells.spice"
-    names = ["ota", "bias_dac", "chopper", "sc_resistor", "strongarm", "clock_phases"]
-    kit = subprocess.run([sys.executable, str(ROOT / "benches" / "chip.py"), "--kit-cells"],
-                         capture_output=True, text=True, check=True).stdout
-    cells.write_text("".join((ROOT / "build" / "xschem" / f"{n}.spice").read_text()
-                             for n in names) + kit)
+    header, cells = write_models(run, args.corner, args.temp, args.vdd)
 
     figures = {}
     for label, fraction in (("duty50", 0.5), ("duty60", 0.6)):

@@ -86,19 +86,25 @@ def kit_cells_spice():
     return "\n".join(out) + "\n"
 
 
-def local_setup(args):
-    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD."""
-    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}_{args.force_ohms:g}ohm"
+def write_models(run, corner, temp, vdd):
+    """Kit header and cell netlist for a run outside signoff."""
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
     with open(header, "w") as stream:
-        subprocess.run([str(ROOT / "scripts" / "header.sh"), args.corner,
-                        str(args.temp), str(args.vdd)], stdout=stream, check=True)
+        subprocess.run([str(ROOT / "scripts" / "header.sh"), corner, str(temp), str(vdd)],
+                       stdout=stream, check=True)
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no cell netlists in build/xschem: run make netlist")
     netlist = run / "cells.spice"
     netlist.write_text("".join(c.read_text() for c in cells) + kit_cells_spice())
+    return header, netlist
+
+
+def local_setup(args):
+    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD_FORCE."""
+    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}_{args.force_ohms:g}ohm"
+    header, netlist = write_models(run, args.corner, args.temp, args.vdd)
     return header, netlist, run, float(args.vdd)
 
 
@@ -276,10 +282,10 @@ def ngspice(run, name, text, offset=True):
     for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
         if bad in output:
             raise BenchError(f"ngspice {name}: '{bad}' in {log}")
-    values = [line.split("=")[1] for line in output.splitlines()
-              if line.startswith("offset_v =")]
     if not offset:
         return None
+    values = [line.split("=")[1] for line in output.splitlines()
+              if line.startswith("offset_v =")]
     if len(values) != 1:
         raise BenchError(f"ngspice {name}: no operating-point offset in {log}")
     return float(values[0])
@@ -308,10 +314,14 @@ def last_outside(t, values, target, band, start, stop):
     return t[outside][-1] if outside.any() else start
 
 
+def code_trace(data, vdd):
+    """The code on the six code pins at every time point."""
+    return sum((column(data, f"v(code{bit})") > vdd / 2).astype(int) << bit
+               for bit in range(6))
+
+
 def code_at(t, data, vdd, when):
-    index = np.searchsorted(t, when)
-    return sum((1 << bit) for bit in range(6)
-               if column(data, f"v(code{bit})")[index] > vdd / 2)
+    return int(code_trace(data, vdd)[np.searchsorted(t, when)])
 
 
 def pass_result(t, data, vdd, start, period, cycles, inverted):
@@ -358,11 +368,11 @@ def run1_figures(run, vdd):
     if not after.any():
         raise BenchError("done never rose")
     done_time = t[after][0]
-    codes = [code_at(t, data, vdd, when) for when in t[(t > RELEASE_S) & (t < done_time)]]
-    moved = [i for i, c in enumerate(codes) if c != RESET_CODE]
-    if not moved:
+    search = (t > RELEASE_S) & (t < done_time)
+    moved = search & (code_trace(data, vdd) != RESET_CODE)
+    if not moved.any():
         raise BenchError("the code never left the reset code")
-    start_a = t[(t > RELEASE_S) & (t < done_time)][moved[0]]
+    start_a = t[moved][0]
     cycles = CYCLES_PER_BIT
     code_a = pass_result(t, data, vdd, start_a, period, cycles, False)
     code_b = pass_result(t, data, vdd, start_a + 6 * cycles * period, period, cycles, True)
@@ -429,15 +439,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--vdd", default="1.8")
-    parser.add_argument("--kit-cells", action="store_true",
-                        help="print the kit cells that the bench includes, and stop")
     parser.add_argument("--force-ohms", type=float, default=FORCE_OHMS,
                         help="source resistance of the force pins frefp, frefn")
     args = parser.parse_args()
-    if args.kit_cells:
-        print(kit_cells_spice(), end="")
-        return
-
     FORCE_OHMS = args.force_ohms
     if "SIGNOFF_DIR" in os.environ:
         header, netlist, run, vdd = signoff_setup()
