@@ -6,14 +6,17 @@ SHELL  := /bin/bash
 CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
+RESCAP ?=
 PYTHON ?= python3
+SAMPLES ?= 30
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim cmfb r1 steps test pytest signoff pending clean
+.PHONY: all netlist sim cmfb r1 steps crossings mismatch margin test pytest signoff \
+        pending clean
 
-all: netlist sar-cosim
+all: netlist sar-cosim pex
 
 include tb/sar.mk
 
@@ -21,6 +24,9 @@ include tb/sar.mk
 # Netlists
 # ------------------------------------------------------------------------------
 # xschem exits 1 with no netlist where HOME has no .xschem, so make it first.
+# A symbol that xschem cannot find leaves only a comment line
+# "*  NAME -  SYMBOL  IS MISSING !!!!" and exit status 0, so the netlist is
+# searched for it and removed when found.
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
@@ -28,12 +34,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
+	@if grep -n 'IS MISSING' $@ >&2; then \
+	  rm -f $@; echo "$<: missing symbol, netlist removed" >&2; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Simulation outside sign-off
 # ------------------------------------------------------------------------------
+# RESCAP is typical, high or low; left empty, header.sh chooses by process.
 sim: netlist sar-cosim
-	$(PYTHON) benches/chip.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+	$(PYTHON) benches/chip.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)$(if $(RESCAP), --rescap $(RESCAP))
 
 cmfb: netlist
 	signoff sim signoff/filter.toml cmfb --corner typical
@@ -49,6 +58,119 @@ steps: netlist
 	$(PYTHON) benches/calibrator_steps.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
 
 # ------------------------------------------------------------------------------
+# Runs over corners and samples, one ngspice at a time
+# ------------------------------------------------------------------------------
+# The chip bench at each crossing listed in benches/samples.py, figures in
+# build/crossings/NAME.txt, then one table. DRY=1 prints the runs only;
+# ONLY="NAME ..." runs those crossings alone. `benches/samples.py crossings
+# --table-only` tables the files of the last run again.
+crossings: netlist sar-cosim
+	$(PYTHON) benches/samples.py crossings $(if $(DRY),--dry-run) $(if $(ONLY),--only $(ONLY))
+
+# Mismatch samples of the chip bench at typical, then the spread of the cut-off
+# error. The summary runs even where signoff sim failed, and the target fails
+# if either did. signoff sim leaves each sample's output in
+# build/signoff/NAME.sim.chip/spec/chip/typical_sample_K/command.log. That
+# folder is removed first, because a run that signoff refuses leaves the last
+# run's samples in place.
+MISMATCH_CONFIG ?= signoff/filter.toml
+MISMATCH_DIR    := build/signoff/$(basename $(notdir $(MISMATCH_CONFIG))).sim.chip
+mismatch: netlist sar-cosim
+	rm -rf $(MISMATCH_DIR)
+	signoff sim $(MISMATCH_CONFIG) chip --corner typical --samples $(SAMPLES); \
+	status=$$?; \
+	$(PYTHON) benches/samples.py mismatch --samples $(SAMPLES) \
+	  --folder $(MISMATCH_DIR)/spec/chip || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status" >&2; fi; exit $$status
+
+# Saturation margin of the OTA's pair at the corners of the locked limits
+margin: netlist
+	$(PYTHON) benches/samples.py margin $(if $(DRY),--dry-run)
+
+# ------------------------------------------------------------------------------
+# Layout and extraction of the OTA
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout pex
+
+layout: build/layout/ota.mag
+
+# Magic exits 0 after a Tcl error, so the old views are removed first and the
+# new ones tested for. The script exits 1 on any Magic DRC error.
+build/layout/ota.mag: layout/ota.tcl
+	@rm -f build/layout/ota.mag build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s build/layout/ota.mag && test -s build/layout/ota.gds
+
+# Capacitance only, the netlist that sign-off simulates. The n-well's area
+# capacitance to the substrate is left out, because the kit's ps2nw diode one
+# level up carries each pair well. Magic reads a copy of the kit's technology
+# file with that value set to zero, made in a temporary folder and removed after
+# the run. The copy fails if the kit's file has no such line or gains an n-well
+# perimeter term.
+MAGICTECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+PEX_PORTS := inp inn outp outn senp senn vcm pbias nbias vdd vss
+
+define PEX_TCL
+crashbackups stop
+if {[catch {
+    tech load $$env(PEX_DIR)/sky130A.tech
+    if {[tech filename] ne "$$env(PEX_DIR)/sky130A.tech"} {error "wrong technology file"}
+    drc off
+    cd $$env(PEX_DIR)
+    gds read $$env(PEX_GDS)
+    load ota
+    select top cell
+    expand
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o ota.spice
+} problem]} {
+    puts "pex: $$problem"
+    exit 1
+}
+quit -noprompt
+endef
+export PEX_TCL
+
+pex: build/pex/ota.spice
+
+build/pex/ota.spice: build/layout/ota.mag
+	@rm -f $@ && mkdir -p build/pex
+	@set -e; \
+	export PEX_DIR=$$(mktemp -d) PEX_GDS=$(CURDIR)/build/layout/ota.gds; \
+	trap 'rm -rf "$$PEX_DIR"' EXIT; \
+	sed -E 's/^(defaultareacap[[:space:]]+nwell[[:space:]].*[[:space:]])[0-9.]+$$/\10/' \
+	  $(MAGICTECH) > $$PEX_DIR/sky130A.tech; \
+	zeroed=$$(grep -cE '^defaultareacap[[:space:]]+nwell[[:space:]].*[[:space:]]0$$' $$PEX_DIR/sky130A.tech || true); \
+	if [ "$$zeroed" -eq 0 ] || grep -E '^[[:space:]]*(defaultperimeter|perimc|areacap)[[:space:]]+[^[:space:]]*nwell' \
+	    $$PEX_DIR/sky130A.tech >&2; then \
+	  echo "pex: the n-well capacitance of $(MAGICTECH) is not as expected" >&2; exit 1; fi; \
+	printf '%s\n' "$$PEX_TCL" > $$PEX_DIR/pex.tcl; \
+	echo "magic -dnull -noconsole -rcfile $(MAGICRC) pex.tcl, n-well area capacitance zero in $$zeroed styles"; \
+	(cd $$PEX_DIR && magic -dnull -noconsole -rcfile $(MAGICRC) pex.tcl < /dev/null > pex.log 2>&1) || \
+	  { tail -n 20 $$PEX_DIR/pex.log >&2; exit 1; }; \
+	if ! grep -qx '.subckt ota $(PEX_PORTS)' $$PEX_DIR/ota.spice; then \
+	  tail -n 20 $$PEX_DIR/pex.log >&2; echo "pex: no ota subcircuit with the schematic's ports" >&2; exit 1; fi; \
+	{ echo "* ota, capacitance extracted by Magic with no n-well area capacitance (make pex)"; \
+	  tail -n +2 $$PEX_DIR/ota.spice; } > $@.part; \
+	mv $@.part $@
+
+# The committed picture of the layout, remade by hand after a change
+doc/ota_layout.png: build/layout/ota.mag
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; view = lay.LayoutView(); \
+	  view.load_layout("build/layout/ota.gds", 0); \
+	  view.load_layer_props("$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
+	  view.max_hier(); view.zoom_fit(); view.save_image("$@", 600, 1230)'
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: pytest sar-tb sar-reset signoff
@@ -56,8 +178,13 @@ test: pytest sar-tb sar-reset signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist sar-cosim
-	signoff run signoff/filter.toml
+# Both configurations run even where the first fails, and either failing fails
+# the target.
+signoff: netlist sar-cosim pex
+	status=0; \
+	signoff run signoff/ota.toml || status=1; \
+	signoff run signoff/filter.toml || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

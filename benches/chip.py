@@ -32,8 +32,8 @@ TONE_VPP = 0.3            # differential, at the source
 CLOCK_HZ = 4e6
 RAMP_S = 2e-6
 RELEASE_S = 12e-6         # reset release, 10 us after the ramp
-STOP_S = 80e-6
-WINDOW_S = 60e-6          # tone measured over two periods from here
+STOP_S = 76e-6
+WINDOW_S = 56e-6          # tone measured over two periods from here
 RESET_CODE = 20
 CYCLES_PER_BIT = 12      # as the search logic
 CM_BAND_V = 0.020
@@ -58,6 +58,14 @@ LADDER_INPUTS = {"xa1": ("inp", "inn"), "xa2": ("v1n", "v1p"),
                  "xa3": ("vln", "vlp"), "xa4": ("v1p", "v1n"),
                  "xa5": ("outn", "outp"), "xa6": ("vlp", "vln"),
                  "xa7": ("outn", "outp")}
+
+# The replica's two OTAs in spice/calibrator.spice: (inp, inn) of each. Each
+# pair device's well sits on the opposite input, so the wells are the inputs.
+CAL = "xchip.xcal"
+REPLICA_INPUTS = {"xrepa": ("rp", "vcm"), "xrepb": ("vcm", "rn")}
+
+# res and cap corner where --rescap is not given, as scripts/header.sh chooses
+DEFAULT_RESCAP = {"ss": "high", "ff": "low"}
 
 
 class BenchError(Exception):
@@ -86,25 +94,47 @@ def kit_cells_spice():
     return "\n".join(out) + "\n"
 
 
-def write_models(run, corner, temp, vdd):
-    """Kit header and cell netlist for a run outside signoff."""
+def check_replica():
+    """The replica instances that replica_fwd_v reads must be in the calibrator."""
+    lines = [line.split() for line in
+             (ROOT / "spice" / "calibrator.spice").read_text().lower().splitlines()]
+    for name, (inp, inn) in REPLICA_INPUTS.items():
+        if not any(w[:3] == [name, inp, inn] and w[-1] == "ota" for w in lines):
+            raise BenchError(f"spice/calibrator.spice has no replica OTA '{name} {inp} {inn} "
+                             "... ota', which replica_fwd_v reads")
+
+
+def write_models(run, corner, temp, vdd, rescap=None):
+    """Kit header and cell netlist for a run outside signoff. rescap None
+    leaves the res and cap corner to header.sh."""
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
+    command = [str(ROOT / "scripts" / "header.sh"), corner, str(temp), str(vdd)]
     with open(header, "w") as stream:
-        subprocess.run([str(ROOT / "scripts" / "header.sh"), corner, str(temp), str(vdd)],
-                       stdout=stream, check=True)
+        subprocess.run(command + ([rescap] if rescap else []), stdout=stream, check=True)
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no cell netlists in build/xschem: run make netlist")
+
+    # The drawn OTA's extraction stands in for its schematic once make pex
+    # has made it, as under sign-off.
+    extracted = ROOT / "build" / "pex" / "ota.spice"
+    if extracted.exists():
+        cells = [extracted if c.name == "ota.spice" else c for c in cells]
+        print(f"note: the OTA is the extraction {extracted.relative_to(ROOT)}")
+    else:
+        print("note: the OTA is its schematic, because build/pex/ota.spice is missing")
     netlist = run / "cells.spice"
     netlist.write_text("".join(c.read_text() for c in cells) + kit_cells_spice())
     return header, netlist
 
 
 def local_setup(args):
-    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD_FORCE."""
-    run = ROOT / "build" / "sim" / f"{args.corner}_{args.temp}_{args.vdd}_{args.force_ohms:g}ohm"
-    header, netlist = write_models(run, args.corner, args.temp, args.vdd)
+    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD_RESCAP_FORCE."""
+    rescap = args.rescap or DEFAULT_RESCAP.get(args.corner, "typical")
+    run = (ROOT / "build" / "sim"
+           / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}_{args.force_ohms:g}ohm")
+    header, netlist = write_models(run, args.corner, args.temp, args.vdd, rescap)
     return header, netlist, run, float(args.vdd)
 
 
@@ -152,20 +182,25 @@ def deck_head(title, header, netlist, vdd, ramped=False):
 * ------------------------------------------------------------------------------
 xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n done cal_fail
 + code0 code1 code2 code3 code4 code5 vdd 0 chip
-xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vdd 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+
+* The load OTA and its bias run from vddload, so that i(vdd) is the chip's
+* current alone. Its well diodes hang on outp, outn and draw from no supply.
+xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vddload 0 ota
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-xlbp lpbias lpbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlbp lpbias lpbias vddload vddload sky130_fd_pr__pfet_01v8 w=64 l=2
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
 xlbn lnbias lnbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ilbp lpbias 0 20u
-ilbn vdd lnbias 20u
+ilbp lpbias 0 18u
+ilbn vddload lnbias 18u
 
 * ------------------------------------------------------------------------------
 * Supply, bias and references
 * ------------------------------------------------------------------------------
 vdd vdd 0 {ramp(vdd)}
+vload vddload 0 {ramp(vdd)}
 ibias vdd ibias {ramp(10, "u")}
 vcmsrc cmsrc 0 {ramp(VCM)}
 rcm cmsrc vcm 1k
@@ -184,6 +219,11 @@ vrst rst_n 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})
 """
 
 
+def replica_node(node):
+    """Top-level name of a replica input: vcm is the chip's port."""
+    return node if node == "vcm" else f"{CAL}.{node}"
+
+
 def run1_saves():
     saves = ["v(sigp)", "v(sign)", "v(outp)", "v(outn)", "v(vcm)",
              "v(done)", "v(cal_fail)", "i(vdd)", "v(xchip.cmp_l)",
@@ -193,6 +233,9 @@ def run1_saves():
     saves += [f"v({node})" for pair in NODES.values() for node in pair]
     for ota in LADDER_INPUTS:
         saves.append(f"v({CORE}.xcore.{ota}.tail)")
+    for ota, inputs in REPLICA_INPUTS.items():
+        saves.append(f"v({CAL}.{ota}.tail)")
+        saves += [f"v({replica_node(node)})" for node in inputs]
     saves += [f"v({CORE}.{n})" for n in ("v1p", "v1n", "vlp", "vln")]
     saves += ["v(inp)", "v(inn)"]
     return sorted(set(saves))
@@ -223,7 +266,10 @@ rsign sign inn 1k
 .option xtrtol=7
 
 .control
+* Twelve digits, because a step squeezed at a clock edge can fall below the
+* default eight and repeat a time stamp.
 set wr_singlescale
+set numdgt=12
 option noinit
 save {' '.join(saves)}
 {control}
@@ -250,6 +296,7 @@ rsign sign inn 1k
 .options sparse
 .control
 set wr_singlescale
+set numdgt=12
 op
 let offset_v = v(outp) - v(outn)
 echo "offset_v = $&offset_v"
@@ -359,6 +406,11 @@ def run1_figures(run, vdd):
     settled = RAMP_S
     for positive, negative in NODES.values():
         cm = (column(data, f"v({positive})") + column(data, f"v({negative})")) / 2
+        before = (t >= RAMP_S) & (t <= RELEASE_S)
+        if abs(cm[before][-1] - vcm[before][-1]) > CM_BAND_V:
+            raise BenchError(f"{positive}, {negative}: common mode still "
+                             f"{1e3 * (cm[before][-1] - vcm[before][-1]):.1f} mV from vcm "
+                             "at reset release, so start-up took longer than the window")
         settled = max(settled, last_outside(t, cm, vcm, CM_BAND_V, RAMP_S, RELEASE_S))
     figures["startup_us"] = (settled - RAMP_S) * 1e6
 
@@ -407,6 +459,15 @@ def run1_figures(run, vdd):
             worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
     figures["junction_fwd_v"] = worst
 
+    # forward bias of the replica's pair junctions from reset release on
+    span = (t >= RELEASE_S) & (t <= WINDOW_S + 2 / TONE_HZ)
+    worst = -np.inf
+    for ota, wells in REPLICA_INPUTS.items():
+        tail = column(data, f"v({CAL}.{ota}.tail)")
+        for well in wells:
+            worst = max(worst, np.max((tail - column(data, f"v({replica_node(well)})"))[span]))
+    figures["replica_fwd_v"] = worst
+
     current = -column(data, "i(vdd)")
     figures["idd_ma"] = np.mean(current[window]) * 1e3
     return figures
@@ -439,10 +500,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--rescap", choices=["typical", "high", "low"],
+                        help="res and cap corner; default as header.sh: high at ss, "
+                             "low at ff, else typical")
     parser.add_argument("--force-ohms", type=float, default=FORCE_OHMS,
                         help="source resistance of the force pins frefp, frefn")
     args = parser.parse_args()
     FORCE_OHMS = args.force_ohms
+    check_replica()
     if "SIGNOFF_DIR" in os.environ:
         header, netlist, run, vdd = signoff_setup()
     else:

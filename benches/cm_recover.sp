@@ -25,8 +25,8 @@ rsign sign inn 1k
 * ------------------------------------------------------------------------------
 xfilter inp inn outp outn vcm pbias nbias vdd 0 filter
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

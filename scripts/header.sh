@@ -15,11 +15,13 @@ case $rescap in
   low)     res=low; cap=low; rc=res_low__cap_low ;;
   *) echo "header.sh: unknown rescap $rescap" >&2; exit 2 ;;
 esac
+# ps2nw junction multipliers, as libs.tech/ngspice/corners/PROCESS/nonfet.spice
 case $process in
   tt) aj=0.98286; pj=0.98954 ;;
   ss) aj=1.1178;  pj=1.0401 ;;
   ff) aj=0.84794; pj=0.93896 ;;
-  fs|sf) aj=0.98286; pj=0.98954 ;;
+  fs) aj=1.1756;  pj=1.0618 ;;
+  sf) aj=0.79012; pj=0.91728 ;;
   *) echo "header.sh: unknown process $process" >&2; exit 2 ;;
 esac
 cat <<HDR

@@ -26,6 +26,17 @@ xa6 vlp vln outp outn s3p s3n vcm pbias nbias vdd vss ota
 xa7 outn outp outp outn s3p s3n vcm pbias nbias vdd vss ota
 
 * ------------------------------------------------------------------------------
+* Negative conductance
+* ------------------------------------------------------------------------------
+* One cell for each OTA output on the terminated nodes. VL has none, because
+* its loss offsets the OTAs' excess phase.
+xg1 v1p v1n nbias vss gneg
+xg2 v1p v1n nbias vss gneg
+xg3 v1p v1n nbias vss gneg
+xg6 outp outn nbias vss gneg
+xg7 outp outn nbias vss gneg
+
+* ------------------------------------------------------------------------------
 * Capacitors, cap_mim_m3_1, 2 fF/um2 on (w + 0.15)(l + 0.15)
 * ------------------------------------------------------------------------------
 * Floating capacitors are two halves with opposite bottom plates.
@@ -50,22 +61,22 @@ xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
 * ------------------------------------------------------------------------------
 * Well diodes
 * ------------------------------------------------------------------------------
-* One per driven pair well, estimated as 21 x 6 um (area 126 um2, perimeter
-* 54 um). Each OTA's wells sit on its two inputs.
-dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
-dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=126 pj=54
+* One per driven pair well, sized from the drawn well (area 93.21 um2,
+* perimeter 45.50 um). Each OTA's wells sit on its two inputs.
+dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota.sch  Gate-and-bulk-driven PMOS OTA with triode CMFB} 0 -460 0 0 0.4 0.4 {}
-T {Sizes are for 20 uA a side at code 20. Bias units: pfet_01v8 W=8 L=1 and nfet_01v8 W=2 L=2 at 5 uA.} 0 -420 0 0 0.25 0.25 {}
+T {Sizes are for 18 uA a side at code 20. Bias units: pfet_01v8 W=8 L=1 and nfet_01v8 W=2 L=2 at 4.5 uA.} 0 -420 0 0 0.25 0.25 {}
 T {Each pair device has its own n-well, tied to the opposite input (bulks crossed).} 0 -395 0 0 0.25 0.25 {}
 
 T {level-shift followers} 0 -80 0 0 0.3 0.3 {}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l10 lab=g1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {two bias units, 10 uA} -60 240 0 0 0.2 0.2 {}
+T {two bias units, 9 uA} -60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MS2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l13 lab=nbias}
@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 220 200 0 1 {name=l16 lab=vss}
 T {matches MS1} 140 240 0 0 0.2 0.2 {}
 
 T {tail} 400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MT W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MT W=128 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l20 lab=vdd}
-T {eight bias units, 40 uA; Vdsat 0.13 V fits 0.32 V at slow-cold} 440 -260 0 0 0.2 0.2 {}
+T {eight bias units, 36 uA; Vdsat 0.13 V fits 0.32 V at slow-cold; 256 um2 for Gm match} 440 -260 0 0 0.2 0.2 {}
 
 T {input pair, bulks crossed} 400 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -66,15 +66,15 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l28 lab=inp}
 T {matches MP1} 640 60 0 0 0.2 0.2 {}
 
 T {mirror inputs} 400 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MD1 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MD1 W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l29 lab=d1}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l30 lab=d1}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l31 lab=r1}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l32 lab=vss}
-T {wide, keeps the pair out of triode at 250 mV input} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MD2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {lvt and wide: low diode drop keeps the pair saturated at fs, 85 C} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MD2 W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l33 lab=d2}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l34 lab=d2}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l35 lab=r2}
@@ -82,42 +82,42 @@ C {devices/lab_pin.sym} 620 200 0 1 {name=l36 lab=vss}
 T {matches MD1} 640 260 0 0 0.2 0.2 {}
 
 T {CMFB reference triodes} 400 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1A W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l37 lab=vcm}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l38 lab=r1}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=vss}
-T {about 70 mV at 20 uA; sets CM error under 6 mV} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR1B W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {W/L 1.2 a device: 55 mV drop, degenerates the lvt mirror for output resistance and its Vds error} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR1B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l41 lab=vcm}
 C {devices/lab_pin.sym} 420 490 0 1 {name=l42 lab=r1}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR2A W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR2A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l46 lab=r2}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MR2B W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MR2B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l50 lab=r2}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l52 lab=vss}
 
 T {output mirrors} 800 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MO1 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MO1 W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l53 lab=d1}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l54 lab=outp}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l55 lab=s1}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l56 lab=vss}
 T {1:1 with MD1} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MO2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MO2 W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l57 lab=d2}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l58 lab=outn}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l59 lab=s2}
@@ -125,69 +125,46 @@ C {devices/lab_pin.sym} 1020 200 0 1 {name=l60 lab=vss}
 T {1:1 with MD2} 1040 240 0 0 0.2 0.2 {}
 
 T {CMFB sense triodes} 800 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MC1A W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MC1A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l61 lab=senp}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l62 lab=s1}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l64 lab=vss}
 T {match MR1A and MR1B} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MC1B W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MC1B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l65 lab=senn}
 C {devices/lab_pin.sym} 820 490 0 1 {name=l66 lab=s1}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 820 520 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MC2A W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MC2A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l69 lab=senp}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l70 lab=s2}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=MC2B W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=MC2B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 520 0 0 {name=l73 lab=senn}
 C {devices/lab_pin.sym} 1020 490 0 1 {name=l74 lab=s2}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l76 lab=vss}
 
 T {output loads} 800 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=68 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l77 lab=pbias}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l79 lab=outp}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l80 lab=vdd}
-T {four bias units, half the tail} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {four bias units at L=2 as the tail: output resistance, and node CM within 20 mV} 840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=68 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l83 lab=outn}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l84 lab=vdd}
-
-T {estimated wire loads} 1200 -80 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 0 0 0 {name=CW1 value=3f}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l85 lab=g1}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l86 lab=vss}
-C {devices/capa.sym} 1300 0 0 0 {name=CW2 value=3f}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l87 lab=g2}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l88 lab=vss}
-C {devices/capa.sym} 1400 0 0 0 {name=CW3 value=4f}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l89 lab=tail}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l90 lab=vss}
-C {devices/capa.sym} 1200 160 0 0 {name=CW4 value=3f}
-C {devices/lab_pin.sym} 1200 130 0 1 {name=l91 lab=d1}
-C {devices/lab_pin.sym} 1200 190 0 1 {name=l92 lab=vss}
-C {devices/capa.sym} 1300 160 0 0 {name=CW5 value=3f}
-C {devices/lab_pin.sym} 1300 130 0 1 {name=l93 lab=d2}
-C {devices/lab_pin.sym} 1300 190 0 1 {name=l94 lab=vss}
-C {devices/capa.sym} 1200 320 0 0 {name=CW6 value=5f}
-C {devices/lab_pin.sym} 1200 290 0 1 {name=l95 lab=outp}
-C {devices/lab_pin.sym} 1200 350 0 1 {name=l96 lab=vss}
-C {devices/capa.sym} 1300 320 0 0 {name=CW7 value=5f}
-C {devices/lab_pin.sym} 1300 290 0 1 {name=l97 lab=outn}
-C {devices/lab_pin.sym} 1300 350 0 1 {name=l98 lab=vss}
 
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=inn}

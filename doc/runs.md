@@ -42,3 +42,48 @@ not enter these figures (V_o is read on the hold capacitor).
 
 benches/cm_recover.sp through `signoff sim`, every integrating node started at
 vdd: worst_cm_mv = 3.3 (typical), 1.4 (slow_cold), 6.3 (fast_hot).
+
+## 4. OTA headroom, gain and common mode (five corners)
+
+The first circuit's OTA left saturation at hot_low (fs, 85 C, 1.62 V, high
+MIM), where its Gm fell from 26.1 uS at code 20 to 14.9 uS at code 63. The
+attempts below changed only the devices under the pair. Each was run through
+benches/ota.sp and benches/ota_margin.sp on a copy of the OTA netlist with the
+sizes given, at fs 85 C 1.62 V high MIM unless said otherwise, and its common
+mode through a lone OTA whose outputs close its own CMFB loop (tt 27 C 1.8 V,
+fs 85 C 1.62 V, sf -40 C 1.98 V). The margin is the least Vsd - Vdsat of the
+two pair devices over the differential inputs named, at code 20 and code 63.
+
+| Attempt | Mirror (MD, MO) | Triodes | Loads, tail | Gm code 20 / 63 (uS) | least step (%) | margin 20 / 63 (mV) | DC gain (dB) | output CM tt / fs / sf (mV) |
+|---|---|---|---|---|---|---|---|---|
+| first circuit | nfet_01v8 16/1 | 1/1 | 32/1, 64/1 | 26.1 / 14.9 | -1.77 | -159 / -382 (250 mV) | 30.1 | -3 / -7 / -2 |
+| A1 | nfet_01v8_lvt 16/1 | 1/1 | 32/1, 64/1 | 33.0 / 24.2 | -1.88 | -61 / -292 (250 mV) | 30.2 | not run |
+| A2 | nfet_01v8_lvt 32/1 | 2/1 | 32/1, 64/1 | 35.7 / 51.4 | 0.41 | 72 / -77 (250 mV) | 28.3 | not run |
+| A3 | nfet_01v8_lvt 48/1 | 3/1 | 34/1, 64/1 | 36.6 / 55.0 | 0.62 | 121 / 2 (250 mV) | 26.9 | -34 / -23 / -61 |
+| A4 | nfet_01v8_lvt 48/1 | 3/2 | 34/1, 64/1 | 35.6 / 50.7 | 0.33 | 78 / -88 (250 mV) | 28.3 | 0 / 6 / -18 |
+| A5 | nfet_01v8_lvt 48/1 | 3/2 | 68/2, 128/2 | 34.6 / 50.0 | 0.41 | 143 / -8 (125 mV) | 30.3 | -9 / 2 / -32 (ladder) |
+| A6, kept | nfet_01v8_lvt 48/1 | 3/2.5 | 68/2, 128/2 | 34.2 / 46.9 | 0.13 | 124 / -49 (125 mV) | 31.1 | 2 / 11 / -20 (ladder) |
+
+The lvt mirror and wider, shorter triodes give back the drain headroom, and Gm
+rises at every code at every locked corner from A2 on. They also cost output
+resistance and common mode. The lvt mirror's diode sits near 0.45 V while its
+output sits at vcm, and with little degeneration that Vds difference sets the
+output current several percent high, which the triode CMFB (about 8 mV of
+common mode per 1% of current) turns into a large common-mode error. A4 holds
+it with more triode length and a wider load. A5 puts the tail, the loads and
+the DAC's pbias diodes all at L = 2, so that they still track, which raises the
+DC gain by 2 dB and quarters the tail's mismatch area term. A6 adds triode
+length for another 0.8 dB, because the ladder's gain at 100 kHz sits within
+0.2 dB of the specification's -7.02 dB at A5.
+
+A6 misses two of the OTA targets of the five-corner plan at hot_low. Gm at code
+63 is 46.9 uS, about 4% above the 44.9 uS that calibration needs there with
+high MIM, against 10% asked, and the pair keeps 50 mV of margin only up to code
+37 (make margin), below the code that hot_low calibrates to. Both are listed
+in signoff/pending. The margin deck was changed from 250 mV to 125 mV of input
+between A4 and A5, because each of the two replica OTAs now sees 125 mV.
+
+| Corner (A6, make margin) | margin code 20 (mV) | margin code 63 (mV) | 50 mV up to code |
+|---|---|---|---|
+| typical | 360 | 216 | 63 |
+| hot_low | 124 | -49 | 37 |
