@@ -30,8 +30,8 @@ set devices {
        MC1B  nfet_01v8       3     2.5 2        s1     senn   vss     vss
        MC2A  nfet_01v8       3     2.5 2        s2     senp   vss     vss
        MC2B  nfet_01v8       3     2.5 2        s2     senn   vss     vss
-       ML1   pfet_01v8       68    2   4        outp   pbias  vdd     vdd
-       ML2   pfet_01v8       68    2   4        outn   pbias  vdd     vdd
+       ML1   pfet_01v8       68.6  2   4        outp   pbias  vdd     vdd
+       ML2   pfet_01v8       68.6  2   4        outn   pbias  vdd     vdd
 }
 
 foreach {name model w l fingers drain gate source bulk} $devices {

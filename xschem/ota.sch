@@ -152,15 +152,15 @@ C {devices/lab_pin.sym} 1020 550 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l76 lab=vss}
 
 T {output loads} 800 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=68 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=68.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=19.89 as=19.89 pd=137.78 ps=137.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l77 lab=pbias}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l79 lab=outp}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l80 lab=vdd}
-T {four bias units at L=2 as the tail: output resistance, and node CM within 20 mV} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=68 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {4.29 bias units at L=2 as the tail: output resistance; the extra 7% offsets the lvt mirror's Vds error} 840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=68.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=19.89 as=19.89 pd=137.78 ps=137.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l83 lab=outn}

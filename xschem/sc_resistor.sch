@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 180 150 0 0 {name=l29 lab=phi2b}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l30 lab=bp}
 C {devices/lab_pin.sym} 220 180 0 1 {name=l31 lab=bota}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -100 0 0 {name=Ca[3:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -100 0 0 {name=Ca[3:0] model=cap_mim_m3_1 W=24.66 L=24.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -130 0 1 {name=l33 lab=topa}
 C {devices/lab_pin.sym} 480 -70 0 1 {name=l34 lab=bota}
-T {four 1.25 pF squares, (24.85 + 0.15) um squared at 2 fF/um2;
+T {four 1.23 pF squares, (24.66 + 0.15) um squared at 2 fF/um2;
 c0 is the top plate, c1 the met3 bottom plate} 400 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mb_top_phi1_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l35 lab=phi1}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 880 150 0 0 {name=l63 lab=phi2b}
 C {devices/lab_pin.sym} 920 120 0 1 {name=l64 lab=bn}
 C {devices/lab_pin.sym} 920 180 0 1 {name=l65 lab=botb}
 C {devices/lab_pin.sym} 920 150 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -100 0 0 {name=Cb[3:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -100 0 0 {name=Cb[3:0] model=cap_mim_m3_1 W=24.66 L=24.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -130 0 1 {name=l67 lab=topb}
 C {devices/lab_pin.sym} 1180 -70 0 1 {name=l68 lab=botb}
 T {same four squares as half A} 1100 -20 0 0 0.2 0.2 {}

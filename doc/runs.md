@@ -87,3 +87,35 @@ between A4 and A5, because each of the two replica OTAs now sees 125 mV.
 |---|---|---|---|
 | typical | 360 | 216 | 63 |
 | hot_low | 124 | -49 | 37 |
+
+## 5. Gm mismatch by device group (lone OTA, typical)
+
+The kit's mismatch term of each device scales with 1/sqrt(l w mult), and its
+subcircuits use mult for nothing else, so a device's draw was switched off by
+giving it mult = 1e12. Each group below was run with mismatch on that group
+alone, over 16 fixed seeds (12 for the intermediate design A4) of
+benches/ota.sp at tt, 27 C, 1.8 V, code 20, and the table gives the standard
+deviation of Gm. The bias DAC's own devices were switched off except in its
+row, because one DAC feeds every OTA of the chip, so its part is common to
+the replica and the ladder and the search removes it.
+
+| Group | A4 (12 seeds) | A6, kept (16 seeds) |
+|---|---|---|
+| all of the OTA | 0.53% | 0.39% |
+| tail (MT) | 0.51% | 0.25% |
+| mirror (MD, MO) | 0.40% | 0.24% |
+| CMFB triodes (MR, MC) | 0.10% | 0.14% |
+| followers (MF) | 0.01% | 0.01% |
+| follower sinks (MS) | 0.01% | 0.01% |
+| pair (MP) | 0.01% | 0.01% |
+| loads (ML) | 0.00% | 0.00% |
+| bias DAC alone | not run | 1.61% |
+
+The first circuit's OTA had 0.83% with its bias held by ideal sources
+(design review, Sec. 2). The tail's small overdrive, chosen for headroom, makes
+it the largest group, and drawing it at 128/2 instead of 64/1 halved its part.
+The loads show no Gm spread here because the outputs are held at vcm, and
+their mismatch appears as output offset and common mode instead. The MIM
+capacitors were not run as a group: with the kit's 0.47% um coefficient the
+smallest ladder capacitor (24.8 um a side) spreads by 0.02%, and each half of
+C_sc by 0.02% a square.
