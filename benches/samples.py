@@ -2,18 +2,10 @@
 # ==============================================================================
 # samples.py  Chip bench over the crossings, mismatch summary, OTA margin
 # ==============================================================================
-"""Runs a bench at several points, one run at a time, and tables its figures.
-
-  crossings   benches/chip.py at each crossing of CROSSINGS, figures in
-              build/crossings/NAME.txt, then one table (make crossings)
-  mismatch    summary of the samples that `signoff sim ... chip --samples N`
-              left, read from each sample's command.log (make mismatch)
-  margin      benches/ota_margin.sp through scripts/run_deck.sh at the corners
-              of signoff/filter.limits.toml, then one table (make margin)
+"""Chip bench over the crossings, mismatch summary and OTA margin.
 
 Runs are serial because one chip ngspice takes about 0.5 GB on a shared
-machine. A run that fails, or a figure that is missing or not a number, is
-shown as such and makes the command exit 1 once every run has been tried.
+machine.
 """
 
 import argparse

@@ -143,3 +143,94 @@ shortest bench that shows it.
        cycle of a bit, and the logic reads cmp at the next rising edge.
      - sar_tb; chip bench, which fails unless the final code is the mean of
        the two passes it rebuilds from the strobed decisions.
+
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit was run at nine crossing corners and over 30 fixed
+mismatch seeds, which gave nine more cases, L1 to L9. Two crossings became
+locked corners (hot_low: fs, 85 C, 1.62 V, high MIM, and cold_high: sf, -40 C,
+1.98 V, high MIM). The table gives each case as it stands in this design.
+Figures named "OTA bench" are from benches/ota.sp on the schematic OTA unless
+said otherwise; doc/runs.md gives the runs behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At hot_low the pair left saturation against its mirror diode, so Gm
+       fell from 26.1 uS at code 20 to 14.9 uS at code 63 and the search ran
+       to code 63.
+     - blocking
+     - nfet_01v8_lvt mirrors 48/1, CMFB triodes 3/2.5, tail, loads and DAC
+       pbias diodes at L = 2, loads trimmed to 68.6/2 for the common mode.
+       Gm now rises at every code at the five corners (least step 0.15% at
+       hot_low, extracted OTA). Two targets stay unmet at hot_low: Gm at code
+       63 is 45.9 uS against the 44.0 uS that calibration needs there, 4%
+       over it rather than 10%, and the pair keeps 50 mV of margin only up to
+       code 37 (schematic).
+     - ota_gm_step and ota_gm_top rows at five corners (signoff run); make
+       margin; both misses in signoff/pending.
+   * - L2
+     - The calibrated cut-off drifted with temperature, +2 to +3% cold and
+       -1 to -3% hot.
+     - major
+     - The replica is two OTAs that each take 125 mV against vcm, so its
+       large-signal term falls to a quarter (0.986 of small-signal Gm at tt).
+       The drift that remains comes from the ladder's cut-off per unit Gm
+       rising with temperature, about +2.4% from 27 to 85 C once the node
+       common mode is allowed for; C_sc is centred between the two ends.
+     - fc_error and the fc_error_stretch row at five corners (signoff run);
+       doc/runs.md Sec. 6. The crossings are not run on this circuit.
+   * - L3
+     - Calibration did not narrow the 30-seed spread (2.09% after, 2.08%
+       before) and two seeds broke 4%.
+     - blocking
+     - Per-group run: the tail and the mirror set each OTA's Gm. The tail went
+       from 64/1 to 128/2 and the mirror to 48/1 lvt, taking the OTA's own
+       spread from 0.83% to 0.39%, and the replica averages two OTAs.
+     - fc_error_mismatch, 10 fixed seeds (signoff run); doc/runs.md Sec. 5.
+       The 30-seed run is not run on this circuit and is listed.
+   * - L4
+     - The replica's forward junction bias was never printed and was estimated
+       near 0.275 V at cold_high.
+     - major
+     - The chip bench prints replica_fwd_v, held by the project row
+       replica_junction at 0.25 V. Each replica OTA now sees 125 mV.
+     - replica_junction and junction rows at five corners (signoff run).
+   * - L5
+     - The DAC's LSB reached 2.3% of Gm at the cold, low-MIM codes.
+     - major
+     - None yet. The base stays at 19 units with a 10/21.5 uA unit, because a
+       larger base leaves too little span for hot_low (L1). The LSB at each
+       corner's code is not yet tabled.
+     - signoff/pending (dac_lsb).
+   * - L6
+     - idd_ma counted the bench's load OTA.
+     - minor
+     - The load and its bias run from a supply of their own.
+     - supply_current at typical (signoff run).
+   * - L7
+     - fs and sf had tt well-diode multipliers, xschemrc needed $PDK, and a
+       missing symbol passed the netlist rule.
+     - minor
+     - Kit multipliers in scripts/header.sh, a sky130A default, and a netlist
+       rule that fails on 'IS MISSING'.
+     - make netlist; doc/notes/xschem_missing_symbol.md.
+   * - L8
+     - The force-pin run asked for 0.1% between 10 ohm and 1 kohm.
+     - minor
+     - Becomes a datasheet condition with the datasheet.
+     - Listed in signoff/pending (r1_force_pins).
+   * - L9
+     - Five corners raise the CI time.
+     - minor
+     - Faults on the OTA bench and on LVS, which take seconds; the chip
+       transient stops at 76 us.
+     - CI time recorded in the README.

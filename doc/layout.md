@@ -3,8 +3,8 @@
 ## 1. Design
 
 The OTA cell (ota) is drawn in Magic on the sky130A kit by one script,
-layout/ota.tcl, as a flat cell of 36.19 um by 74.25 um (2688 um2 in the run of
-Sec. 5). `make layout` runs the script and writes build/layout/ota.mag and
+layout/ota.tcl, as a flat cell of 43.25 um by 82.89 um (3586.5 um2, from the
+sign-off run named in the README). `make layout` runs the script and writes build/layout/ota.mag and
 ota.gds. `make pex` extracts the cell with capacitance only into
 build/pex/ota.spice, the netlist that sign-off simulates, as described in
 Sec. 6.
@@ -104,8 +104,12 @@ the kit's 15 um of a tap.
 ## 5. Verification
 
 The results below are from `signoff run signoff/ota.toml` (signoff 1.6c) on the
-layout of this script, the extraction of `make pex` and the schematic netlist of
-the same working tree.
+first cut of this script, whose tail was 64/1, loads 34/1 and CMFB triodes 3/2,
+with the extraction of `make pex` and the schematic of that working tree. The
+sizes now in the table at the top of the script passed the same drc, lvs, pex
+and spec checks in the sign-off run named in the README, where the figures of
+this section and of Sec. 7 were not taken again. The pair wells kept their
+drawn size (17.39 um by 5.36 um, read from build/layout/ota.mag).
 
 | Check | Result |
 |---|---|

@@ -119,3 +119,38 @@ their mismatch appears as output offset and common mode instead. The MIM
 capacitors were not run as a group: with the kit's 0.47% um coefficient the
 smallest ladder capacitor (24.8 um a side) spreads by 0.02%, and each half of
 C_sc by 0.02% a square.
+
+## 6. Calibrated cut-off over temperature (L2)
+
+Each attempt below was a chip bench run (benches/chip.py, make sim) at the
+corners named, with the circuit as it stood then.
+
+| Attempt | OTA view | typical | hot_low | cold_high |
+|---|---|---|---|---|
+| 1: replica of two OTAs at 125 mV each, C_sc 10.0 pF | schematic | code 21, +0.70% | code 45, +3.39% | not run |
+| 2: attempt 1 with gneg on V1 and V3 | schematic | code 21, +1.63% | code 45, +4.39% | run failed (a repeated time stamp in the wave file) |
+| 3: attempt 2 on the extracted OTA | extracted | code 21, +0.67% | code 49, +4.45% | stopped: V1 common mode -22.6 mV at reset release |
+
+Attempt 1 removed the replica's large-signal term as a source of drift. At
+250 mV one OTA's large-signal Gm is 0.918 of its small-signal Gm at slow_cold
+and 0.957 at fast_hot (OTA bench), a 4% spread that moved the calibrated
+cut-off by as much. At 125 mV the term is a quarter of that. The drift that
+remains is in the ladder. Its cut-off per unit Gm/C, taken from an AC run of
+the filter at a held code and the OTA bench's Gm at that code, is 4.9% higher
+at fs 85 C 1.62 V and 4.1% lower at sf -40 C 1.98 V than at tt 27 C. About
+half of that is the node common mode, which moves by +0.21 mV/C with
+temperature (a lone OTA sits -14.9 mV from vcm at -40 C and +11.8 mV at 85 C).
+Moving a lone OTA's outputs 24 mV off vcm changes its Gm by 3.0%, and its
+inputs by 0.4%, through the CMFB triodes that then set the mirror's signal
+gain. The replica's own outputs sit 10 to 12 mV above the ladder's nodes at
+both typical and hot_low, so most of that part is tracked. The rest, about
++2.4% from 27 to 85 C, is the ladder's own loss and excess phase against
+temperature, which the replica, balancing at DC, cannot see. gneg did not
+change it (+2.69% without, +2.76% with).
+
+After attempt 3 the loads were trimmed from 68 to 68.6 um, which raises the
+node common mode by about 9 mV at every corner, and C_sc was cut by 1.5% to
+centre the cut-off between the two ends. The sign-off run of this commit
+(README, Sec. 2) gives the result at the five corners. The stretch row of 2%
+is not met, and the crossing runs that would show the whole spread are not
+run on this circuit.
