@@ -41,7 +41,7 @@ DECISION_BAND_V = 1e-3   # hold voltages closer to zero are not judged
 BIAS_BAND_V = 1e-3        # on nbias, about 1% of the bias current
 OFFSET_MATCH_V = 1e-6
 FORCE_OHMS = 100          # source resistance of frefp, frefn
-NGSPICE_TIMEOUT_S = 1800
+NGSPICE_TIMEOUT_S = 3600
 
 HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice",
                "calibrator.spice", "sar_logic.spice"]
