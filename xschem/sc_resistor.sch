@@ -8,7 +8,7 @@ T {sc_resistor  Two switched MIM halves of opposite orientation} -400 -560 0 0 0
 T {Half A: top plate to ap in phi1, to bn in phi2} -40 -420 0 0 0.3 0.3 {}
 T {Half B: top plate to an in phi1, to bp in phi2} 660 -420 0 0 0.3 0.3 {}
 T {Parasitic estimates} -40 300 0 0 0.3 0.3 {}
-T {lvt gates: PMOS 10/0.35 gives about 0.8 kohm at 1.2 V slow-cold, so each 5.0 pF half
+T {lvt gates: PMOS 10/0.35 gives about 0.8 kohm at 1.2 V slow-cold, so each 4.9 pF half
 has a time constant near 10 ns. NMOS 4/0.15 as in the chopper} -40 -500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=ap}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=an}
