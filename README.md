@@ -35,7 +35,52 @@ on Icarus.
 
 ## 2. Results
 
-RESULTS_PLACEHOLDER
+Every figure below is from the clean-clone CI run of commit d7e4e8d on
+2026-12-24 (.ci/run with an empty HOME, 70 minutes on this 8-core machine, of
+which `signoff run signoff/filter.toml` took 4789 s). It ended SIGNOFF PASS ota
+and SIGNOFF OPEN filter: every built row of the specification passed at the
+five locked corners, the project's replica-junction row failed at cold_high,
+and all that failed is listed in signoff/pending. The chip
+bench simulates the whole circuit, logic included, with the OTA extracted from
+its Magic layout and every other cell from its schematic; the layout check
+(DRC, LVS, extraction, planted fault) covers the OTA alone.
+
+| Figure (chip bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|
+| process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
+| calibrated code | 20 | 20 | 17 | 45 | 18 |
+| cut-off error, calibrated (%) | +0.20 | -1.32 | -1.03 | +3.15 | -1.78 |
+| cut-off error at code 20 (%) | +0.20 | -1.32 | +4.80 | -23.88 | +2.06 |
+| gain at 100 kHz (dB) | -6.52 | -6.68 | -6.45 | -6.82 | -6.56 |
+| pass-band ripple (dB) | 0.59 | 0.63 | 0.81 | 0.49 | 0.68 |
+| attenuation from 2.71 MHz (dB) | 40.0 | 39.8 | 40.1 | 39.8 | 40.0 |
+| notch (MHz) | 3.11 | 3.09 | 3.06 | 3.25 | 3.08 |
+| THD (dB) | -45.3 | -42.9 | -46.7 | -45.3 | -42.7 |
+| output noise (uV rms, clock stopped) | 120 | 103 | 138 | 115 | 105 |
+| supply current (mA) | 0.93 | 0.85 | 0.91 | 1.43 | 0.90 |
+| start-up (us) | 0.41 | 0.79 | 0.17 | 0.30 | 0.72 |
+| search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
+| ladder junction, forward (V) | 0.079 | 0.165 | -0.015 | -0.023 | 0.235 |
+| replica junction, forward (V) | 0.109 | 0.190 | 0.027 | 0.004 | 0.262 |
+
+Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
+the calibrated cut-off error has a mean of +0.99%, a standard deviation of
+1.18% and its worst at +2.77%; at the fixed code 20 the same seeds give
+-0.12%, 1.26% and -2.25%. The search removes only the error that the replica
+and the ladder share; the local mismatch between them stays (doc/runs.md,
+Sec. 5 gives each device group's part of one OTA's Gm spread). The CMFB loop's
+phase margin is at least 75.9 degrees, and the node common mode comes back from
+the rail to within 16.0 mV of vcm (cm_recover). The OTA bench gives Gm at code 63 from 45.9 uS
+(hot_low) to 72.3 uS, and a least Gm step between codes of 0.15% (hot_low).
+
+Missed or not built, as signoff/pending lists them: the replica's junction
+row at cold_high (0.262 V against 0.25 V), the stretch rows (the cut-off
+within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at every
+corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at hot_low), the
+DAC step at the calibrated code (up to 1.62% against 1.5%, doc/runs.md,
+Sec. 7), the pair's saturation margin at hot_low, the model, the search
+logic's OpenROAD flow, the datasheet and two planted faults. The crossings and
+the 30-seed mismatch run stand outside CI (doc/runs.md).
 
 ## 3. Using it
 

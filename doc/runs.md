@@ -130,6 +130,7 @@ corners named, with the circuit as it stood then.
 | 1: replica of two OTAs at 125 mV each, C_sc 10.0 pF | schematic | code 21, +0.70% | code 45, +3.39% | not run |
 | 2: attempt 1 with gneg on V1 and V3 | schematic | code 21, +1.63% | code 45, +4.39% | run failed (a repeated time stamp in the wave file) |
 | 3: attempt 2 on the extracted OTA | extracted | code 21, +0.67% | code 49, +4.45% | stopped: V1 common mode -22.6 mV at reset release |
+| 4: attempt 3 with loads of 68.6 um and C_sc 1.5% smaller (CI run of commit d7e4e8d) | extracted | code 20, +0.20% | code 45, +3.15% | code 18, -1.78% |
 
 Attempt 1 removed the replica's large-signal term as a source of drift. At
 250 mV one OTA's large-signal Gm is 0.918 of its small-signal Gm at slow_cold
@@ -150,7 +151,52 @@ change it (+2.69% without, +2.76% with).
 
 After attempt 3 the loads were trimmed from 68 to 68.6 um, which raises the
 node common mode by about 9 mV at every corner, and C_sc was cut by 1.5% to
-centre the cut-off between the two ends. The sign-off run of this commit
-(README, Sec. 2) gives the result at the five corners. The stretch row of 2%
-is not met, and the crossing runs that would show the whole spread are not
-run on this circuit.
+centre the cut-off between the two ends (attempt 4). The clean-clone CI run
+of commit d7e4e8d (README, Sec. 2) then gave -1.78% to +3.15% over the five
+corners: the 4% row holds, and the stretch row of 2% is missed at hot_low
+alone. Sec. 9 gives the crossings that were run.
+
+## 7. DAC step at each corner's calibrated code
+
+benches/ota.sp with a loop added that prints the relative Gm step between each
+pair of neighbouring codes (a copy made in build/, not committed), run once at
+each locked corner through scripts/run_deck.sh on the OTA's schematic. The
+calibrated codes are those of the clean-clone CI run of commit d7e4e8d
+(README, Sec. 2). The step is Gm(code + 1) / Gm(code) - 1.
+
+| Corner | calibrated code | Gm at code 0 / 20 / 63 (uS) | step at that code (%) | least step, 0 to 63 (%) |
+|---|---|---|---|---|
+| typical | 20 | 25.6 / 39.5 / 61.2 | 1.52 | 0.71 |
+| slow_cold | 20 | 28.9 / 44.5 / 68.6 | 1.50 | 0.71 |
+| fast_hot | 17 | 23.7 / 36.3 / 55.1 | 1.62 | 0.61 |
+| hot_low | 45 | 22.5 / 34.2 / 46.9 | 0.61 | 0.13 |
+| cold_high | 18 | 30.3 / 46.2 / 71.3 | 1.57 | 0.72 |
+
+The step falls from 2.0% at code 10 to 0.6 to 0.7% at code 62 at every corner
+but hot_low (0.13% there, where the pair nears the edge of saturation), close
+to 0.6 / (19 + code): Gm follows about the 0.6th power of the
+tail current, and the DAC adds one unit to a base of 19. At typical,
+fast_hot and cold_high, which calibrate at codes 17 to 20, the step exceeds the
+1.5% asked (1.52, 1.62 and 1.57%), and slow_cold sits at 1.50%. A base
+of about 30 units with the same top current would hold 1.5% down to code 10
+and still span a Gm ratio near 2 from code 0 to 63; it is not built, and the
+row stays in signoff/pending.
+
+## 8. Replica junction at cold_high
+
+make sim at sf, -40 C, 1.98 V, high MIM (the cold_high corner) on the
+extracted OTA, circuit of commit d7e4e8d, read from the run's wave file: the
+replica's tail less the lower of its two wells, for each of its two OTAs.
+
+| Span | largest (V) | median (V) |
+|---|---|---|
+| 12 to 20 us (reset release, first trials from code 32) | 0.262 | 0.242 |
+| 20 to 37 us (rest of the two-pass search) | 0.262 | 0.235 |
+| 37 to 56 us (last code changes, then code 18) | 0.255 | 0.233 |
+| 56 to 76 us (code 18 held) | 0.233 | 0.233 |
+
+The figure the row reads, 0.262 V, is the static bias at the search's high
+trial codes plus a rise of both tails by about 7 mV that lasts some
+250 ns after each code change. The ladder's devices reach 0.235 V at the same
+corner over the tone (junction_fwd_v). At the other four corners the replica
+figure is 0.004 V (hot_low) to 0.190 V (slow_cold), from the same CI run.
