@@ -186,8 +186,10 @@ said otherwise; doc/runs.md gives the runs behind them.
        The drift that remains comes from the ladder's cut-off per unit Gm
        rising with temperature, about +2.4% from 27 to 85 C once the node
        common mode is allowed for; C_sc is centred between the two ends.
-     - fc_error and the fc_error_stretch row at five corners (signoff run);
-       doc/runs.md Sec. 6. The crossings are not run on this circuit.
+     - fc_error and the fc_error_stretch row at five corners (signoff run):
+       -1.78% to +3.15% in the CI run of commit d7e4e8d, the 2% stretch
+       missed at hot_low; doc/runs.md Sec. 6, and Sec. 9 for the crossings
+       that were run.
    * - L3
      - Calibration did not narrow the 30-seed spread (2.09% after, 2.08%
        before) and two seeds broke 4%.
@@ -203,13 +205,18 @@ said otherwise; doc/runs.md gives the runs behind them.
      - major
      - The chip bench prints replica_fwd_v, held by the project row
        replica_junction at 0.25 V. Each replica OTA now sees 125 mV.
-     - replica_junction and junction rows at five corners (signoff run).
+     - replica_junction and junction rows at five corners (signoff run). The
+       replica row fails at cold_high, 0.262 V against 0.25 V (doc/runs.md
+       Sec. 8), and stays in signoff/pending.
    * - L5
      - The DAC's LSB reached 2.3% of Gm at the cold, low-MIM codes.
      - major
-     - None yet. The base stays at 19 units with a 10/21.5 uA unit, because a
-       larger base leaves too little span for hot_low (L1). The LSB at each
-       corner's code is not yet tabled.
+     - None kept. The base stays at 19 units with a 10/21.5 uA unit. The step
+       at each corner's code is tabled (1.52 to 1.62% at the three corners
+       below code 21), and a base of 30 units was tried: it holds 1.5% from
+       code 10 up but leaves no span for the cold, low-MIM crossing, and six
+       binary bits with this top give at least 2.0% there (doc/runs.md
+       Sec. 7).
      - signoff/pending (dac_lsb).
    * - L6
      - idd_ma counted the bench's load OTA.

@@ -177,10 +177,39 @@ but hot_low (0.13% there, where the pair nears the edge of saturation), close
 to 0.6 / (19 + code): Gm follows about the 0.6th power of the
 tail current, and the DAC adds one unit to a base of 19. At typical,
 fast_hot and cold_high, which calibrate at codes 17 to 20, the step exceeds the
-1.5% asked (1.52, 1.62 and 1.57%), and slow_cold sits at 1.50%. A base
-of about 30 units with the same top current would hold 1.5% down to code 10
-and still span a Gm ratio near 2 from code 0 to 63; it is not built, and the
-row stays in signoff/pending.
+1.5% asked (1.52, 1.62 and 1.57%), and slow_cold sits at 1.50%. 
+Attempt 1 (not kept) raised the base to 30 units and the reference mirror from
+43 to 49 half units, which holds the top current within 0.5%. The same deck,
+run on a copy of the DAC netlist outside the repository at the five corners,
+gave:
+
+| Corner | Gm at code 0 / 20 / 63 (uS) | step at code 0 / 10 / 20 / 62 (%) | Gm ratio, 63 to 0 |
+|---|---|---|---|
+| typical | 31.2 / 42.4 / 61.1 | 1.99 / 1.49 / 1.19 / 0.63 | 1.96 |
+| slow_cold | 35.2 / 47.7 / 68.4 | 1.98 / 1.47 / 1.17 / 0.62 | 1.94 |
+| fast_hot | 28.8 / 38.9 / 55.0 | 1.96 / 1.46 / 1.17 / 0.54 | 1.91 |
+| hot_low | 27.3 / 36.5 / 46.9 | 1.94 / 1.41 / 1.08 / 0.12 | 1.72 |
+| cold_high | 36.7 / 49.5 / 71.1 | 1.95 / 1.45 / 1.16 / 0.63 | 1.94 |
+
+The step holds 1.5% from code 10 up, and the five locked corners would
+calibrate between about code 11 (fast_hot) and code 43 (hot_low). The range
+does not hold: the crossing ff, -40 C, 1.98 V with low MIM calibrates at
+code 8 on the kept DAC (Sec. 9), where Gm is 1.23 times its code-0 value, and
+with the base at 30 code 0 already gives about 1.21 times the kept code-0 Gm,
+so that crossing would fall near code 1, with no room left for mismatch and a
+step of about 1.95% there.
+
+The bound behind it: on the kept DAC (base 19, top 82 units) the current
+needed runs from 27 units (that crossing, code 8) to 64 units (hot_low, code
+45), and the top cannot come down, because Gm at code 63 is already short of
+its 10% margin at hot_low. With Gm near the 0.6th power of the current, the
+step at the lowest needed code is about 0.6 times the unit over that current,
+or 0.6 x 82 / 27 / (b + 63) for a base b, with the top held. Holding 27 units
+with 10% to spare above code 0 needs (b + 63) / b of at least 82 / 24.5, so b
+of at most 26, and the step there is then at least 2.0%. Over the five locked
+corners alone (lowest code 17, 36 units) a base near 40 would give about 1.3%
+at the low end, but the crossings cannot all hold 1.5% with six binary bits
+about a fixed base and this top; a seventh bit would. The row stays in signoff/pending.
 
 ## 8. Replica junction at cold_high
 
