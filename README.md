@@ -79,8 +79,12 @@ within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at every
 corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at hot_low), the
 DAC step at the calibrated code (up to 1.62% against 1.5%, doc/runs.md,
 Sec. 7), the pair's saturation margin at hot_low, the model, the search
-logic's OpenROAD flow, the datasheet and two planted faults. The crossings and
-the 30-seed mismatch run stand outside CI (doc/runs.md).
+logic's OpenROAD flow, the datasheet and two planted faults. Outside CI, five
+of the 13 crossings were run (four met every printed row; ss 85 C 1.62 V
+with high MIM left the node common mode 21 to 35 mV from vcm, outside the
+start-up band), and the 30-seed mismatch run was stopped after 23 seeds: 21
+gave figures, all within 4%, with 1.37% rms, and seed 12 stopped at the
+start-up check (doc/runs.md, Sec. 9 and 10).
 
 ## 3. Using it
 

@@ -229,3 +229,48 @@ trial codes plus a rise of both tails by about 7 mV that lasts some
 250 ns after each code change. The ladder's devices reach 0.235 V at the same
 corner over the tone (junction_fwd_v). At the other four corners the replica
 figure is 0.004 V (hot_low) to 0.190 V (slow_cold), from the same CI run.
+
+## 9. Crossings (make crossings, stopped after five)
+
+make crossings on the circuit of commit d7e4e8d (extracted OTA), one run at a
+time, started at 16:49 on 2026-12-24 beside other runs, and stopped during
+the sixth crossing when the session ran out of time. Each run took 22 to 43
+minutes here. The other eight crossings were not run.
+
+| Crossing | code | fc_error (%) | at code 20 (%) | ripple (dB) | atten (dB) | gain (dB) | THD (dB) | junction / replica (V) | noise (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 85 C 1.62 V, high MIM | bench stopped: VL common mode 21.4 mV from vcm at reset release | | | | | | | | |
+| ff -40 C 1.98 V, low MIM | 8 | -2.57 | +27.79 | 0.83 | 40.0 | -6.63 | -41.95 | 0.047 / 0.100 | 114 |
+| ff 85 C 1.62 V, low MIM | 20 | -0.94 | -0.94 | 0.67 | 40.0 | -6.59 | -46.56 | -0.015 / 0.019 | 134 |
+| fs -40 C 1.62 V, typical MIM | 17 | -0.73 | +5.23 | 0.57 | 39.9 | -6.69 | -43.21 | -0.010 / 0.024 | 105 |
+| fs -40 C 1.98 V, typical MIM | 14 | -0.76 | +12.14 | 0.64 | 39.9 | -6.62 | -43.30 | -0.009 / 0.033 | 107 |
+| fs 85 C 1.62 V, typical MIM | stopped unfinished | | | | | | | | |
+
+The four crossings that finished meet every row the chip bench prints, and
+none flagged cal_fail. At ss, 85 C, 1.62 V with high MIM the node common mode
+is static, not slow: read from the run's wave file, VL sits 21.4 mV above vcm
+through reset and 35 mV above it once the code has risen, and V1 17.8 and
+31 mV. That is outside the 20 mV band that defines the start-up row, so the
+crossing misses that row, and the bench stops before printing the rest. It is
+the common-mode error of the lvt mirror and the loads (Sec. 4), which grows
+with the tail current and so with the code.
+
+## 10. Mismatch over 30 seeds (make mismatch SAMPLES=30, stopped after 23)
+
+make mismatch SAMPLES=30 at typical, on the circuit of commit d7e4e8d
+(extracted OTA), started at 18:18 on 2026-12-24 and stopped at 20:33 with
+seeds 1 to 23 done but seed 22, when the session ran out of time; seeds 24 to
+30 did not start. Seeds 1 to 10 gave the same figures as the ten seeds of the
+CI run. The figures below were read from each seed's command.log, because
+make's own summary needs all 30.
+
+| Seeds | runs with figures | calibrated: mean / sd / rms / worst (%) | at code 20: mean / sd / rms / worst (%) |
+|---|---|---|---|
+| 1 to 23, without 12 and 22 | 21 | +0.86 / 1.09 / 1.37 / +2.77 | -0.18 / 1.80 / 1.77 / -3.42 |
+
+All 21 seeds with figures lie within 4% (worst +2.77%, seed 1), against
+the aim of 0.8% rms, which is missed (1.37%). Calibrated, the mean is +0.86%
+against +0.20% for the run without mismatch, and the spread narrows from
+1.80% at code 20 to 1.09%. Seed 12 stopped at the start-up check: VL's common mode
+was 21.6 mV from vcm at reset release, so with local mismatch the node common
+mode also leaves the 20 mV band at typical.
