@@ -198,7 +198,7 @@ said otherwise; doc/runs.md gives the runs behind them.
        from 64/1 to 128/2 and the mirror to 48/1 lvt, taking the OTA's own
        spread from 0.83% to 0.39%, and the replica averages two OTAs.
      - fc_error_mismatch, 10 fixed seeds (signoff run); doc/runs.md Sec. 5.
-       The 30-seed run stopped after 23 seeds (doc/runs.md Sec. 10): 21 with
+       The 30-seed run stopped with 22 seeds finished (doc/runs.md Sec. 10): 21 with
        figures, all within 4%, 1.37% rms against the 0.8% aimed at; seed 12
        stopped at the start-up check. Listed.
    * - L4

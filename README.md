@@ -70,7 +70,7 @@ the calibrated cut-off error has a mean of +0.99%, a standard deviation of
 and the ladder share; the local mismatch between them stays (doc/runs.md,
 Sec. 5 gives each device group's part of one OTA's Gm spread). The CMFB loop's
 phase margin is at least 75.9 degrees, and the node common mode comes back from
-the rail to within 16.0 mV of vcm (cm_recover). The OTA bench gives Gm at code 63 from 45.9 uS
+the rail to within 16.0 mV of vcm (cm_recover). The OTA bench, on the extracted OTA, gives Gm at code 63 from 45.9 uS
 (hot_low) to 72.3 uS, and a least Gm step between codes of 0.15% (hot_low).
 
 Missed or not built, as signoff/pending lists them: the replica's junction
@@ -82,8 +82,8 @@ Sec. 7), the pair's saturation margin at hot_low, the model, the search
 logic's OpenROAD flow, the datasheet and two planted faults. Outside CI, five
 of the 13 crossings were run (four met every printed row; ss 85 C 1.62 V
 with high MIM left the node common mode 21 to 35 mV from vcm, outside the
-start-up band), and the 30-seed mismatch run was stopped after 23 seeds: 21
-gave figures, all within 4%, with 1.37% rms, and seed 12 stopped at the
+start-up band), and the 30-seed mismatch run was stopped with 22 seeds finished (1 to 23 but
+22): 21 gave figures, all within 4%, with 1.37% rms, and seed 12 stopped at the
 start-up check (doc/runs.md, Sec. 9 and 10).
 
 ## 3. Using it

@@ -177,7 +177,8 @@ but hot_low (0.13% there, where the pair nears the edge of saturation), close
 to 0.6 / (19 + code): Gm follows about the 0.6th power of the
 tail current, and the DAC adds one unit to a base of 19. At typical,
 fast_hot and cold_high, which calibrate at codes 17 to 20, the step exceeds the
-1.5% asked (1.52, 1.62 and 1.57%), and slow_cold sits at 1.50%. 
+1.5% asked (1.52, 1.62 and 1.57%), and slow_cold sits at 1.50%.
+
 Attempt 1 (not kept) raised the base to 30 units and the reference mirror from
 43 to 49 half units, which holds the top current within 0.5%. The same deck,
 run on a copy of the DAC netlist outside the repository at the five corners,
@@ -194,8 +195,10 @@ gave:
 The step holds 1.5% from code 10 up, and the five locked corners would
 calibrate between about code 11 (fast_hot) and code 43 (hot_low). The range
 does not hold: the crossing ff, -40 C, 1.98 V with low MIM calibrates at
-code 8 on the kept DAC (Sec. 9), where Gm is 1.23 times its code-0 value, and
-with the base at 30 code 0 already gives about 1.21 times the kept code-0 Gm,
+code 8 on the kept DAC (Sec. 9), where Gm is about 1.23 times its code-0 value
+by the 0.6th-power law (ff -40 C was not run through this deck), and with the
+base at 30 code 0 already gives 1.21 to 1.22 times the kept code-0 Gm at the
+five locked corners,
 so that crossing would fall near code 1, with no room left for mismatch and a
 step of about 1.95% there.
 
