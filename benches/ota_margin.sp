@@ -1,7 +1,9 @@
-* ota_margin.sp  Saturation margin of the OTA's pair against code
+* ota_margin.sp  Saturation margin and bulk forward bias of the OTA's pair
 *
 * Vsd - Vdsat of both pair devices at every code, with the inputs at vcm and
 * with 125 mV of differential input in either sign, as each replica OTA sees it.
+* Beside it, the largest forward bias of a pair device's source (the tail) over
+* its bulk (the crossed input, its own n-well) at the same points.
 * The device probes need the schematic's device names, so this deck runs
 * outside sign-off (make margin).
 
@@ -26,6 +28,7 @@ voutn outn 0 1.2
 .control
 option noinit
 let margin = vector(64)
+let forward = vector(64)
 let code = 0
 while code < 64
   let b0 = vsupply * (code - 2 * floor(code / 2))
@@ -41,6 +44,7 @@ while code < 64
   alter vcode4 dc = $&b4
   alter vcode5 dc = $&b5
   let worst = 10
+  let fwd = -10
   foreach vid 0 0.125 -0.125
     let vp = 1.2 + $vid / 2
     let vn = 1.2 - $vid / 2
@@ -50,9 +54,11 @@ while code < 64
     let m1 = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let m2 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let const.worst = min(const.worst, min(m1, m2))
+    let const.fwd = max(const.fwd, v(xdut.tail) - min(v(inp), v(inn)))
     setplot const
   end
   let margin[code] = worst
+  let forward[code] = fwd
   let code = code + 1
 end
 let margin_min_mv = 1e3 * vecmin(margin)
@@ -61,6 +67,16 @@ let margin63_mv = 1e3 * margin[63]
 echo "margin_code20_mv = $&margin20_mv"
 echo "margin_code63_mv = $&margin63_mv"
 echo "margin_min_mv = $&margin_min_mv"
+let margin45_mv = 1e3 * margin[45]
+echo "margin_code45_mv = $&margin45_mv"
+
+* forward source-to-bulk bias at the codes the search and the corners visit
+let fwd18_mv = 1e3 * forward[18]
+let fwd32_mv = 1e3 * forward[32]
+let fwd_max_mv = 1e3 * vecmax(forward)
+echo "forward_code18_mv = $&fwd18_mv"
+echo "forward_code32_mv = $&fwd32_mv"
+echo "forward_max_mv = $&fwd_max_mv"
 
 * highest code below which every code keeps 50 mV
 let top = -1

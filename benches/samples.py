@@ -52,7 +52,9 @@ SIGNOFF_CHIP = ROOT / "build" / "signoff" / "filter.sim.chip" / "spec" / "chip"
 
 LIMITS = ROOT / "signoff" / "filter.limits.toml"
 MARGIN_DECK = "benches/ota_margin.sp"
-MARGIN_FIGURES = ["margin_code20_mv", "margin_code63_mv", "margin_min_mv"]
+MARGIN_FIGURES = ["margin_code20_mv", "margin_code45_mv", "margin_code63_mv", "margin_min_mv",
+                  "margin_50mv_top_code", "forward_code18_mv", "forward_code32_mv",
+                  "forward_max_mv"]
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
