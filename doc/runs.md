@@ -214,6 +214,47 @@ corners alone (lowest code 17, 36 units) a base near 40 would give about 1.3%
 at the low end, but the crossings cannot all hold 1.5% with six binary bits
 about a fixed base and this top; a seventh bit would. The row stays in signoff/pending.
 
+Attempts 2 and 3 (not kept) tried the bound with the same deck on copies of
+the DAC netlist made outside the repository, circuit of commit b7d85ae (the
+circuit of d7e4e8d), OTA schematic: attempt 2 with a base of 26 units and the
+reference mirror at 47 half units, run in the session of 2026-12-24 before
+21:00, and attempt 3 with a base of 23 units and the reference at 45 half
+units, run at 23:07 on 2026-12-24. Both hold the top current within 0.5% of
+the kept DAC's. The crossing's column is ff, -40 C, 1.98 V (the MIM corner
+does not enter this deck).
+
+| Attempt | corner | Gm at code 0 / 20 / 63 (uS) | step at code 0 / 10 / 20 (%) |
+|---|---|---|---|
+| 2: base 26 | typical | 29.4 / 41.3 / 61.0 | 2.23 to 2.30 at code 0 over the six corners; 1.29 at code 20 |
+| 2: base 26 | slow_cold | 33.1 / 46.5 / 68.3 | |
+| 2: base 26 | fast_hot | 27.1 / 37.9 / 54.9 | |
+| 2: base 26 | hot_low | 25.7 / 35.7 / 46.9 | |
+| 2: base 26 | cold_high | 34.6 / 48.3 / 71.0 | |
+| 2: base 26 | ff -40 C 1.98 V | 34.4 / 48.1 / 71.6 | |
+| 3: base 23 | typical | 28.0 / 40.7 / 61.3 | 2.61 / 1.80 / 1.38 |
+| 3: base 23 | slow_cold | 31.6 / 45.8 / 68.7 | 2.61 / 1.79 / 1.36 |
+| 3: base 23 | fast_hot | 25.9 / 37.4 / 55.2 | 2.56 / 1.78 / 1.36 |
+| 3: base 23 | hot_low | 24.5 / 35.2 / 46.9 | 2.55 / 1.73 / 1.28 |
+| 3: base 23 | cold_high | 33.0 / 47.7 / 71.4 | 2.57 / 1.76 / 1.35 |
+| 3: base 23 | ff -40 C 1.98 V | 32.8 / 47.4 / 72.0 | 2.52 / 1.76 / 1.37 |
+
+The codes each corner would calibrate at are estimated, not run: each is the
+code whose Gm on the copy equals the kept DAC's Gm at the code that corner
+calibrated at (CI run of commit d7e4e8d, and Sec. 9 for the crossing), read
+by the 0.6th-power law between the printed codes. The kept DAC gives 30.2 uS
+at code 0 at ff -40 C 1.98 V (same deck, same run), so about 37.2 uS at its
+code 8.
+
+| Attempt | typical | fast_hot | ff -40 C 1.98 V, low MIM | spare below that crossing's Gm |
+|---|---|---|---|---|
+| 2: base 26 | about code 17, 1.38% | code 13 to 14, about 1.50% | about code 3.5, about 2.0% | about 8%, short of 10% |
+| 3: base 23 | about code 18, 1.43% | about code 15, about 1.60% | about code 5, about 2.1% | about 13% |
+
+Neither holds the row: the smaller base keeps the range but raises the step
+at the low codes, and the larger base lowers the step but leaves the crossing
+too near code 0, as the bound above says. With the three attempts recorded,
+dac_lsb stays in signoff/pending as unmet with the kept DAC's figures.
+
 ## 8. Replica junction at cold_high
 
 make sim at sf, -40 C, 1.98 V, high MIM (the cold_high corner) on the
@@ -277,3 +318,45 @@ against +0.20% for the run without mismatch, and the spread narrows from
 1.80% at code 20 to 1.09%. Seed 12 stopped at the start-up check: VL's common mode
 was 21.6 mV from vcm at reset release, so with local mismatch the node common
 mode also leaves the 20 mV band at typical.
+
+## 11. Junction, pair margin and top Gm (three-way trade on the OTA)
+
+Rows junction_020, replica_junction, ota_pair_margin and ota_top_margin all
+move with the pair's source potential against its drain and its bulk. Each
+attempt below changed a copy of the OTA schematic's netlist made outside the
+repository, and was run with benches/ota_margin.sp (the pair's Vsd - Vdsat at
+code 45 and its forward source-to-bulk bias at codes 18 and 32 and the largest over all codes) and
+benches/ota.sp through scripts/run_deck.sh, on the circuit of commit b7d85ae
+(the circuit of d7e4e8d), in the session of 2026-12-24 before 21:00. The large-
+signal ratio is Gm at 250 mV over small-signal Gm. No attempt was run through
+the chip bench.
+
+| Attempt | cold_high forward bias at code 18 / 32 / largest over the codes (mV) | hot_low margin at code 45 (mV); 50 mV held up to code | hot_low Gm at code 63 (uS) | typical Gm at code 0 / 20 / 63 (uS) | large-signal ratio, typical / ff -40 C 1.98 V |
+|---|---|---|---|---|---|
+| kept: pair 20/2, tail 128/2, loads 68.6/2, follower sinks 4/2 | 228 / 248 / 284 | 18.6; 37 | 46.9 | 25.6 / 39.5 / 61.2 | 0.945 / 0.931 |
+| 1: follower sinks 8/2 | 202 / 219 / 249 | -20.9; 28 | not read | not read | not read |
+| 2: pair 40/2 | 175 / 188 / 210 | 7.2; 34 | about 28% above kept | not read | 0.900 / 0.878 |
+| 3: pair 40/2, tail 88/2, loads 47.2/2 | 151 / 161 / 179 | 74; 52 | 53.0 | 24.7 / 40.1 / 64.0 | 0.872 / 0.837 |
+| 4: pair 28/2, tail 108/2, loads 57.9/2 | 188 / 202 / 228 | 45.9; 43 | 50.4 | 25.7 / 40.4 / 63.2 | 0.917 / 0.896 |
+
+At typical the kept OTA keeps 273 mV of margin at code 45 and its DC gain is
+31.9 dB (33.4 dB in attempt 3). Attempt 2 made the Gm step at hot_low negative
+(-0.19%) near the top code; attempts 3 and 4 keep it positive (least step
+0.49% and 0.30%). The cold_high ratio was 0.889 in attempt 4 and 0.831 at
+sf -40 C in attempt 3.
+
+What the attempts show: a stronger follower sink (attempt 1) lowers the
+source, which eases the junction one for one but takes the same amount from
+the hot_low margin; the two rows move together under any shift of the
+follower. A wider pair (attempts 2 to 4) lowers its Vsg and so eases both at
+once, but its smaller overdrive lowers the large-signal ratio, and the THD of
+the ladder follows one minus that ratio. Scaled that way from the ff -40 C
+1.98 V low-MIM crossing (Sec. 9, -41.95 dB with a ratio of 0.931), THD there
+would be about -34.6 dB in attempt 3 and -38.4 dB in attempt 4: estimates, not
+runs, and both fail the locked THD row of -40 dB. Attempt 4, the nearest,
+meets the 10% top margin (50.4 uS, 14.5% over the 44.0 uS hot_low needs) but
+still misses the 0.20 V junction row (228 mV at cold_high, the largest over the codes) and the
+50 mV pair margin at hot_low's code 45 (45.9 mV), beside its THD estimate.
+None of the four attempts met all four rows together with the locked THD row,
+and the kept OTA keeps THD. The four rows stay
+in signoff/pending as unmet with the kept OTA's figures.
