@@ -42,6 +42,10 @@ BIAS_BAND_V = 1e-3        # on nbias, about 1% of the bias current
 OFFSET_MATCH_V = 1e-6
 FORCE_OHMS = 100          # source resistance of frefp, frefn
 NGSPICE_TIMEOUT_S = 3600
+RESET_NODES = "run1_op_nodes.txt"  # node voltages at the reset code, for run 2
+HELD_NODES = "run2_op_nodes.txt"   # node voltages at the held code, for run 3
+SAME_STATE_DB = 1.0               # AC, tone and noise gains that agree this well
+                                  # come from one operating point
 
 HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice",
                "calibrator.spice", "sar_logic.spice"]
@@ -245,11 +249,15 @@ def run1_deck(header, netlist, vdd, analysis):
     amp = TONE_VPP / 4
     saves = run1_saves()
     if analysis == "op":
+        # no save line here, so that print all gives every node
         control = ('op\n'
+                   'set width=1000\n'
+                   f'print all > {RESET_NODES}\n'
                    'let offset_v = v(outp) - v(outn)\n'
                    'echo "offset_v = $&offset_v"')
     else:
-        control = f"""tran 5n {STOP_S} 0 20n
+        control = f"""save {' '.join(saves)}
+tran 5n {STOP_S} 0 20n
 wrdata run1.dat {' '.join(saves)}"""
     return deck_head("chip run 1: calibration and tone", header, netlist, vdd,
                      ramped=analysis == "tran") + f"""
@@ -271,19 +279,47 @@ rsign sign inn 1k
 set wr_singlescale
 set numdgt=12
 option noinit
-save {' '.join(saves)}
 {control}
 .endc
 .end
 """
 
 
-def run2_deck(header, netlist, vdd, code):
-    sources = "\n".join(f"vcode{bit} code{bit} 0 dc {vdd if (RESET_CODE >> bit) & 1 else 0}"
-                        for bit in range(6))
+def op_nodes(run, name):
+    """Node voltages of an operating point from a deck's 'print all': every
+    named node, leaving out branch currents and the devices' internal nodes,
+    whose names hold '#'."""
+    path = run / name
+    if not path.exists():
+        raise BenchError(f"{path} is missing: the deck printed no node voltages")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        name, sep, value = line.partition(" = ")
+        if not sep:
+            raise BenchError(f"{path}: unparsed line '{line}'")
+        if "#" not in name:
+            nodes[name.strip()] = float(value)
+    if not nodes:
+        raise BenchError(f"{path}: no node voltages")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    items = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+    return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def code_sources(vdd, code):
+    return "\n".join(f"vcode{bit} code{bit} 0 dc {vdd if (code >> bit) & 1 else 0}"
+                     for bit in range(6))
+
+
+def run2_deck(header, netlist, vdd, code, nodes):
+    sources = code_sources(vdd, RESET_CODE)
     alter = "\n".join(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}"
                       for bit in range(6))
-    return deck_head("chip run 2: AC and noise at a held code", header, netlist, vdd) + f"""
+    return deck_head("chip run 2: AC at the reset code and at a held code", header, netlist,
+                     vdd) + f"""
 * ------------------------------------------------------------------------------
 * Signal through 1 kohm a side, code held by static sources
 * ------------------------------------------------------------------------------
@@ -292,6 +328,12 @@ vsign sign 0 dc {VCM} ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
 {sources}
+
+* Every operating point here starts from run 1's at the reset code. From no
+* start the solver can land in a second DC state with the ladder's nodes near
+* vdd, which the supply ramp of run 1 never reaches (doc/notes/second_dc_state.md).
+* The held code's operating point is printed for run 3.
+{nodeset_lines(nodes)}
 
 .options sparse
 .control
@@ -307,9 +349,38 @@ wrdata ac_reset.dat gain
 ac dec 100 1k 30meg
 let gain = db(v(outp) - v(outn))
 wrdata ac_code.dat gain
+op
+set width=1000
+print all > {HELD_NODES}
+.endc
+.end
+"""
+
+
+def run3_deck(header, netlist, vdd, code, nodes):
+    """Noise at the held code, in a process of its own whose only operating
+    point starts from run 2's at that code: within one process the noise
+    analysis's operating point fell into the second DC state at sf -40 C 1.62 V
+    where the AC's did not (doc/notes/second_dc_state.md)."""
+    return deck_head("chip run 3: noise at a held code", header, netlist, vdd) + f"""
+* ------------------------------------------------------------------------------
+* Signal source as in run 2, code held by static sources
+* ------------------------------------------------------------------------------
+vsigp sigp 0 dc {VCM} ac 0.5
+vsign sign 0 dc {VCM} ac -0.5
+rsigp sigp inp 1k
+rsign sign inn 1k
+{code_sources(vdd, code)}
+
+{nodeset_lines(nodes)}
+
+.options sparse
+.control
+set wr_singlescale
+set numdgt=12
 noise v(outp, outn) vsigp dec 50 1k 10meg
 setplot previous
-wrdata noise_code.dat onoise_spectrum
+wrdata noise_code.dat onoise_spectrum inoise_spectrum
 .endc
 .end
 """
@@ -476,7 +547,7 @@ def run1_figures(run, vdd):
 # ------------------------------------------------------------------------------
 # Run 2 figures
 # ------------------------------------------------------------------------------
-def run2_figures(run):
+def run2_figures(run, tone_gain_db):
     figures = {}
     code = measure.read_wrdata(run / "ac_code.dat")
     reset = measure.read_wrdata(run / "ac_reset.dat")
@@ -486,8 +557,21 @@ def run2_figures(run):
     figures["ripple_db"] = measure.ripple_db(f, gain)
     figures["atten_db"] = measure.atten_db(f, gain)
     figures["notch_mhz"] = measure.notch_hz(f, gain) / 1e6
-    noise = measure.read_wrdata(run / "noise_code.dat")
+    noise = measure.read_wrdata(run / "noise_code.dat", kinds="rr")
     figures["noise_uvrms"] = measure.noise_uvrms(noise.scale, noise.vectors[0])
+
+    # The AC at the held code must be about the state that run 1's tone went
+    # through, and the noise about the AC's: a run in the second DC state
+    # shows a gain some 40 dB lower.
+    ac_100k = float(np.interp(TONE_HZ, f, gain))
+    if abs(ac_100k - tone_gain_db) > SAME_STATE_DB:
+        raise BenchError(f"AC gain at the held code {ac_100k:.2f} dB at {TONE_HZ:g} Hz against "
+                         f"the tone's {tone_gain_db:.2f} dB: another operating point")
+    noise_gain_db = 20 * np.log10(noise.vectors[0][0] / noise.vectors[1][0])
+    ac_low = float(np.interp(noise.scale[0], f, gain))
+    if abs(noise_gain_db - ac_low) > SAME_STATE_DB:
+        raise BenchError(f"noise run's gain {noise_gain_db:.2f} dB at {noise.scale[0]:g} Hz "
+                         f"against the AC's {ac_low:.2f} dB: another operating point")
     return figures
 
 
@@ -519,12 +603,15 @@ def main():
     offset1 = ngspice(run, "run1_op", run1_deck(header, netlist, vdd, "op"))
     ngspice(run, "run1", run1_deck(header, netlist, vdd, "tran"), offset=False)
     figures = run1_figures(run, vdd)
-    offset2 = ngspice(run, "run2", run2_deck(header, netlist, vdd, figures["code"]))
+    offset2 = ngspice(run, "run2", run2_deck(header, netlist, vdd, figures["code"],
+                                             op_nodes(run, RESET_NODES)))
+    ngspice(run, "run3", run3_deck(header, netlist, vdd, figures["code"],
+                                   op_nodes(run, HELD_NODES)), offset=False)
     if abs(offset1 - offset2) > OFFSET_MATCH_V:
         raise BenchError(f"offsets {offset1:.3e} and {offset2:.3e} V differ: "
                          "the runs drew different mismatch")
     figures["offset_mv"] = offset1 * 1e3
-    figures.update(run2_figures(run))
+    figures.update(run2_figures(run, figures["gain_db"]))
     print("note: noise_uvrms is from .noise with the clock stopped, an estimate "
           "for a clocked circuit")
     measure.print_figures(figures)

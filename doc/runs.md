@@ -360,3 +360,33 @@ still misses the 0.20 V junction row (228 mV at cold_high, the largest over the 
 None of the four attempts met all four rows together with the locked THD row,
 and the kept OTA keeps THD. The four rows stay
 in signoff/pending as unmet with the kept OTA's figures.
+
+## 12. CPU time of one chip run
+
+python3 benches/chip.py --corner tt --temp 27 --vdd 1.8 (make sim at
+typical) under /usr/bin/time, each in a clone of the commit named, on
+2026-12-24. The baseline and attempts 2 and 3 ran beside two other ngspice
+runs, attempt 4 beside one. CPU time is the user time of the whole bench
+(three ngspice processes: run1_op, run1, run2).
+
+| Attempt | commit | OTA instances / DAC instances | CPU (s) | wall | code, fc_error (%), THD (dB) |
+|---|---|---|---|---|---|
+| baseline | fd68375 | 88 / 249 | 697 | 11:44 | 20, +0.201255, -45.2704 |
+| 1: KLU solver | d7e4e8d | 88 / 249 | 1270 | 21:16 | 20, +0.201, not read |
+| 2: largest time step 40 ns instead of 20 ns | fd68375 | 88 / 249 | 636 | 10:44 | 20, +0.201255, -45.2713 |
+| 3: Magic's own merge (ext2spice merge conservative) | fd68375 | 26 / 249 | 344 | 5:48 | 20, +0.192142, -45.2705 |
+| 4, kept: scripts/merge_parallel.py and the DAC's arrays as mult = N | 5bbafc3 | 26 / 39 | 211 | 3:33 | 20, +0.201255, -45.2704 |
+
+Attempt 1 ran in the session of 2026-12-24 before 21:00 (doc/notes/klu_solver.md).
+The extracted OTA had 88 device instances for 21 in its schematic: each
+wide device is drawn as two to eight fingers, and the dummies are devices of
+their own. Magic's own merge (attempt 3) writes one finger's junction area
+and perimeter times M, which is up to 20% off on an output node, and moved
+the cut-off by 0.009%. The kept script sums each net's junctions over the
+fingers, and gives every figure of the baseline to the digits printed, at
+less than a third of its CPU time. Each merged device and each DAC array
+also carries mult = N, which the kit's mismatch expressions read, so that its
+spread is that of N independent fingers together; the mismatch draws are
+not the same numbers as before, because fewer devices draw them. At 211 s
+the chip run at typical meets the 6 CPU-minutes that the issue asks; the
+colder corners take longer (Sec. 9 and the CI run give their times).
