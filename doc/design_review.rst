@@ -57,7 +57,8 @@ benches/chip.py on the schematic at the stated corner, run outside sign-off.
      - A DAC of 20 + code pins slow-hot, high-MIM corners at code 63.
      - major
      - I_u (19 + code), reset code 20, range 0.70 to 1.45 of the nominal Gm.
-     - chip code at each corner (signoff run). The crossings are not run yet.
+     - chip code at each corner (signoff run); make crossings (doc/runs.md
+       Sec. 9): codes 8 to 33 at the 11 crossings with figures, none at 63.
    * - R5
      - A strobe from the logic lands a few ns off the end of phi2.
      - major
@@ -209,7 +210,8 @@ said otherwise; doc/runs.md gives the runs behind them.
        replica_junction at 0.25 V. Each replica OTA now sees 125 mV.
      - replica_junction and junction rows at five corners (signoff run). The
        replica row fails at cold_high, 0.262 V against 0.25 V (doc/runs.md
-       Sec. 8), and stays in signoff/pending.
+       Sec. 8), and at the sf -40 C crossings, 0.253 and 0.262 V (Sec. 9),
+       and stays in signoff/pending; four sizing attempts are in Sec. 11.
    * - L5
      - The DAC's LSB reached 2.3% of Gm at the cold, low-MIM codes.
      - major
@@ -218,7 +220,9 @@ said otherwise; doc/runs.md gives the runs behind them.
        below code 21), and a base of 30 units was tried: it holds 1.5% from
        code 10 up but leaves no span for the cold, low-MIM crossing, and six
        binary bits with this top give at least 2.0% there (doc/runs.md
-       Sec. 7).
+       Sec. 7). Bases of 26 and 23 units were tried as well (Sec. 7): the
+       first leaves too little Gm below that crossing, the second about 1.6%
+       at fast_hot.
      - signoff/pending (dac_lsb).
    * - L6
      - idd_ma counted the bench's load OTA.
@@ -241,5 +245,10 @@ said otherwise; doc/runs.md gives the runs behind them.
      - Five corners raise the CI time.
      - minor
      - Faults on the OTA bench and on LVS, which take seconds; the chip
-       transient stops at 76 us.
-     - CI time recorded in the README.
+       transient stops at 76 us. Merging the extraction's parallel fingers and
+       writing the DAC's arrays as mult = N took one chip run at typical from
+       697 to 211 CPU-seconds with the same figures, but changes every seed's
+       mismatch draws, and was reverted until the node common mode is fixed
+       (doc/runs.md Sec. 12).
+     - CI time recorded in the README; chip_cpu_time and ci_time in
+       signoff/pending while either misses.

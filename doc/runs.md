@@ -83,10 +83,18 @@ high MIM, against 10% asked, and the pair keeps 50 mV of margin only up to code
 in signoff/pending. The margin deck was changed from 250 mV to 125 mV of input
 between A4 and A5, because each of the two replica OTAs now sees 125 mV.
 
-| Corner (A6, make margin) | margin code 20 (mV) | margin code 63 (mV) | 50 mV up to code |
+The table below is make margin on the OTA schematic at commit 60d1c92 (the
+kept A6 sizes), run at 00:13 on 2026-12-25. The forward bias is the pair's
+source (the tail) less the lower of its two wells over the inputs of the
+margin deck, at the codes named and the largest over all codes.
+
+| Corner (A6, make margin) | margin code 20 / 45 / 63 (mV) | 50 mV up to code | forward bias code 18 / 32 / largest (mV) |
 |---|---|---|---|
-| typical | 360 | 216 | 63 |
-| hot_low | 124 | -49 | 37 |
+| typical | 359.9 / 272.8 / 215.6 | 63 | 60.0 / 84.5 / 128.7 |
+| slow_cold | 464.8 / 397.2 / 354.3 | 63 | 152.4 / 171.8 / 206.4 |
+| fast_hot | 259.8 / 156.6 / 88.5 | 63 | -30.0 / -1.5 / 51.0 |
+| hot_low | 123.7 / 18.6 / -49.2 | 37 | -109.0 / -79.3 / -21.9 |
+| cold_high | 591.8 / 525.6 / 483.5 | 63 | 228.4 / 248.1 / 283.7 |
 
 ## 5. Gm mismatch by device group (lone OTA, typical)
 
@@ -274,50 +282,95 @@ trial codes plus a rise of both tails by about 7 mV that lasts some
 corner over the tone (junction_fwd_v). At the other four corners the replica
 figure is 0.004 V (hot_low) to 0.190 V (slow_cold), from the same CI run.
 
-## 9. Crossings (make crossings, stopped after five)
+## 9. Crossings (make crossings)
 
-make crossings on the circuit of commit d7e4e8d (extracted OTA), one run at a
-time, started at 16:49 on 2026-12-24 beside other runs, and stopped during
-the sixth crossing when the session ran out of time. Each run took 22 to 43
-minutes here. The other eight crossings were not run.
+make crossings on commit 60d1c92, one run at a time, started at 00:04 on
+2026-12-25 and finished at 00:54, each run taking 181 to 255 s with nothing
+else of size running. That commit simulated the extracted OTA with its
+parallel fingers merged (Sec. 12, attempt 4), which was reverted afterwards
+for its mismatch draws. Without mismatch the merged and the landed netlists
+gave the same figures to the digits printed at typical (Sec. 12) and at the
+four crossings that were also run on the landed netlist (last paragraph), so
+the table stands for the landed circuit. All 13 crossings ran; 11 printed
+every figure and two stopped at the start-up check. The last column counts strobes whose decision disagreed
+with the sign of a hold voltage larger than 1 mV.
 
-| Crossing | code | fc_error (%) | at code 20 (%) | ripple (dB) | atten (dB) | gain (dB) | THD (dB) | junction / replica (V) | noise (uV) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss 85 C 1.62 V, high MIM | bench stopped: VL common mode 21.4 mV from vcm at reset release | | | | | | | | |
-| ff -40 C 1.98 V, low MIM | 8 | -2.57 | +27.79 | 0.83 | 40.0 | -6.63 | -41.95 | 0.047 / 0.100 | 114 |
-| ff 85 C 1.62 V, low MIM | 20 | -0.94 | -0.94 | 0.67 | 40.0 | -6.59 | -46.56 | -0.015 / 0.019 | 134 |
-| fs -40 C 1.62 V, typical MIM | 17 | -0.73 | +5.23 | 0.57 | 39.9 | -6.69 | -43.21 | -0.010 / 0.024 | 105 |
-| fs -40 C 1.98 V, typical MIM | 14 | -0.76 | +12.14 | 0.64 | 39.9 | -6.62 | -43.30 | -0.009 / 0.033 | 107 |
-| fs 85 C 1.62 V, typical MIM | stopped unfinished | | | | | | | | |
+| Crossing | code | fc_error (%) | at code 20 (%) | ripple (dB) | atten (dB) | gain (dB) | THD (dB) | junction / replica (V) | noise (uV) | idd (mA) | wrong decisions |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 85 C 1.62 V, high MIM | stopped at the start-up check: VL common mode 21.4 mV from vcm at reset release | | | | | | | | | | |
+| ff -40 C 1.98 V, low MIM | 8 | -2.57 | +27.79 | 0.83 | 40.0 | -6.63 | -41.95 | 0.047 / 0.100 | 114 | 0.67 | 0 |
+| ff 85 C 1.62 V, low MIM | 20 | -0.94 | -0.94 | 0.67 | 40.0 | -6.59 | -46.56 | -0.015 / 0.019 | 134 | 0.94 | 0 |
+| fs -40 C 1.62 V, typical MIM | 17 | -0.73 | +5.23 | 0.57 | 39.9 | -6.69 | -43.21 | -0.010 / 0.024 | 105 | 0.81 | 0 |
+| fs -40 C 1.98 V, typical MIM | 14 | -0.76 | +12.14 | 0.64 | 39.9 | -6.62 | -43.30 | -0.009 / 0.033 | 107 | 0.80 | 0 |
+| fs 85 C 1.62 V, typical MIM | 32 | +1.80 | -14.41 | 0.51 | 39.9 | -6.71 | -46.19 | -0.052 / -0.012 | 123 | 1.16 | 0 |
+| fs 85 C 1.98 V, typical MIM | stopped at the start-up check: VL common mode 20.5 mV from vcm at reset release | | | | | | | | | | |
+| sf -40 C 1.62 V, typical MIM | 15 | -2.40 | +7.84 | 0.74 | 40.0 | -6.67 | -41.94 | 0.222 / 0.253 | 110 | 0.77 | 0 |
+| sf -40 C 1.98 V, typical MIM | 13 | -0.70 | +14.67 | 0.59 | 40.0 | -6.59 | -42.12 | 0.226 / 0.262 | 110 | 0.79 | 0 |
+| sf 85 C 1.62 V, typical MIM | 26 | -1.37 | -10.67 | 0.67 | 39.9 | -6.60 | -46.95 | 0.163 / 0.187 | 130 | 1.05 | 0 |
+| sf 85 C 1.98 V, typical MIM | 24 | +1.06 | -5.66 | 0.66 | 40.1 | -6.41 | -47.25 | 0.167 / 0.189 | 132 | 1.05 | 0 |
+| ss -40 C 1.62 V, low MIM | 9 | -1.29 | +25.50 | 0.74 | 39.9 | -6.73 | -41.34 | 0.145 / 0.189 | 114 | 0.63 | 0 |
+| ff 85 C 1.98 V, high MIM | 33 | +1.19 | -17.55 | 0.63 | 40.1 | -6.37 | -47.47 | 0.022 / 0.054 | 123 | 1.27 | 1 |
 
-The four crossings that finished meet every row the chip bench prints, and
-none flagged cal_fail. At ss, 85 C, 1.62 V with high MIM the node common mode
-is static, not slow: read from the run's wave file, VL sits 21.4 mV above vcm
-through reset and 35 mV above it once the code has risen, and V1 17.8 and
-31 mV. That is outside the 20 mV band that defines the start-up row, so the
-crossing misses that row, and the bench stops before printing the rest. It is
-the common-mode error of the lvt mirror and the loads (Sec. 4), which grows
-with the tail current and so with the code.
+Against the locked rows, the 11 crossings with figures meet every one: the
+cut-off within 4% (-2.57 to +1.80%), gain, ripple, attenuation (at least 30 dB),
+THD (-41.34 dB at worst against -40 dB), the ladder's junction (0.226 V at
+worst against 0.25 V), noise and supply current, and no run flagged cal_fail.
+They miss the project's replica-junction row at sf -40 C at both supply ends
+(0.253 and 0.262 V against 0.25 V), as cold_high does, and the stretch rows:
+the cut-off within 2% at ff -40 C 1.98 V low MIM (-2.57%) and sf -40 C 1.62 V
+(-2.40%), and THD below -50 dB at every crossing.
 
-## 10. Mismatch over 30 seeds (make mismatch SAMPLES=30, stopped after 23)
+Two crossings stop at the start-up check, both hot: ss 85 C 1.62 V with high
+MIM (VL's common mode 21.4 mV from vcm at reset release) and fs 85 C 1.98 V
+(20.5 mV). The common mode there is static, not slow: it is the common-mode
+error of the lvt mirror and the loads (Sec. 4, doc/notes/node_cm_hot_slow.md),
+just over the 20 mV band that defines start-up, and the bench prints nothing
+after that check. No attempt on it has been made yet; both crossings stay
+listed in signoff/pending.
 
-make mismatch SAMPLES=30 at typical, on the circuit of commit d7e4e8d
-(extracted OTA), started at 18:18 on 2026-12-24 and stopped at 20:33 with
-seeds 1 to 23 done but seed 22, when the session ran out of time; seeds 24 to
-30 did not start. Seeds 1 to 10 gave the same figures as the ten seeds of the
-CI run. The figures below were read from each seed's command.log, because
-make's own summary needs all 30.
+At ff 85 C 1.98 V with high MIM one strobe disagreed with its hold voltage;
+both passes still ended at code 33. At sf -40 C 1.62 V the first run of this
+crossing (on commit b7d85ae, before the bench change of commit 60d1c92)
+stopped because run 2's AC fell into a second DC state of the ladder
+(doc/notes/second_dc_state.md); the run above is after the fix.
 
-| Seeds | runs with figures | calibrated: mean / sd / rms / worst (%) | at code 20: mean / sd / rms / worst (%) |
-|---|---|---|---|
-| 1 to 23, without 12 and 22 | 21 | +0.86 / 1.09 / 1.37 / +2.77 | -0.18 / 1.80 / 1.77 / -3.42 |
+An earlier, partial run of make crossings on the circuit of commit d7e4e8d with
+the unmerged extraction (started at 16:49 on 2026-12-24 beside other runs and
+stopped after five crossings) gave the same figures, to the digits printed,
+at the four crossings it finished (ff -40 C 1.98 V, ff 85 C 1.62 V, fs -40 C
+1.62 V and 1.98 V), and the same start-up stop at ss 85 C 1.62 V.
 
-All 21 seeds with figures lie within 4% (worst +2.77%, seed 1), against
-the aim of 0.8% rms, which is missed (1.37%). Calibrated, the mean is +0.86%
-against +0.20% for the run without mismatch, and the spread narrows from
-1.80% at code 20 to 1.09%. Seed 12 stopped at the start-up check: VL's common mode
-was 21.6 mV from vcm at reset release, so with local mismatch the node common
-mode also leaves the 20 mV band at typical.
+## 10. Mismatch over 30 seeds (make mismatch SAMPLES=30)
+
+Two runs, neither on exactly the landed netlist with all 30 seeds.
+
+Run A: make mismatch SAMPLES=30 at typical on commit 60d1c92, whose extraction
+had its parallel fingers merged (Sec. 12, attempt 4, since reverted), started
+at 00:54 and finished at 01:12 on 2026-12-25, eight runs at a time. The merged
+netlist has the same circuit and the same spread per device, but its devices
+draw other numbers from the same seeds (Sec. 12), so seed K here is not seed K
+of the landed netlist. The summary is make's own (benches/samples.py).
+
+Run B: the same command on the circuit of commit d7e4e8d with the unmerged
+(landed) netlist, started at 18:18 on 2026-12-24 and stopped at 20:33 when the
+session ran out of time, with seeds 1 to 23 done but 22; seeds 1 to 10 gave the
+same figures as the ten seeds of the CI run. Its figures were read from each
+seed's command.log.
+
+| Run | seeds with figures | calibrated: mean / sd / rms / worst (%) | at code 20: mean / sd / rms / worst (%) | stopped at the start-up check |
+|---|---|---|---|---|
+| A, merged netlist | 28 of 30 | +0.90 / 1.14 / 1.43 / +3.89 (seed 29) | -0.84 / 1.52 / 1.71 / -4.18 (seed 5) | seeds 2 (VL 23.4 mV) and 17 (outputs 27.1 mV) |
+| B, landed netlist | 21 of the 22 run | +0.86 / 1.09 / 1.37 / +2.77 (seed 1) | -0.18 / 1.80 / 1.77 / -3.42 | seed 12 (VL 21.6 mV) |
+
+Every seed with figures lies within 4% after calibration in both runs, and
+the rms, 1.37 to 1.43%, misses the 0.8% aimed at. Calibration narrows the
+spread from about 1.5 to 1.8% at code 20 to about 1.1%, and leaves a mean of
+about +0.9% against +0.20% without mismatch: the local mismatch between the
+replica and the ladder, which the search cannot see (Sec. 5). Two of 30 seeds
+in run A and one of the 22 run in B stop at the start-up check, because with local
+mismatch the static node common mode at typical leaves the 20 mV band (doc/notes/node_cm_hot_slow.md),
+as at the two hot crossings of Sec. 9. A 30-seed run on the landed netlist
+was not finished; mismatch_30 stays in signoff/pending.
 
 ## 11. Junction, pair margin and top Gm (three-way trade on the OTA)
 
@@ -375,18 +428,27 @@ runs, attempt 4 beside one. CPU time is the user time of the whole bench
 | 1: KLU solver | d7e4e8d | 88 / 249 | 1270 | 21:16 | 20, +0.201, not read |
 | 2: largest time step 40 ns instead of 20 ns | fd68375 | 88 / 249 | 636 | 10:44 | 20, +0.201255, -45.2713 |
 | 3: Magic's own merge (ext2spice merge conservative) | fd68375 | 26 / 249 | 344 | 5:48 | 20, +0.192142, -45.2705 |
-| 4, kept: scripts/merge_parallel.py and the DAC's arrays as mult = N | 5bbafc3 | 26 / 39 | 211 | 3:33 | 20, +0.201255, -45.2704 |
+| 4, not kept: scripts/merge_parallel.py and the DAC's arrays as mult = N | 5bbafc3 | 26 / 39 | 211 | 3:33 | 20, +0.201255, -45.2704 |
 
 Attempt 1 ran in the session of 2026-12-24 before 21:00 (doc/notes/klu_solver.md).
-The extracted OTA had 88 device instances for 21 in its schematic: each
+The extracted OTA has 88 device instances for 21 in its schematic: each
 wide device is drawn as two to eight fingers, and the dummies are devices of
 their own. Magic's own merge (attempt 3) writes one finger's junction area
 and perimeter times M, which is up to 20% off on an output node, and moved
-the cut-off by 0.009%. The kept script sums each net's junctions over the
-fingers, and gives every figure of the baseline to the digits printed, at
-less than a third of its CPU time. Each merged device and each DAC array
-also carries mult = N, which the kit's mismatch expressions read, so that its
-spread is that of N independent fingers together; the mismatch draws are
-not the same numbers as before, because fewer devices draw them. At 211 s
-the chip run at typical meets the 6 CPU-minutes that the issue asks; the
-colder corners take longer (Sec. 9 and the CI run give their times).
+the cut-off by 0.009%. Attempt 4 merged each set of parallel fingers with a
+short script in make pex that summed each net's junctions over the fingers,
+and wrote the bias DAC's unit arrays as single instances of mult = N. It gave
+every figure of the baseline to the digits printed, at less than a third of
+its CPU time, and the 13 crossings ran on it in 181 to 255 s each (Sec. 9).
+
+Attempt 4 was not kept, and commit 5bbafc3 was reverted. Each merged device
+carries mult = N, which the kit's mismatch expressions read, so its spread is
+that of N independent fingers together, but fewer devices draw the fixed
+seeds, so every seed gives other numbers. On the merged netlist the 30-seed
+run (Sec. 10) had seeds 2 and 17 stop at the start-up check, and seed 2 is one
+of the ten seeds of the fc_error_mismatch row, which the unmerged netlist met
+in the CI run of commit d7e4e8d. That row would then fail. The node common
+mode, just over the 20 mV band, is the cause (Sec. 9, doc/notes/node_cm_hot_slow.md),
+and the merge waits for its fix, after which all seeds are judged again in
+any case. One chip run on the landed netlist stays at about 12 CPU-minutes at
+typical (697 s in the baseline above), against the 6 asked.
