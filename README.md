@@ -35,9 +35,13 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit d7e4e8d on
-2026-12-24 (.ci/run with an empty HOME, 70 minutes on this 8-core machine, of
-which `signoff run signoff/filter.toml` took 4789 s). It ended SIGNOFF PASS ota
+Every figure below is from the clean-clone CI run of commit 4af649e on
+2026-12-25 (.ci/run with an empty HOME, started at 01:13 and done in 30 minutes
+37 seconds on this 8-core machine with nothing else running, of which the
+spec group of `signoff run signoff/filter.toml` took 1813 s). The circuit is
+that of commit d7e4e8d, whose CI run of 2026-12-24 gave the same figures but
+the cold_high noise (105 uV there, 106 uV here, now that the noise runs in a
+process of its own) and took 70 minutes. It ended SIGNOFF PASS ota
 and SIGNOFF OPEN filter: every built row of the specification passed at the
 five locked corners, the project's replica-junction row failed at cold_high,
 and all that failed is listed in signoff/pending. The chip
@@ -56,7 +60,7 @@ its Magic layout and every other cell from its schematic; the layout check
 | attenuation from 2.71 MHz (dB) | 40.0 | 39.8 | 40.1 | 39.8 | 40.0 |
 | notch (MHz) | 3.11 | 3.09 | 3.06 | 3.25 | 3.08 |
 | THD (dB) | -45.3 | -42.9 | -46.7 | -45.3 | -42.7 |
-| output noise (uV rms, clock stopped) | 120 | 103 | 138 | 115 | 105 |
+| output noise (uV rms, clock stopped) | 120 | 103 | 138 | 115 | 106 |
 | supply current (mA) | 0.93 | 0.85 | 0.91 | 1.43 | 0.90 |
 | start-up (us) | 0.41 | 0.79 | 0.17 | 0.30 | 0.72 |
 | search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
@@ -78,13 +82,21 @@ row at cold_high (0.262 V against 0.25 V), the stretch rows (the cut-off
 within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at every
 corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at hot_low), the
 DAC step at the calibrated code (up to 1.62% against 1.5%, doc/runs.md,
-Sec. 7), the pair's saturation margin at hot_low, the model, the search
-logic's OpenROAD flow, the datasheet and two planted faults. Outside CI, five
-of the 13 crossings were run (four met every printed row; ss 85 C 1.62 V
-with high MIM left the node common mode 21 to 35 mV from vcm, outside the
-start-up band), and the 30-seed mismatch run was stopped with 22 seeds finished (1 to 23 but
-22): 21 gave figures, all within 4%, with 1.37% rms, and seed 12 stopped at the
-start-up check (doc/runs.md, Sec. 9 and 10).
+Sec. 7), the pair's saturation margin at hot_low, the 0.20 V junction target
+of the five-corner plan, the CPU time of one chip run (about 12 minutes
+against 6) and of CI (30 minutes 37 seconds against 30), the model, the search logic's OpenROAD flow, the
+datasheet and two planted faults. Each unmet row has its recorded attempts in
+doc/runs.md (Sec. 7, 11 and 12).
+
+Outside CI, all 13 crossings were run by make crossings on commit 60d1c92
+(doc/runs.md, Sec. 9): 11 meet every locked row, with the cut-off from -2.57
+to +1.80% and THD at -41.34 dB at worst, and miss the replica-junction row at
+sf -40 C (0.253 and 0.262 V); ss 85 C 1.62 V with high MIM and fs 85 C 1.98 V
+stop at the start-up check, with the node common mode 21.4 and 20.5 mV from
+vcm against a 20 mV band. No 30-seed mismatch run has finished on the landed
+netlist: on an equivalent netlist with other draws per seed, 28 of 30 seeds
+gave figures, all within 4% (worst +3.89%, 1.43% rms against the 0.8% aimed
+at), and two stopped at the same start-up check (doc/runs.md, Sec. 10).
 
 ## 3. Using it
 
@@ -117,7 +129,7 @@ listed in signoff/pending, which CI prints.
 | Document | Content |
 |---|---|
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
-| doc/runs.md | runs outside CI: the OTA attempts, the per-group mismatch run, the temperature drift |
+| doc/runs.md | runs outside CI: the OTA attempts, the per-group mismatch run, the temperature drift, the DAC step, the crossings, the 30-seed runs and the chip run's CPU time |
 | doc/layout.md | the OTA's floorplan, its extraction and how the well is counted once |
 | doc/notes/ | design failures met on the way, with cause and fix |
 | signoff/pending | rows not met and parts not built yet |

@@ -452,3 +452,9 @@ mode, just over the 20 mV band, is the cause (Sec. 9, doc/notes/node_cm_hot_slow
 and the merge waits for its fix, after which all seeds are judged again in
 any case. One chip run on the landed netlist stays at about 12 CPU-minutes at
 typical (697 s in the baseline above), against the 6 asked.
+
+The whole of CI, .ci/run on a clean clone of commit 4af649e with an empty
+HOME and nothing else running, took 30 minutes 37 seconds on 8 cores on
+2026-12-25 (01:13 to 01:44), of which the spec group of signoff/filter.toml,
+with its 15 chip runs eight at a time, took 1813 s. The run of commit d7e4e8d
+on 2026-12-24 took 70 minutes beside other runs.
