@@ -325,8 +325,8 @@ MIM (VL's common mode 21.4 mV from vcm at reset release) and fs 85 C 1.98 V
 (20.5 mV). The common mode there is static, not slow: it is the common-mode
 error of the lvt mirror and the loads (Sec. 4, doc/notes/node_cm_hot_slow.md),
 just over the 20 mV band that defines start-up, and the bench prints nothing
-after that check. No attempt on it has been made yet; both crossings stay
-listed in signoff/pending.
+after that check. Three attempts on it are in Sec. 13, none kept; both
+crossings stay listed in signoff/pending.
 
 At ff 85 C 1.98 V with high MIM one strobe disagreed with its hold voltage;
 both passes still ended at code 33. At sf -40 C 1.62 V the first run of this
@@ -458,3 +458,45 @@ HOME and nothing else running, took 30 minutes 37 seconds on 8 cores on
 2026-12-25 (01:13 to 01:44), of which the spec group of signoff/filter.toml,
 with its 15 chip runs eight at a time, took 1813 s. The run of commit d7e4e8d
 on 2026-12-24 took 70 minutes beside other runs.
+
+## 13. Node common mode at the hot crossings (three attempts)
+
+The two hot crossings of Sec. 9 and some mismatch seeds (Sec. 10) stop because
+a ladder node's static common mode lies just over 20 mV from vcm at reset
+release. The attempts below were judged on a short deck outside the
+repository, a copy of benches/cmfb.sp's ladder without its loop breakers:
+filter_core with the load OTA, biased by the bias DAC at code 20, whose
+operating point gives the common mode of V1, VL and the outputs less vcm.
+It ran through scripts/run_deck.sh on commit ccb159e at 01:52 to 02:08 on
+2026-12-25, beside the 30-seed run. With the extracted OTA it gives VL at
++21.3 mV at ss 85 C 1.62 V high MIM and +20.2 mV at fs 85 C 1.98 V, against
+21.4 and 20.5 mV at reset release in the chip bench; the attempts changed a
+copy of the OTA schematic's netlist, so their baseline is the schematic's.
+The OTA figures are benches/ota.sp at typical and benches/ota_margin.sp at
+hot_low, on the same copies.
+
+| OTA | V1 / VL / out, least over nine corners (mV) | V1 / VL / out, largest (mV) | all nodes, span (mV) | DC gain, typical (dB) | hot_low: margin at code 45 (mV); 50 mV up to code |
+|---|---|---|---|---|---|
+| extracted, kept | -18.2 / -13.9 / -18.2 (ff -40 C 1.98 V) | 17.4 / 21.3 / 17.6 (ss 85 C 1.62 V) | 39.5 | not run | not run |
+| schematic, kept | -17.1 / -12.3 / -17.4 (sf -40 C 1.62 V) | 21.6 / 25.6 / 21.7 (fs 85 C 1.98 V) | 43.0 | 31.9 | 18.6; 37 |
+| 1: CMFB triodes L 2.5 to 3.5 um | 0.7 / 5.2 / 0.8 | 30.9 / 34.4 / 31.0 | 33.7 | 33.3 | -48.1; 26 |
+| 2: mirrors 48/1 to 96/2 | -3.9 / 1.1 / -3.9 (one corner in the second state) | 29.8 / 33.9 / 30.0 | 37.7 | 33.2 | 43.8; 43 |
+| 3: attempts 1 and 2, loads 68.6 to 67.2 um | -9.7 / -5.3 / -9.7 (one corner in the second state) | 16.6 / 20.1 / 16.6 | 29.8 | 34.6 | -25.0; 30 |
+
+The nine corners were tt 27 C 1.8 V; ss 85 C 1.62 V high MIM; fs 85 C 1.98 V;
+fs 85 C 1.62 V high; ff 85 C 1.98 V low; ss -40 C 1.62 V high; sf -40 C
+1.98 V high; sf -40 C 1.62 V; ff -40 C 1.98 V low. In attempts 2 and 3 the
+operating point at sf -40 C 1.62 V came out in the second DC state of the
+ladder (nodes 370 to 405 mV above vcm, doc/notes/second_dc_state.md), which is
+left out of their columns. Gm at typical moved by less than 2% in every
+attempt, and the large-signal ratio by less than 0.002.
+
+The common mode runs from about -18 mV cold to +21 to +26 mV hot, and VL sits
+4 to 5 mV above V1 and the outputs at every corner, having no gneg cell. A
+longer triode raises the CMFB's gain and narrows the span by a fifth, but its
+larger drop lifts the mirror and takes the pair's margin at hot_low; the
+longer mirror gives margin back and gain, but also lets the solver find the
+second state. None of the three brings the span within the 40 mV band less
+the few mV that local mismatch adds, with the pair margin kept, so no change
+was made to the circuit. The crossings row stays in signoff/pending with the
+figures of Sec. 9.

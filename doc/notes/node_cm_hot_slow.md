@@ -14,6 +14,11 @@ error grows with the tail current, so with the code, and local mismatch moves
 it by some mV a node. VL has no gneg cell.
 
 ## Fix
-None yet. Both cases are listed in signoff/pending (crossings, mismatch_30).
-The next step is more CMFB gain or a mirror whose output Vds follows its
-diode, judged at ss 85 C and over the seeds.
+None kept. Three attempts on the OTA (doc/runs.md, Sec. 13) narrowed the
+node common mode's span over nine corners from 43 mV to 30 mV at best: longer
+CMFB triodes raise the loop's gain but lift the mirror and take the pair's
+margin at hot_low, and longer mirrors give that margin back but let the
+solver find the ladder's second DC state. The cases stay listed in
+signoff/pending (crossings, mismatch_30). The next step is a CMFB with more
+gain per volt of headroom, judged at ss 85 C, fs 85 C 1.98 V and over the
+seeds.
