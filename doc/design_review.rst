@@ -199,9 +199,10 @@ said otherwise; doc/runs.md gives the runs behind them.
        from 64/1 to 128/2 and the mirror to 48/1 lvt, taking the OTA's own
        spread from 0.83% to 0.39%, and the replica averages two OTAs.
      - fc_error_mismatch, 10 fixed seeds (signoff run); doc/runs.md Sec. 5.
-       The 30-seed run stopped with 22 seeds finished (doc/runs.md Sec. 10): 21 with
-       figures, all within 4%, 1.37% rms against the 0.8% aimed at; seed 12
-       stopped at the start-up check. Listed.
+       The 30-seed run on commit ccb159e (doc/runs.md Sec. 10): 29 seeds
+       with figures, all within 4%, 1.29% rms against the 0.8% aimed at;
+       seed 12 stopped at the start-up check (node common mode, Sec. 13).
+       Listed.
    * - L4
      - The replica's forward junction bias was never printed and was estimated
        near 0.275 V at cold_high.

@@ -93,10 +93,12 @@ Outside CI, all 13 crossings were run by make crossings on commit 60d1c92
 to +1.80% and THD at -41.34 dB at worst, and miss the replica-junction row at
 sf -40 C (0.253 and 0.262 V); ss 85 C 1.62 V with high MIM and fs 85 C 1.98 V
 stop at the start-up check, with the node common mode 21.4 and 20.5 mV from
-vcm against a 20 mV band. No 30-seed mismatch run has finished on the landed
-netlist: on an equivalent netlist with other draws per seed, 28 of 30 seeds
-gave figures, all within 4% (worst +3.89%, 1.43% rms against the 0.8% aimed
-at), and two stopped at the same start-up check (doc/runs.md, Sec. 10).
+vcm against a 20 mV band. The 30-seed mismatch run at
+typical (make mismatch SAMPLES=30 on commit ccb159e) gave figures at 29 seeds,
+all within 4% after calibration (mean +0.53%, sd 1.20%, worst +2.77%, 1.29%
+rms against the 0.8% aimed at); seed 12 stopped at the same start-up check
+(doc/runs.md, Sec. 10). Three attempts on that node common mode are in
+doc/runs.md, Sec. 13.
 
 ## 3. Using it
 

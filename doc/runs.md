@@ -342,35 +342,39 @@ at the four crossings it finished (ff -40 C 1.98 V, ff 85 C 1.62 V, fs -40 C
 
 ## 10. Mismatch over 30 seeds (make mismatch SAMPLES=30)
 
-Two runs, neither on exactly the landed netlist with all 30 seeds.
+Run C is the record: make mismatch SAMPLES=30 at typical on commit ccb159e
+(the landed netlist, extracted OTA), started at 01:51 and finished at 02:55 on
+2026-12-25, eight runs at a time, with only short decks beside it (Sec. 13).
+The summary is make's own (benches/samples.py); the rms was computed from
+the same command.log files. Seeds 1 to 23 but 22 gave, to the digits
+printed, the figures of run B, and seeds 1 to 10 those of the CI run.
 
-Run A: make mismatch SAMPLES=30 at typical on commit 60d1c92, whose extraction
-had its parallel fingers merged (Sec. 12, attempt 4, since reverted), started
-at 00:54 and finished at 01:12 on 2026-12-25, eight runs at a time. The merged
-netlist has the same circuit and the same spread per device, but its devices
-draw other numbers from the same seeds (Sec. 12), so seed K here is not seed K
-of the landed netlist. The summary is make's own (benches/samples.py).
+Run B: the same command on the circuit of commit d7e4e8d, started at 18:18 on
+2026-12-24 and stopped at 20:33 when that session ran out of time, with seeds
+1 to 23 done but 22.
 
-Run B: the same command on the circuit of commit d7e4e8d with the unmerged
-(landed) netlist, started at 18:18 on 2026-12-24 and stopped at 20:33 when the
-session ran out of time, with seeds 1 to 23 done but 22; seeds 1 to 10 gave the
-same figures as the ten seeds of the CI run. Its figures were read from each
-seed's command.log.
+Run A: the same command on commit 60d1c92, whose extraction had its parallel
+fingers merged (Sec. 12, attempt 4, since reverted), 00:54 to 01:12 on
+2026-12-25. The merged netlist is the same circuit with the same spread per
+device, but its devices draw other numbers from the same seeds, so seed K
+there is not seed K here.
 
 | Run | seeds with figures | calibrated: mean / sd / rms / worst (%) | at code 20: mean / sd / rms / worst (%) | stopped at the start-up check |
 |---|---|---|---|---|
+| C, landed netlist | 29 of 30 | +0.53 / 1.20 / 1.29 / +2.77 (seed 1) | -0.16 / 1.82 / 1.80 / -3.84 (seed 28) | seed 12 (VL 21.6 mV) |
+| B, landed netlist, stopped | 21 of the 22 run | +0.86 / 1.09 / 1.37 / +2.77 (seed 1) | -0.18 / 1.80 / 1.77 / -3.42 | seed 12 (VL 21.6 mV) |
 | A, merged netlist | 28 of 30 | +0.90 / 1.14 / 1.43 / +3.89 (seed 29) | -0.84 / 1.52 / 1.71 / -4.18 (seed 5) | seeds 2 (VL 23.4 mV) and 17 (outputs 27.1 mV) |
-| B, landed netlist | 21 of the 22 run | +0.86 / 1.09 / 1.37 / +2.77 (seed 1) | -0.18 / 1.80 / 1.77 / -3.42 | seed 12 (VL 21.6 mV) |
 
-Every seed with figures lies within 4% after calibration in both runs, and
-the rms, 1.37 to 1.43%, misses the 0.8% aimed at. Calibration narrows the
-spread from about 1.5 to 1.8% at code 20 to about 1.1%, and leaves a mean of
-about +0.9% against +0.20% without mismatch: the local mismatch between the
-replica and the ladder, which the search cannot see (Sec. 5). Two of 30 seeds
-in run A and one of the 22 run in B stop at the start-up check, because with local
-mismatch the static node common mode at typical leaves the 20 mV band (doc/notes/node_cm_hot_slow.md),
-as at the two hot crossings of Sec. 9. A 30-seed run on the landed netlist
-was not finished; mismatch_30 stays in signoff/pending.
+In run C every one of the 29 seeds with figures lies within 4% after
+calibration (worst +2.77%), and the rms, 1.29%, misses the 0.8% aimed at.
+Calibration narrows the spread from 1.82% at code 20 to 1.20%, and leaves a
+mean of +0.53% against +0.20% without mismatch: the local mismatch between
+the replica and the ladder, which the search cannot see (Sec. 5). Seed 12
+gives no figure: with local mismatch, the static node common mode at typical
+leaves the 20 mV band at reset release (doc/notes/node_cm_hot_slow.md), as at
+the two hot crossings of Sec. 9, so not every one of the 30 seeds is shown
+within 4%. Run A, with other draws, shows the same picture with two such
+seeds. mismatch_30 stays in signoff/pending.
 
 ## 11. Junction, pair margin and top Gm (three-way trade on the OTA)
 
@@ -445,7 +449,7 @@ Attempt 4 was not kept, and commit 5bbafc3 was reverted. Each merged device
 carries mult = N, which the kit's mismatch expressions read, so its spread is
 that of N independent fingers together, but fewer devices draw the fixed
 seeds, so every seed gives other numbers. On the merged netlist the 30-seed
-run (Sec. 10) had seeds 2 and 17 stop at the start-up check, and seed 2 is one
+run (Sec. 10, run A) had seeds 2 and 17 stop at the start-up check, and seed 2 is one
 of the ten seeds of the fc_error_mismatch row, which the unmerged netlist met
 in the CI run of commit d7e4e8d. That row would then fail. The node common
 mode, just over the 20 mV band, is the cause (Sec. 9, doc/notes/node_cm_hot_slow.md),
