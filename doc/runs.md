@@ -461,7 +461,10 @@ The whole of CI, .ci/run on a clean clone of commit 4af649e with an empty
 HOME and nothing else running, took 30 minutes 37 seconds on 8 cores on
 2026-12-25 (01:13 to 01:44), of which the spec group of signoff/filter.toml,
 with its 15 chip runs eight at a time, took 1813 s. The run of commit d7e4e8d
-on 2026-12-24 took 70 minutes beside other runs.
+on 2026-12-24 took 70 minutes beside other runs. A second clean-clone run, of
+commit 1d1bbba (documents and pending text changed since 4af649e), took 34
+minutes 11 seconds (03:03 to 03:37 on 2026-12-25, spec group 2024 s), exit 0,
+SIGNOFF PASS ota and SIGNOFF OPEN filter.
 
 ## 13. Node common mode at the hot crossings (three attempts)
 
