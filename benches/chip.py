@@ -294,11 +294,11 @@ def op_nodes(run, name):
         raise BenchError(f"{path} is missing: the deck printed no node voltages")
     nodes = {}
     for line in path.read_text().splitlines():
-        name, sep, value = line.partition(" = ")
+        node, sep, value = line.partition(" = ")
         if not sep:
             raise BenchError(f"{path}: unparsed line '{line}'")
-        if "#" not in name:
-            nodes[name.strip()] = float(value)
+        if "#" not in node:
+            nodes[node.strip()] = float(value)
     if not nodes:
         raise BenchError(f"{path}: no node voltages")
     return nodes
@@ -309,25 +309,31 @@ def nodeset_lines(nodes):
     return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
-def code_sources(vdd, code):
-    return "\n".join(f"vcode{bit} code{bit} 0 dc {vdd if (code >> bit) & 1 else 0}"
-                     for bit in range(6))
+def code_bits(vdd, code):
+    """Each of the six code inputs' voltage for a code: vdd for a 1, 0 for a 0."""
+    return [(bit, vdd if (code >> bit) & 1 else 0) for bit in range(6)]
+
+
+def held_code_inputs(vdd, code):
+    """Signal through 1 kohm a side, as the filter sees it in use, and the code
+    held by static sources."""
+    sources = "\n".join(f"vcode{bit} code{bit} 0 dc {level}"
+                        for bit, level in code_bits(vdd, code))
+    return f"""vsigp sigp 0 dc {VCM} ac 0.5
+vsign sign 0 dc {VCM} ac -0.5
+rsigp sigp inp 1k
+rsign sign inn 1k
+{sources}"""
 
 
 def run2_deck(header, netlist, vdd, code, nodes):
-    sources = code_sources(vdd, RESET_CODE)
-    alter = "\n".join(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}"
-                      for bit in range(6))
+    alter = "\n".join(f"alter vcode{bit} dc = {level}" for bit, level in code_bits(vdd, code))
     return deck_head("chip run 2: AC at the reset code and at a held code", header, netlist,
                      vdd) + f"""
 * ------------------------------------------------------------------------------
 * Signal through 1 kohm a side, code held by static sources
 * ------------------------------------------------------------------------------
-vsigp sigp 0 dc {VCM} ac 0.5
-vsign sign 0 dc {VCM} ac -0.5
-rsigp sigp inp 1k
-rsign sign inn 1k
-{sources}
+{held_code_inputs(vdd, RESET_CODE)}
 
 * Every operating point here starts from run 1's at the reset code. From no
 * start the solver can land in a second DC state with the ladder's nodes near
@@ -366,11 +372,7 @@ def run3_deck(header, netlist, vdd, code, nodes):
 * ------------------------------------------------------------------------------
 * Signal source as in run 2, code held by static sources
 * ------------------------------------------------------------------------------
-vsigp sigp 0 dc {VCM} ac 0.5
-vsign sign 0 dc {VCM} ac -0.5
-rsigp sigp inp 1k
-rsign sign inn 1k
-{code_sources(vdd, code)}
+{held_code_inputs(vdd, code)}
 
 {nodeset_lines(nodes)}
 
@@ -605,11 +607,11 @@ def main():
     figures = run1_figures(run, vdd)
     offset2 = ngspice(run, "run2", run2_deck(header, netlist, vdd, figures["code"],
                                              op_nodes(run, RESET_NODES)))
-    ngspice(run, "run3", run3_deck(header, netlist, vdd, figures["code"],
-                                   op_nodes(run, HELD_NODES)), offset=False)
     if abs(offset1 - offset2) > OFFSET_MATCH_V:
         raise BenchError(f"offsets {offset1:.3e} and {offset2:.3e} V differ: "
                          "the runs drew different mismatch")
+    ngspice(run, "run3", run3_deck(header, netlist, vdd, figures["code"],
+                                   op_nodes(run, HELD_NODES)), offset=False)
     figures["offset_mv"] = offset1 * 1e3
     figures.update(run2_figures(run, figures["gain_db"]))
     print("note: noise_uvrms is from .noise with the clock stopped, an estimate "
