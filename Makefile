@@ -13,12 +13,13 @@ SAMPLES ?= 30
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim cmfb r1 steps crossings mismatch margin test pytest signoff \
-        pending clean
+.PHONY: all netlist sim model yield cmfb r1 steps crossings mismatch margin test pytest signoff \
+        pending datasheet clean
 
 all: netlist sar-cosim pex
 
 include tb/sar.mk
+include flow/flow.mk
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -47,11 +48,26 @@ sim: netlist sar-cosim
 cmfb: netlist
 	signoff sim signoff/filter.toml cmfb --corner typical
 
-# Force pins driven at 10 ohm and at 1 kohm, typical corner
-r1: netlist sar-cosim
-	$(PYTHON) benches/chip.py --force-ohms 10 > build/r1_10ohm.txt
-	$(PYTHON) benches/chip.py --force-ohms 1000 > build/r1_1kohm.txt
-	@grep -H "code =\|fc_error_pct" build/r1_10ohm.txt build/r1_1kohm.txt
+# Error-and-noise model at one corner: fitted parameters, residuals, figures
+model: netlist
+	$(PYTHON) benches/model.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)$(if $(RESCAP), --rescap $(RESCAP))
+
+# Cut-off yield after calibration through the model at typical, with the
+# spreads of the OTA bench's transistor mismatch run
+DRAWS ?= 200
+yield: netlist
+	$(PYTHON) benches/cutoff_yield.py --draws $(DRAWS) --samples $(SAMPLES)
+
+# Force pins frefp, frefn driven through 10, 100 and 300 ohm, typical corner.
+# make -j3 r1 runs the three at once.
+R1_OHMS := 10 100 300
+
+r1: $(R1_OHMS:%=build/r1/%ohm.txt)
+	@grep -H "^code =\|^fc_error_pct =" $^
+
+build/r1/%ohm.txt: netlist sar-cosim
+	@mkdir -p build/r1
+	$(PYTHON) benches/chip.py --force-ohms $* > $@.part && mv $@.part $@
 
 # Hold-voltage settling per bit and clock duty, calibrator alone
 steps: netlist
@@ -188,6 +204,11 @@ signoff: netlist sar-cosim pex
 
 pending:
 	@cat signoff/pending
+
+# doc/datasheet.md and its plots from the last sign-off run of the filter. That
+# run takes half an hour on every core, so it is not started here.
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

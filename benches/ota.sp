@@ -32,6 +32,12 @@ xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
 voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0
 
+* ------------------------------------------------------------------------------
+* Ladder capacitor, for the mismatch spread of make yield
+* ------------------------------------------------------------------------------
+xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+vcap cap 0 dc 1.2 ac 0
+
 .csparam vsupply = {vdd}
 
 .control
@@ -93,6 +99,20 @@ let gout = real(i(voutp) - i(voutn)) / 2
 let gain = gm[20] / abs(gout)
 let gain_db = db(gain)
 echo "dc_gain_db = $&gain_db"
+setplot const
+
+* Input offset and the capacitor, code 20
+op
+let offset_mv = -1e3 * (i(voutp) - i(voutn)) / 2 / gm[20]
+echo "offset_mv = $&offset_mv"
+alter vsigp acmag = 0
+alter vsign acmag = 0
+alter voutp acmag = 0
+alter voutn acmag = 0
+alter vcap acmag = 1
+ac lin 1 1meg 1meg
+let cap_c1_pf = -1e12 * imag(i(vcap)) / (2 * pi * 1e6)
+echo "cap_c1_pf = $&cap_c1_pf"
 setplot const
 
 * Large-signal Gm at 250 mV, code 20

@@ -1,0 +1,638 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  Model bench: fit, calibrate, compare with transistors
+# ==============================================================================
+"""Characterises the OTA, replica and ladder parts at one corner, fits the
+error-and-noise model of litgm/model.py, and compares its cut-off with a
+transistor AC of the filter at the model's calibrated code and at codes 0, 20
+and 63.
+
+Under signoff the header, cell netlist and run folder come from SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR. Outside signoff (make model) they are made
+here for the corner given on the command line.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chip  # noqa: E402
+from litgm import measure, model  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+VCM               = 1.2
+CHARACTERISED     = (0, 10, 20, 30, 40, 50, 63)        # codes with AC, DC sweep and noise
+COMPARED          = (0, 20, 63)                          # filter AC codes beside the model's
+CM_STEP_V         = 0.03                                 # common-mode step for Gm's sensitivity
+SWEEP_V           = np.round(np.arange(-0.30, 0.3001, 0.02), 3)  # differential DC sweep
+SC_CYCLES         = 12                                   # switched-capacitor transient
+SC_AVERAGED       = 8                                    # last cycles averaged
+NGSPICE_TIMEOUT_S = 1800
+
+CELL_LEVELS = ["filter.spice", "filter_core.spice"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+def local_setup(args):
+    """Header and netlist for make model, in build/model/CORNER_TEMP_VDD_RESCAP."""
+    rescap = args.rescap or chip.DEFAULT_RESCAP.get(args.corner, "typical")
+    run = ROOT / "build" / "model" / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}"
+    header, netlist = chip.write_models(run, args.corner, args.temp, args.vdd, rescap)
+    return header, netlist, run, float(args.vdd), float(args.temp)
+
+
+def signoff_setup():
+    return (pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
+
+
+def ngspice(run, name, text):
+    """Runs a deck and returns its standard output. ngspice's notes go to a
+    file of their own, because in one file they split the echoed rows."""
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log, notes = run / f"{name}.log", run / f"{name}.err"
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=stream,
+                                stderr=errors, timeout=NGSPICE_TIMEOUT_S)
+    output = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited {result.returncode}, see {log} and {notes}")
+    for path, text in ((log, output), (notes, notes.read_text())):
+        for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
+            if bad in text:
+                raise BenchError(f"ngspice {name}: '{bad}' in {path}")
+    return output
+
+
+def code_alters(indent="  "):
+    """Control lines that set the six code sources from the variable code."""
+    lines = []
+    for bit in range(6):
+        lines.append(f"{indent}let b{bit} = vsupply * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))")
+        lines.append(f"{indent}alter vcode{bit} dc = $&b{bit}")
+    return "\n".join(lines)
+
+
+def bias_lines(vdd):
+    sources = "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(6))
+    return f"""vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vcm vcm 0 {VCM}
+xdac ibias code0 code1 code2 code3 code4 code5 pbias nbias vdd 0 bias_dac
+{sources}
+.csparam vsupply = {vdd}"""
+
+
+# ------------------------------------------------------------------------------
+# Cell deck
+# ------------------------------------------------------------------------------
+def cm_steps():
+    """Control lines for Gm at 1 kHz with the outputs, then the inputs, moved
+    off vcm in common mode, at the code of the variable point."""
+    lines = []
+    for port in ("out", "in"):
+        for shift in (-CM_STEP_V, CM_STEP_V):
+            lines += [f"  alter v{port}p dc = {VCM + shift:g}",
+                      f"  alter v{port}n dc = {VCM + shift:g}",
+                      "  ac lin 1 1k 1k",
+                      "  let gm = real(i(voutp) - i(voutn)) / 2",
+                      f'  echo "cm_row $point {0 if port == "out" else 1} {shift:g} $&gm"',
+                      f"  alter v{port}p dc = {VCM}",
+                      f"  alter v{port}n dc = {VCM}"]
+    return "\n".join(lines)
+
+
+def cells_deck(header, netlist, vdd):
+    """The OTA with inputs and outputs held by sources, and beside it the other
+    parts of the ladder, each held by its own source: a gneg cell, a well diode
+    and one capacitor of each ladder size."""
+    capacitors = "\n".join(
+        f"xcap{i} cap{i} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1\n"
+        f"vcap{i} cap{i} 0 dc {VCM} ac 1"
+        for i, side in enumerate(model.CAPACITOR_SIDES_UM.values()))
+    saved = " ".join(["frequency"] + [f"i(vcap{i})" for i in range(len(model.CAPACITOR_SIDES_UM))])
+    codes = " ".join(str(c) for c in CHARACTERISED)
+    sweep = " ".join(f"{v:g}" for v in SWEEP_V)
+    return f"""* model bench: OTA, gneg, well diode and capacitors
+.include {header}
+.include {netlist}
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+{bias_lines(vdd)}
+
+* ------------------------------------------------------------------------------
+* OTA held at its ports
+* ------------------------------------------------------------------------------
+xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
+vinp inp 0 dc {VCM} ac 0
+vinn inn 0 dc {VCM} ac 0
+voutp outp 0 dc {VCM} ac 0
+voutn outn 0 dc {VCM} ac 0
+
+* Output current sensed as a voltage, (i_p - i_n) / 2 in V per A, for .noise
+hsensea sensea 0 voutp 0.5
+hsense sense sensea voutn -0.5
+
+* ------------------------------------------------------------------------------
+* Other ladder parts
+* ------------------------------------------------------------------------------
+xneg negp negn nbias 0 gneg
+vnegp negp 0 dc {VCM} ac 0.5
+vnegn negn 0 dc {VCM} ac -0.5
+dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+vwell well 0 dc {VCM} ac 1
+{capacitors}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+option noinit
+
+* Every code: operating point, Gm at 1 kHz and the replica's drive
+let code = 0
+while code < 64
+{code_alters()}
+  op
+  let tail = v(xdut.tail)
+  let drain1 = v(xdut.d1)
+  let drain2 = v(xdut.d2)
+  echo "op_row $&code $&tail $&drain1 $&drain2"
+  alter vinp acmag = 0.5
+  alter vinn acmag = 0.5
+  alter vinn acphase = 180
+  ac lin 1 1k 1k
+  let gm = real(i(voutp) - i(voutn)) / 2
+  echo "gm_row $&code $&gm"
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter vinn acphase = 0
+  alter vinp dc = {VCM + model.REPLICA_DRIVE_V}
+  op
+  let replica = (i(voutp) - i(voutn)) / 2
+  echo "replica_row $&code $&replica"
+  alter vinp dc = {VCM}
+  let code = code + 1
+end
+
+* Characterised codes: admittances, DC sweep and noise
+foreach point {codes}
+  let code = $point
+{code_alters()}
+  alter vinp acmag = 0.5
+  alter vinn acmag = 0.5
+  alter vinn acphase = 180
+  ac dec 20 1k 10meg
+  wrdata ac_in_code$point i(vinp) i(vinn) i(voutp) i(voutn) i(vnegp) i(vnegn) i(vwell) {saved.split(' ', 1)[1]}
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter vinn acphase = 0
+  alter voutp acmag = 0.5
+  alter voutn acmag = 0.5
+  alter voutn acphase = 180
+  ac dec 20 1k 10meg
+  wrdata ac_out_code$point i(vinp) i(vinn) i(voutp) i(voutn)
+  alter voutp acmag = 0
+  alter voutn acmag = 0
+  alter voutn acphase = 0
+  alter vinp acmag = 0.5
+  alter vinn acmag = 0.5
+  alter vinn acphase = 180
+{cm_steps()}
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter vinn acphase = 0
+  noise v(sense) vinp dec 20 1k 10meg
+  setplot previous
+  wrdata noise_code$point onoise_spectrum
+  foreach vd {sweep}
+    let vhalf = $vd / 2
+    let vpos = {VCM} + vhalf
+    let vneg = {VCM} - vhalf
+    alter vinp dc = $&vpos
+    alter vinn dc = $&vneg
+    op
+    let iout = (i(voutp) - i(voutn)) / 2
+    let fwdp = v(xdut.tail) - v(inp)
+    let fwdn = v(xdut.tail) - v(inn)
+    echo "sweep_row $point $vd $&iout $&fwdp $&fwdn"
+  end
+  alter vinp dc = {VCM}
+  alter vinn dc = {VCM}
+end
+.endc
+.end
+"""
+
+
+
+# ------------------------------------------------------------------------------
+# Node common-mode deck
+# ------------------------------------------------------------------------------
+def node_deck(header, netlist, vdd):
+    return f"""* model bench: common mode of the ladder's nodes
+.include {header}
+.include {netlist}
+
+{bias_lines(vdd)}
+
+* ------------------------------------------------------------------------------
+* Node common mode
+* ------------------------------------------------------------------------------
+* An OTA whose crossed inputs come from its own outputs sets the common mode of
+* a ladder node at its operating point: with one gneg cell for a terminated
+* node (V1, V3), alone for VL.
+xterm termn termp termp termn termp termn vcm pbias nbias vdd 0 ota
+xtermneg termp termn nbias 0 gneg
+dtermp 0 termp sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+dtermn 0 termn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+xgyr gyrn gyrp gyrp gyrn gyrp gyrn vcm pbias nbias vdd 0 ota
+dgyrp 0 gyrp sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+dgyrn 0 gyrn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+
+* Every operating point starts at vcm. From the last code's, the solver found
+* a second state with the nodes some 0.3 V above vcm at slow_cold.
+.nodeset v(termp)={VCM} v(termn)={VCM} v(gyrp)={VCM} v(gyrn)={VCM}
+
+.control
+option noinit
+let code = 0
+while code < 64
+{code_alters()}
+  op
+  let cm_term = (v(termp) + v(termn)) / 2
+  let cm_gyr = (v(gyrp) + v(gyrn)) / 2
+  echo "node_row $&code $&cm_term $&cm_gyr"
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Switched-capacitor deck
+# ------------------------------------------------------------------------------
+def sc_deck(header, netlist, vdd):
+    """The switched capacitors between the reference, through the force pins'
+    source resistance, and hold nodes held at vcm, clocked at 4 MHz."""
+    period = 1 / model.CLOCK_HZ
+    start, stop = (SC_CYCLES - SC_AVERAGED) * period, SC_CYCLES * period
+    return f"""* model bench: switched-capacitor resistor
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
+vstrobe strobe_en 0 0
+xphases clk strobe_en phi1 phi1b phi2 phi2b strobe vdd 0 clock_phases
+vrefp refp 0 {VCM + model.REFERENCE_V / 2}
+vrefn refn 0 {VCM - model.REFERENCE_V / 2}
+rforcep refp ap {chip.FORCE_OHMS}
+rforcen refn an {chip.FORCE_OHMS}
+xsc ap an bp bn phi1 phi1b phi2 phi2b vdd 0 sc_resistor
+vbp bp 0 {VCM}
+vbn bn 0 {VCM}
+
+.control
+option noinit
+tran 0.2n {stop}
+meas tran charge_p integ i(vbp) from={start} to={stop}
+meas tran charge_n integ i(vbn) from={start} to={stop}
+let g_sc = abs(charge_p - charge_n) / 2 / {stop - start} / {model.REFERENCE_V}
+echo "g_sc = $&g_sc"
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Filter deck
+# ------------------------------------------------------------------------------
+def filter_deck(header, netlist, vdd, codes):
+    """The filter at held codes, driven through 1 kohm a side and loaded by
+    an OTA whose outputs are held, its wells and 0.5 pF a side."""
+    levels = "\n".join(f".include {ROOT / 'spice' / name}" for name in CELL_LEVELS)
+    return f"""* model bench: filter AC at held codes
+.include {header}
+{levels}
+.include {netlist}
+
+{bias_lines(vdd)}
+vsigp sigp 0 dc {VCM} ac 0.5
+vsign sign 0 dc {VCM} ac -0.5
+rsigp sigp inp {model.SOURCE_OHMS:g}
+rsign sign inn {model.SOURCE_OHMS:g}
+xfilter inp inn outp outn vcm pbias nbias vdd 0 filter
+
+* next stage
+xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd 0 ota
+vloadp loadp 0 {VCM}
+vloadn loadn 0 {VCM}
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+cloadp outp 0 {model.LOAD_F:g}
+cloadn outn 0 {model.LOAD_F:g}
+
+.control
+set wr_singlescale
+option noinit
+foreach point {" ".join(str(c) for c in codes)}
+  let code = $point
+{code_alters()}
+  ac dec 100 1k 3meg
+  let gain = v(outp) - v(outn)
+  wrdata filter_code$point gain
+end
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Reading the cell deck
+# ------------------------------------------------------------------------------
+def rows(output, kind, width):
+    """The echo lines 'kind v1 v2 ...' of a log, as float arrays."""
+    found = []
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != [kind]:
+            continue
+        if len(words) != width + 1:
+            raise BenchError(f"unparsed {kind} line '{line}'")
+        try:
+            found.append([float(w) for w in words[1:]])
+        except ValueError:
+            raise BenchError(f"unparsed {kind} line '{line}'") from None
+    return np.array(found)
+
+
+class Characterised:
+    """Everything the cell deck measured at one corner."""
+
+    def __init__(self, run, output, node_output):
+        ops = rows(output, "op_row", 4)
+        gms = rows(output, "gm_row", 2)
+        replicas = rows(output, "replica_row", 2)
+        for name, table in (("op_row", ops), ("gm_row", gms), ("replica_row", replicas)):
+            if table.shape[0] != model.TOP_CODE + 1 or np.any(table[:, 0] != np.arange(64)):
+                raise BenchError(f"{name}: {table.shape[0]} lines where codes 0 to 63 were expected")
+        self.codes = np.arange(model.TOP_CODE + 1)
+        self.gm = gms[:, 1]
+        self.replica = replicas[:, 1]
+        self.tail = ops[:, 1]
+        self.drain = np.maximum(ops[:, 2], ops[:, 3])
+        self.v_fwd = self.tail - VCM
+        nodes = rows(node_output, "node_row", 3)
+        if nodes.shape[0] != model.TOP_CODE + 1 or np.any(nodes[:, 0] != np.arange(64)):
+            raise BenchError(f"node_row: {nodes.shape[0]} lines where codes 0 to 63 were expected")
+        self.cm_term = nodes[:, 1] - VCM
+        self.cm_gyrator = nodes[:, 2] - VCM
+
+        sweeps = rows(output, "sweep_row", 5)
+        steps = rows(output, "cm_row", 4)
+        self.ports, self.odds, self.junctions, self.noise = {}, {}, {}, {}
+        self.sensitivity = {}
+        self.passives = {}
+        for code in CHARACTERISED:
+            inside = sweeps[sweeps[:, 0] == code]
+            if inside.shape[0] != len(SWEEP_V):
+                raise BenchError(f"sweep at code {code}: {inside.shape[0]} points, "
+                                 f"{len(SWEEP_V)} expected")
+            step = steps[steps[:, 0] == code]
+            if step.shape[0] != 4:
+                raise BenchError(f"common-mode steps at code {code}: {step.shape[0]} lines, 4 expected")
+            slope = [(step[(step[:, 1] == port) & (step[:, 2] > 0), 3][0]
+                      - step[(step[:, 1] == port) & (step[:, 2] < 0), 3][0])
+                     / (2 * CM_STEP_V * self.gm[code]) for port in (0, 1)]
+            self.sensitivity[code] = model.CommonModeGain(*slope)
+            v, current = inside[:, 1], inside[:, 2]
+            self.odds[code] = model.fit_odd(v, current)
+            self.junctions[code] = model.fit_junction(v, np.maximum(inside[:, 3], inside[:, 4]))
+
+            drive_in = measure.read_wrdata(run / f"ac_in_code{code}", "c" * (7 + len(model.CAPACITOR_SIDES_UM)))
+            drive_out = measure.read_wrdata(run / f"ac_out_code{code}", "cccc")
+            f = drive_in.scale
+            ip, in_, op, on, negp, negn, well, *caps = drive_in.vectors
+            h11 = -(ip - in_) / 2
+            h21 = (op - on) / 2
+            ip2, in2, op2, on2 = drive_out.vectors
+            h12 = -(ip2 - in2) / 2
+            h22 = (op2 - on2) / 2
+            self.f = f
+            self.ports[code] = model.fit_two_port(f, h11, h12, h21, h22)
+            at = int(np.argmin(np.abs(np.log(f / 1e6))))
+            w = 2 * np.pi * f[at]
+            y_neg = -(negp - negn) / 2
+            c = [-(cap[at]).imag / w for cap in caps]
+            self.passives[code] = model.Passives(
+                c1=c[0], c_l=c[1], c_lg=c[2], c2=c[3], c_well=-well[at].imag / w,
+                g_neg=float(y_neg[0].real), c_neg=float(y_neg[at].imag / w))
+            noise = measure.read_wrdata(run / f"noise_code{code}", "r")
+            if not np.allclose(noise.scale, f):
+                raise BenchError(f"noise_code{code}: frequencies differ from the AC's")
+            self.noise[code] = noise.vectors[0]
+
+    # Linear interpolation between the characterised codes
+    def between(self, code):
+        known = np.array(CHARACTERISED)
+        i = int(np.clip(np.searchsorted(known, code) - 1, 0, len(known) - 2))
+        low, high = known[i], known[i + 1]
+        return low, high, (code - low) / (high - low)
+
+    def blend(self, table, code):
+        low, high, t = self.between(code)
+        a, b = table[low], table[high]
+        if isinstance(a, tuple):
+            return type(a)(*[(1 - t) * x + t * y for x, y in zip(a, b)])
+        return (1 - t) * a + t * b
+
+
+# ------------------------------------------------------------------------------
+# Fit and compare
+# ------------------------------------------------------------------------------
+def parse_g_sc(output):
+    values = [line.split("=")[1] for line in output.splitlines() if line.startswith("g_sc =")]
+    if len(values) != 1:
+        raise BenchError("switched-capacitor deck printed no single g_sc")
+    return float(values[0])
+
+
+class Fitted:
+    """The model at one corner, with its parameters from the cell deck."""
+
+    def __init__(self, cells, g_sc, temp):
+        self.cells, self.g_sc, self.temp = cells, g_sc, temp
+        self.source_to_drain = cells.tail - cells.drain
+        self.law = model.fit_gain_law(cells.codes, cells.gm, cells.v_fwd, self.source_to_drain)
+        self.gm_law = np.asarray(model.gm_law(self.law, cells.codes, cells.v_fwd, self.source_to_drain))
+        self.law_error_pct = 100 * (self.gm_law / cells.gm - 1)
+        self.replica_model = np.array([self.replica_current(c) for c in cells.codes])
+        self.replica_error_pct = 100 * (self.replica_model / (model.REPLICA_OTAS * cells.replica) - 1)
+        self.balance = model.balance_code(self.replica_current, g_sc)
+        self.code = model.calibrated_code(self.balance)
+        self.margin = model.saturation_margin(self.law, cells.codes, self.source_to_drain)
+        kept = np.flatnonzero(self.margin >= model.MARGIN_LIMIT_V)
+        self.margin_top_code = int(kept[-1]) if kept.size else -1
+
+    def search(self):
+        return model.search(lambda code, chop: self.replica_current(code), self.g_sc)
+
+    def odd(self, code):
+        return self.cells.blend(self.cells.odds, code)
+
+    def replica_current(self, code):
+        return model.replica_current(self.gm_law[int(code)], self.odd(code),
+                                     self.cells.blend(self.cells.sensitivity, code))
+
+    def node_shift(self, code):
+        return {model.INPUT: 0.0, model.V1: self.cells.cm_term[code],
+                model.VL: self.cells.cm_gyrator[code], model.V3: self.cells.cm_term[code]}
+
+    def ladder(self, code):
+        port = self.cells.blend(self.cells.ports, code)._replace(gm=float(self.gm_law[code]))
+        sensitivity = self.cells.blend(self.cells.sensitivity, code)
+        otas = model.ladder_otas(port, sensitivity, self.node_shift(code))
+        passives = self.cells.blend(self.cells.passives, code)
+        return model.Ladder(otas, port, passives)
+
+    def noise_uvrms(self, code):
+        f = self.cells.f
+        density = self.cells.blend(self.cells.noise, code)
+        out = model.output_noise_density(self.ladder(code), f, density, self.temp)
+        return measure.noise_uvrms(f, out)
+
+    def thd_db(self, code, amplitude):
+        odds = (self.odd(code),) * len(model.OTAS)
+        return model.thd_db(self.ladder(code), odds, chip.TONE_HZ, amplitude)
+
+    def junction_fwd_v(self, code, amplitude):
+        swing = model.largest_input_amplitude(self.ladder(code), chip.TONE_HZ, amplitude)
+        return float(model.junction_forward(self.cells.blend(self.cells.junctions, code), swing))
+
+
+def report(fitted):
+    """The fitted parameters and their residuals, as notes."""
+    law, cells = fitted.law, fitted.cells
+    worst = int(np.argmax(np.abs(fitted.law_error_pct)))
+    print(f"note: gain-factor law k = {law.k * 1e6:.3f} uS, ic20 = {law.ic20:.3f}, "
+          f"gamma = {law.gamma:.3f} V^0.5, DAC base {law.base:.2f} codes, "
+          f"Vdsat20 = {law.vdsat20 * 1e3:.0f} mV, phi = {law.phi} V (held)")
+    print(f"note: law residual over codes 0 to 63: rms {np.sqrt(np.mean(fitted.law_error_pct ** 2)):.3f}%, "
+          f"worst {fitted.law_error_pct[worst]:+.3f}% at code {worst}")
+    worst = int(np.argmax(np.abs(fitted.replica_error_pct)))
+    print(f"note: replica current from law and cubic against its own op: worst "
+          f"{fitted.replica_error_pct[worst]:+.3f}% at code {worst}")
+    print("note: code  Gm_uS  k3_per_V2  tau_ns  A0_dB  Cin_fF  Cout_fF  v_fwd0_mV  "
+          "junction_a1  cm_out_per_V  cm_in_per_V  node_cm_mV  vl_cm_mV")
+    for code in CHARACTERISED:
+        odd, port, junction = cells.odds[code], cells.ports[code], cells.junctions[code]
+        print(f"note: {code:4d}  {cells.gm[code] * 1e6:5.2f}  {odd.g3 / odd.g1:9.4f}  "
+              f"{port.tau * 1e9:6.2f}  {measure.db(model.dc_gain(port)):5.2f}  {port.c_in * 1e15:6.1f}  "
+              f"{port.c_out * 1e15:7.1f}  {junction.v0 * 1e3:9.1f}  {junction.a1:11.3f}  "
+              f"{cells.sensitivity[code].output:12.3f}  {cells.sensitivity[code].input:11.3f}  "
+              f"{cells.cm_term[code] * 1e3:10.1f}  {cells.cm_gyrator[code] * 1e3:8.1f}")
+    p = cells.passives[model.RESET_CODE if model.RESET_CODE in cells.passives else CHARACTERISED[0]]
+    print(f"note: C1 half {p.c1 * 1e12:.3f} pF, C_L half {p.c_l * 1e12:.3f} pF, C_L ground "
+          f"{p.c_lg * 1e12:.3f} pF, C2 {p.c2 * 1e12:.3f} pF, well {p.c_well * 1e15:.1f} fF, "
+          f"G_sc {fitted.g_sc * 1e6:.3f} uS (C_sc {fitted.g_sc / model.CLOCK_HZ * 1e12:.3f} pF)")
+
+
+def records(fitted):
+    """Records too long for the chip bench, from the model: the search's
+    trials and THD against the tone's amplitude."""
+    code, (code_a, code_b), trials = fitted.search()
+    print(f"note: search through the model: pass A {code_a}, pass B {code_b}, code {code}")
+    print("note: trial  replica_uA  capacitors_uA  kept")
+    for trial, excess, kept in trials:
+        reference = fitted.g_sc * model.REFERENCE_V
+        print(f"note: {trial:5d}  {(excess + reference) * 1e6:10.4f}  {reference * 1e6:13.4f}  "
+              f"{'yes' if kept else 'no'}")
+    print("note: tone_mVpp  thd_dB  largest_OTA_input_mV  junction_fwd_mV  (model, code "
+          f"{fitted.code}, 100 kHz)")
+    for vpp in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6):
+        swing = model.largest_input_amplitude(fitted.ladder(fitted.code), chip.TONE_HZ, vpp / 2)
+        print(f"note: {vpp * 1e3:9.0f}  {fitted.thd_db(fitted.code, vpp / 2):6.2f}  "
+              f"{swing * 1e3:20.1f}  {fitted.junction_fwd_v(fitted.code, vpp / 2) * 1e3:15.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--rescap", choices=["typical", "high", "low"],
+                        help="res and cap corner; default as scripts/header.sh")
+    args = parser.parse_args()
+    if "SIGNOFF_DIR" in os.environ:
+        header, netlist, run, vdd, temp = signoff_setup()
+    else:
+        header, netlist, run, vdd, temp = local_setup(args)
+
+    cells = Characterised(run, ngspice(run, "cells", cells_deck(header, netlist, vdd)),
+                          ngspice(run, "nodes", node_deck(header, netlist, vdd)))
+    g_sc = parse_g_sc(ngspice(run, "sc", sc_deck(header, netlist, vdd)))
+    fitted = Fitted(cells, g_sc, temp)
+    report(fitted)
+    records(fitted)
+
+    codes = sorted(set(COMPARED) | {fitted.code})
+    ngspice(run, "filter", filter_deck(header, netlist, vdd, codes))
+    figures = []
+    for code in codes:
+        data = measure.read_wrdata(run / f"filter_code{code}", "c")
+        fc_transistors = measure.cutoff_hz(data.scale, measure.db(data.vectors[0]))
+        fc_model = model.cutoff_hz(fitted.ladder(code), data.scale)
+        agree = 100 * (fc_model / fc_transistors - 1)
+        print(f"note: code {code}: cut-off {fc_model / 1e3:.2f} kHz by the model, "
+              f"{fc_transistors / 1e3:.2f} kHz by the transistors")
+        figures.append(("fc_agree_pct", agree))
+
+    tone = chip.TONE_VPP / 2
+    figures += [
+        ("model_code", fitted.code),
+        ("model_balance_code", fitted.balance),
+        ("model_fc_error_pct", 100 * (model.cutoff_hz(fitted.ladder(fitted.code)) / 1e6 - 1)),
+        ("model_fc_uncal_error_pct", 100 * (model.cutoff_hz(fitted.ladder(model.RESET_CODE)) / 1e6 - 1)),
+        ("model_thd_db", fitted.thd_db(fitted.code, tone)),
+        ("model_junction_fwd_v", fitted.junction_fwd_v(fitted.code, tone)),
+        ("model_noise_uvrms", fitted.noise_uvrms(fitted.code)),
+        ("model_gm_code63_us", fitted.gm_law[model.TOP_CODE] * 1e6),
+        ("model_margin_code63_mv", fitted.margin[model.TOP_CODE] * 1e3),
+        ("model_margin_top_code", fitted.margin_top_code),
+        ("law_rms_pct", float(np.sqrt(np.mean(fitted.law_error_pct ** 2)))),
+        ("g_sc_us", g_sc * 1e6),
+    ]
+    print("note: every model_ figure is from the model, fitted at this corner; fc_agree_pct "
+          "compares it with a transistor AC of the filter, extracted OTA where signoff gives it")
+    measure.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,23 +4,24 @@ These runs stand outside CI. Each was run once on the schematic with the
 circuit of this commit unless said otherwise, and its printed figures are
 copied here as they came.
 
-## 1. Force pins at 10 ohm and 1 kohm (make r1)
+## 1. Force pins through 10, 100 and 300 ohm (make r1)
 
-The chip bench at tt, 27 C, 1.8 V with frefp, frefn driven through 10 ohm and
-then through 1 kohm.
+The chip bench at tt, 27 C, 1.8 V with frefp, frefn driven through 10, 100
+and 300 ohm a side: make -j3 r1 on commit 7f86efe (extracted OTA), run on
+2026-12-25 from 04:39.
 
 | Force resistance | code | fc_error_pct |
 |---|---|---|
-| 10 ohm | 19 | -0.61 |
-| 1 kohm | 18 | -2.25 |
+| 10 ohm | 20 | +0.20 |
+| 100 ohm | 20 | +0.20 |
+| 300 ohm | 20 | +0.20 |
 
-The two differ by one code, against the 0.1% asked. With 1 kohm a side, C_sc
-(9.3 pF) charges through about 1.7 kohm a side including the chopper and the
-switch, a differential time constant near 32 ns, so phi1 (about 116 ns) holds
-only 3.6 time constants and the charge falls short by a few percent. Settling
-to 0.1% within phi1 needs a time constant under about 16.5 ns, and the 1 kohm
-source alone gives 18.6 ns with this C_sc, so the case is out of reach by
-analysis at 1 kohm. It stays listed in signoff/pending.
+The code holds up to 300 ohm, which the datasheet gives as the largest source
+resistance of the force pins. The first circuit was run at 10 ohm and 1 kohm
+instead and gave codes 19 and 18 (-0.61% and -2.25%): with 1 kohm a side, C_sc
+charges through about 1.7 kohm a side including the chopper and the switch,
+a differential time constant near 32 ns, so phi1 (about 116 ns) holds only
+3.6 time constants. 1 kohm was not rerun on this circuit.
 
 ## 2. Hold-voltage settling and clock duty (make steps)
 
