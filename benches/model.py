@@ -105,6 +105,14 @@ xdac ibias code0 code1 code2 code3 code4 code5 pbias nbias vdd 0 bias_dac
 # ------------------------------------------------------------------------------
 # Cell deck
 # ------------------------------------------------------------------------------
+def drive(port, magnitude):
+    """Control lines that set a differential AC drive on the sources of one
+    side of the OTA (in or out), or take it off with magnitude 0."""
+    phase = 180 if magnitude else 0
+    return (f"  alter v{port}p acmag = {magnitude:g}\n  alter v{port}n acmag = {magnitude:g}\n"
+            f"  alter v{port}n acphase = {phase}")
+
+
 def cm_steps():
     """Control lines for Gm at 1 kHz with the outputs, then the inputs, moved
     off vcm in common mode, at the code of the variable point."""
@@ -129,7 +137,7 @@ def cells_deck(header, netlist, vdd):
         f"xcap{i} cap{i} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1\n"
         f"vcap{i} cap{i} 0 dc {VCM} ac 1"
         for i, side in enumerate(model.CAPACITOR_SIDES_UM.values()))
-    saved = " ".join(["frequency"] + [f"i(vcap{i})" for i in range(len(model.CAPACITOR_SIDES_UM))])
+    probes = " ".join(f"i(vcap{i})" for i in range(len(model.CAPACITOR_SIDES_UM)))
     codes = " ".join(str(c) for c in CHARACTERISED)
     sweep = " ".join(f"{v:g}" for v in SWEEP_V)
     return f"""* model bench: OTA, gneg, well diode and capacitors
@@ -179,15 +187,11 @@ while code < 64
   let drain1 = v(xdut.d1)
   let drain2 = v(xdut.d2)
   echo "op_row $&code $&tail $&drain1 $&drain2"
-  alter vinp acmag = 0.5
-  alter vinn acmag = 0.5
-  alter vinn acphase = 180
+{drive("in", 0.5)}
   ac lin 1 1k 1k
   let gm = real(i(voutp) - i(voutn)) / 2
   echo "gm_row $&code $&gm"
-  alter vinp acmag = 0
-  alter vinn acmag = 0
-  alter vinn acphase = 0
+{drive("in", 0)}
   alter vinp dc = {VCM + model.REPLICA_DRIVE_V}
   op
   let replica = (i(voutp) - i(voutn)) / 2
@@ -200,29 +204,17 @@ end
 foreach point {codes}
   let code = $point
 {code_alters()}
-  alter vinp acmag = 0.5
-  alter vinn acmag = 0.5
-  alter vinn acphase = 180
+{drive("in", 0.5)}
   ac dec 20 1k 10meg
-  wrdata ac_in_code$point i(vinp) i(vinn) i(voutp) i(voutn) i(vnegp) i(vnegn) i(vwell) {saved.split(' ', 1)[1]}
-  alter vinp acmag = 0
-  alter vinn acmag = 0
-  alter vinn acphase = 0
-  alter voutp acmag = 0.5
-  alter voutn acmag = 0.5
-  alter voutn acphase = 180
+  wrdata ac_in_code$point i(vinp) i(vinn) i(voutp) i(voutn) i(vnegp) i(vnegn) i(vwell) {probes}
+{drive("in", 0)}
+{drive("out", 0.5)}
   ac dec 20 1k 10meg
   wrdata ac_out_code$point i(vinp) i(vinn) i(voutp) i(voutn)
-  alter voutp acmag = 0
-  alter voutn acmag = 0
-  alter voutn acphase = 0
-  alter vinp acmag = 0.5
-  alter vinn acmag = 0.5
-  alter vinn acphase = 180
+{drive("out", 0)}
+{drive("in", 0.5)}
 {cm_steps()}
-  alter vinp acmag = 0
-  alter vinn acmag = 0
-  alter vinn acphase = 0
+{drive("in", 0)}
   noise v(sense) vinp dec 20 1k 10meg
   setplot previous
   wrdata noise_code$point onoise_spectrum

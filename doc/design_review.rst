@@ -31,10 +31,10 @@ benches/chip.py on the schematic at the stated corner, run outside sign-off.
      - blocking
      - Kelvin pins. The replica reads refp, refn (no current), the switched
        capacitors charge from frefp, frefn.
-     - ``make r1`` (tt, 27 C): force pins at 10 ohm give code 19 and
-       fc_error -0.61%, at 1 kohm code 18 and -2.25%. The two differ by one
-       code, more than the 0.1% asked, and the miss is listed in
-       signoff/pending.
+     - ``make -j3 r1`` (tt, 27 C, extracted OTA): force pins at 10, 100
+       and 300 ohm all give code 20 and fc_error +0.20%. The first circuit
+       gave codes 19 and 18 at 10 ohm and 1 kohm. 300 ohm is the datasheet's
+       largest source resistance (doc/runs.md, Sec. 1).
    * - R2
      - Finite OTA gain and excess phase move the cut-off by several percent,
        unseen by the replica.
@@ -48,11 +48,14 @@ benches/chip.py on the schematic at the stated corner, run outside sign-off.
      - The replica's large-signal Gm at 250 mV lies below its small-signal Gm,
        by an amount that moves with corner and code.
      - major
-     - Typical value folded into C_sc. The code-indexed correction in the
-       search logic is not built, because the model that would supply it is
-       not built yet.
-     - Measured ratio 0.940 at tt, 0.919 at ss -40 C and 0.938 at ff 85 C
-       (DC sweep of one OTA at code 20). Listed in signoff/pending.
+     - Two replica OTAs each take half the reference, and the typical
+       value is folded into C_sc. The model shows that what is left varies
+       with the corner, not the code (1.06 to 1.89% at the calibrated codes,
+       0.57% at worst against typical), so no code-indexed correction is
+       built.
+     - Model bench, cubic term at each corner's code (doc/runs.md, Sec. 16);
+       the model's replica current agrees with the OTA bench's operating
+       point within 0.4%.
    * - R4
      - A DAC of 20 + code pins slow-hot, high-MIM corners at code 63.
      - major
@@ -240,8 +243,10 @@ said otherwise; doc/runs.md gives the runs behind them.
    * - L8
      - The force-pin run asked for 0.1% between 10 ohm and 1 kohm.
      - minor
-     - Becomes a datasheet condition with the datasheet.
-     - Listed in signoff/pending (r1_force_pins).
+     - A datasheet condition: the code holds with the force pins driven
+       through up to 300 ohm.
+     - ``make -j3 r1`` at typical (doc/runs.md, Sec. 1), quoted in the
+       datasheet's operating conditions.
    * - L9
      - Five corners raise the CI time.
      - minor

@@ -1,18 +1,19 @@
 # litgm
 
 litgm is a self-calibrating 1 MHz fully differential elliptic Gm-C low-pass
-filter for SKY130 radio receivers. Seven gate-and-bulk-driven PMOS OTAs and MIM
-capacitors simulate a doubly terminated third-order LC ladder (0.5 dB ripple,
+filter for SKY130 radio receivers. Eight gate-and-bulk-driven PMOS OTAs (the
+input stage in two) and MIM capacitors simulate a doubly terminated
+third-order LC ladder (0.5 dB ripple,
 1 MHz pass-band edge, 40 dB from 2.71 MHz). After reset a replica of two more OTAs, each
 taking half of a 250 mV reference, is balanced against a switched-capacitor
 resistor clocked at 4 MHz. A two-pass successive-approximation search then
-sets one 6-bit code that scales the bias current of all nine OTAs, so the
+sets one 6-bit code that scales the bias current of all ten OTAs, so the
 cut-off follows a capacitor ratio and the clock. It runs from 1.62 to 1.98 V and -40 to 85 C.
 
 ## 1. Block diagram
 
 ```
- inp,inn ──► [ filter_core: 7 x ota, 5 x gneg, MIM, well diodes ] ──► outp,outn
+ inp,inn ──► [ filter_core: 8 x ota, 6 x gneg, MIM, well diodes ] ──► outp,outn
                         ▲ pbias, nbias
  ibias ───► [ bias_dac ] ◄── code[5:0] ── [ sar (SystemVerilog) ] ◄── rst_n
                         │                     ▲ cmp   │ chop, strobe_en
@@ -102,27 +103,38 @@ doc/runs.md, Sec. 13.
 
 ## 3. Using it
 
-The commands below cover normal work. Each runs from a clean clone after the
-set-up that .ci/run does.
+The five commands below are the usual way in. Each runs from a clean clone
+after the set-up that .ci/run does (make all: netlists, the logic's
+cosimulation build, the layout and its extraction).
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40 VDD=1.62 RESCAP=high` | chip bench outside sign-off at any kit corner; uses the extracted OTA once `make pex` has run |
+| `make sim CORNER=ss TEMP=-40` | chip bench outside sign-off at any kit corner (VDD=1.62 and RESCAP=high set the supply and the MIM corner); uses the extracted OTA once `make pex` has run |
 | `make layout && make pex` | draws the OTA in Magic (build/layout) and extracts it, capacitance only, without Magic's linear n-well term (build/pex) |
+| `make model CORNER=ss` | fits the error-and-noise model at one corner and prints its parameters, their residuals, the calibration's trials, THD against tone amplitude and the model's figures beside a transistor AC of the filter |
+| `make yield DRAWS=200` | draws per-OTA Gm, capacitor and offset errors with the spreads of a 30-sample transistor mismatch run of the OTA bench, calibrates each draw through the model at typical, and prints the share within 4% and 2% |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from the last `signoff run signoff/filter.toml` in build/signoff and the recorded runs in doc/recorded.csv |
+
+Other targets:
+
+| Command | What it does |
+|---|---|
 | `make test` | pytest, the logic's benches, and `signoff run` on signoff/ota.toml and signoff/filter.toml, whole |
+| `make sar-flow` | the search logic through the stock OpenROAD flow (flow/, output in build/flow) at the slow and fast Liberty corners with a 5% derate |
 | `make margin` | the pair's saturation margin against code at the five locked corners (schematic, device probes) |
 | `make crossings` | the chip bench once at each of 13 crossing corners, one run at a time, and one table |
 | `make mismatch SAMPLES=30` | the chip bench over fixed mismatch seeds at typical, with the spread of the calibrated and uncalibrated cut-off |
+| `make -j3 r1` | the chip bench at typical with the force pins driven through 10, 100 and 300 ohm |
 
-Other targets are `make cmfb`, `make r1` (force pins at 10 ohm and at 1 kohm),
-`make steps` (hold-voltage settling and clock duty) and `make pending`. The
-model, `make yield` and `make datasheet` are not built yet.
+`make cmfb`, `make steps` (hold-voltage settling and clock duty) and
+`make pending` complete the list.
 
 ## 4. Required tools
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog,
-Yosys, Python 3 with NumPy and pytest, the sky130A kit under $PDK_ROOT, and
-the `signoff` command. signoff is the project's sign-off: only its last line,
+Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with
+NumPy, Matplotlib and pytest, the sky130A kit under $PDK_ROOT, and the
+`signoff` command. signoff is the project's sign-off: only its last line,
 SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which CI prints.
 
@@ -131,7 +143,9 @@ listed in signoff/pending, which CI prints.
 | Document | Content |
 |---|---|
 | doc/design_review.rst | review findings, their fixes and the runs that cover them |
-| doc/runs.md | runs outside CI: the OTA attempts, the per-group mismatch run, the temperature drift, the DAC step, the crossings, the 30-seed runs and the chip run's CPU time |
+| doc/datasheet.md | the datasheet, generated by `make datasheet` |
+| doc/runs.md | runs outside CI: the OTA attempts, the per-group mismatch run, the temperature drift, the DAC step, the crossings, the 30-seed runs, the chip run's CPU time, the model at five corners and the yield |
+| doc/recorded.csv | the recorded runs' figures that the datasheet quotes |
 | doc/layout.md | the OTA's floorplan, its extraction and how the well is counted once |
 | doc/notes/ | design failures met on the way, with cause and fix |
 | signoff/pending | rows not met and parts not built yet |

@@ -508,3 +508,90 @@ second state. None of the three brings the span within the 40 mV band less
 the few mV that local mismatch adds, with the pair margin kept, so no change
 was made to the circuit. The crossings row stays in signoff/pending with the
 figures of Sec. 9.
+
+## 15. Cut-off yield through the model (make yield DRAWS=200)
+
+make yield DRAWS=200 on the files of commit 18dfd8a before it was made,
+2026-12-25 from 05:13. The OTA bench's transistor mismatch run at typical
+(30 samples, extracted OTA) gave one-sigma spreads of 1.41% in Gm at code 20,
+5.23 mV of input offset and 0.010% on a C1-sized capacitor. The model, fitted
+at typical, drew these for each of the seven ladder OTAs, the two replica OTAs,
+every capacitor (scaled by the area law) and the eight squares of C_sc, ran
+both chopped passes of the search on each draw, and took the cut-off of the
+ladder at the code found.
+
+| Run | draws | within 4% | within 2% | mean / sd / rms / worst (%) | at code 20: sd (%) |
+|---|---|---|---|---|---|
+| model, make yield DRAWS=200 | 200 | 92.5% | 50.0% | +1.75 / 1.68 / 2.42 / +6.21 | 0.96 |
+| transistors, Sec. 10 run C | 30 | 29 of 30 (seed 12 stopped at the start-up check) | not counted | +0.53 / 1.20 / 1.29 / +2.77 | 1.82 |
+
+The two spreads do not agree, and the model is the more pessimistic. Its mean
+sits about one code above the transistors': with any replica offset, the two
+passes end on opposite sides of the balance (20.93 at typical) and their
+rounded mean is 21, while the 29 transistor seeds landed on codes 19 to 23
+with a mean near 20.4. Its calibrated spread (1.68%) is larger than the
+transistors' (1.20%): the cut-off's sensitivities to each ladder OTA's Gm are
+-0.11 (V1 termination), +0.28, +0.38, +0.30, +0.39 (the gyrator) and -0.10 (V3
+termination), root-sum-square 0.70, so 1.41% per OTA gives 0.99% from the
+ladder and 1.0% from the replica's two OTAs, with the code's step of about
+1.5% on top. The transistor run's lower spread at the calibrated code and
+higher one at code 20 (1.82%, where the model has 0.96% because the DAC's own
+mismatch is common to the replica and the ladder and is not drawn) point to
+mismatch that the replica and the ladder share in the transistors and that
+the model draws as independent. The specification's mismatch row is judged on
+the transistors; the yield figure is a model estimate.
+
+## 16. Code-indexed large-signal correction (decided with the model)
+
+The replica's OTAs each carry 125 mV, where the cubic term lowers their Gm
+below the small-signal Gm that sets the ladder's cut-off. The signoff sim of
+the model bench at the five corners (2026-12-25, 04:59, files of commit
+18dfd8a) gives that large-signal term at each corner's calibrated code.
+
+| Corner | code | k3 (1/V2) | large-signal term | against typical | after a code-indexed correction |
+|---|---|---|---|---|---|
+| typical | 20 | -0.848 | 1.32% | +0.00% | +0.00% |
+| slow_cold | 20 | -1.214 | 1.89% | +0.57% | +0.57% |
+| fast_hot | 18 | -0.681 | 1.06% | -0.26% | -0.31% |
+| hot_low | 44 | -0.835 | 1.28% | -0.04% | +0.25% |
+| cold_high | 17 | -1.215 | 1.89% | +0.57% | +0.50% |
+
+The typical term is folded into C_sc. What is left varies with the corner
+(k3 at code 20 is -0.85 at typical and -1.21 at slow_cold), not with the
+code, so a correction indexed by the code, taken from the typical curve,
+would leave the worst corner at 0.57% and make hot_low worse. The item was
+removed from signoff/pending, and the logic has no such correction.
+
+## 17. THD stretch row, attempt 1: the input stage in two OTAs
+
+The model's cubic term at typical (model bench, files of commit 18dfd8a)
+placed the distortion: the input OTA sees the whole 150 mV amplitude while
+every inner node swings about 75 mV, so its third harmonic was 12 dB above
+any other OTA's and set THD alone (-46.8 dB of the model's -48.7 dB at
+typical, -43.4 of -45.3 dB at cold_high). The input stage was split into two
+OTAs, each taking one side of the input against vcm as the replica's OTAs
+do, so that each sees half the swing; a fourth gneg cell serves the extra
+output on V1. The model predicted -62.9 dB at typical.
+
+The chip bench ran the change at the five corners on a copy of commit 18dfd8a
+(make sim's settings at each corner, extracted OTA), 2026-12-25 from 05:20
+(typical) and 06:00 (the other four).
+
+| Figure | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|
+| THD, before (dB) | -45.27 | -42.90 | -46.72 | -45.30 | -42.73 |
+| THD, split input (dB) | -52.27 | -51.36 | -52.94 | -49.15 | -50.47 |
+| cut-off error, split input (%) | -0.06 | -1.70 | -1.31 | +2.85 | -2.01 |
+| ladder junction, split input (V) | 0.051 | 0.137 | -0.043 | -0.052 | 0.207 |
+| noise, split input (uV rms) | 126.8 | 109.2 | 146.1 | 121.9 | 112.3 |
+| supply current, split input (mA) | 1.02 | 0.93 | 1.00 | 1.58 | 0.98 |
+| code, split input | 20 | 20 | 17 | 45 | 18 |
+
+THD improves by 3.8 to 8.5 dB and meets the stretch row at four corners;
+hot_low misses it by 0.85 dB. The ladder junction falls by 28 to 32 mV, the
+cut-off moves by -0.4 to +0.3%, noise rises by about 6% with the eighth OTA,
+and the supply current at typical by 0.09 mA, within the specification's
+1.5 mA. The change was kept. The model now gives -62.9 dB at typical against
+the transistors' -52.3 dB: with the input stage split, the OTAs'
+differential cubic no longer sets THD, and what is left (for example the
+gneg cells and the nodes' common-mode swing) is outside the model.
