@@ -57,8 +57,8 @@ NODES = {"v1": (f"{CORE}.v1p", f"{CORE}.v1n"),
          "vl": (f"{CORE}.vlp", f"{CORE}.vln"),
          "v3": ("outp", "outn")}
 
-# Bulk-driven devices of the ladder OTAs: (tail node, well node).
-LADDER_INPUTS = {"xa1a": ("inp", "vcm"), "xa1b": ("vcm", "inn"), "xa2": ("v1n", "v1p"),
+# Bulk-driven devices of the seven ladder OTAs: (tail node, well node).
+LADDER_INPUTS = {"xa1": ("inp", "inn"), "xa2": ("v1n", "v1p"),
                  "xa3": ("vln", "vlp"), "xa4": ("v1p", "v1n"),
                  "xa5": ("outn", "outp"), "xa6": ("vlp", "vln"),
                  "xa7": ("outn", "outp")}
@@ -528,7 +528,7 @@ def run1_figures(run, vdd):
     for ota, wells in LADDER_INPUTS.items():
         tail = column(data, f"v({CORE}.xcore.{ota}.tail)")
         for well in wells:
-            name = well if well in ("inp", "inn", "outp", "outn", "vcm") else f"{CORE}.{well}"
+            name = well if well in ("inp", "inn", "outp", "outn") else f"{CORE}.{well}"
             worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
     figures["junction_fwd_v"] = worst
 

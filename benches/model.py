@@ -13,9 +13,9 @@ here for the corner given on the command line.
 """
 
 import argparse
+import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -510,6 +510,15 @@ class Fitted:
         passives = self.cells.blend(self.cells.passives, code)
         return model.Ladder(otas, port, passives)
 
+    def balance_cutoff_hz(self):
+        """Cut-off at the balance itself, between the two codes that bracket
+        it. The search ends on one of them, and which one turns on offsets
+        of a tenth of a code that the model does not resolve."""
+        low = int(min(math.floor(self.balance), model.TOP_CODE - 1))
+        fraction = self.balance - low
+        below, above = (model.cutoff_hz(self.ladder(c)) for c in (low, low + 1))
+        return below + fraction * (above - below)
+
     def noise_uvrms(self, code):
         f = self.cells.f
         density = self.cells.blend(self.cells.noise, code)
@@ -607,6 +616,7 @@ def main():
         ("model_code", fitted.code),
         ("model_balance_code", fitted.balance),
         ("model_fc_error_pct", 100 * (model.cutoff_hz(fitted.ladder(fitted.code)) / 1e6 - 1)),
+        ("model_fc_balance_error_pct", 100 * (fitted.balance_cutoff_hz() / 1e6 - 1)),
         ("model_fc_uncal_error_pct", 100 * (model.cutoff_hz(fitted.ladder(model.RESET_CODE)) / 1e6 - 1)),
         ("model_thd_db", fitted.thd_db(fitted.code, tone)),
         ("model_junction_fwd_v", fitted.junction_fwd_v(fitted.code, tone)),

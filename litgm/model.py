@@ -42,22 +42,19 @@ MARGIN_LIMIT_V   = 0.05        # pair Vsd - Vdsat kept in saturation
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
-# The OTAs of the ladder: input node, input gain and output node. The gain is
-# -1 where the inputs are crossed, and 0.5 for each of the two input OTAs,
-# which take one side of the input each against vcm. Node 0 is the filter's
-# input, then V1, VL and V3.
+# The seven OTAs of the ladder: input node, input sign (-1 where the inputs are
+# crossed), output node. Node 0 is the filter's input, then V1, VL and V3.
 INPUT, V1, VL, V3 = range(4)
 OTAS = (
-    (INPUT, 0.5, V1),  # input, positive side against vcm
-    (INPUT, 0.5, V1),  # input, vcm against the negative side
-    (V1,    -1,  V1),  # V1 termination
-    (VL,    -1,  V1),  # gyrator, VL to V1
-    (V1,    +1,  VL),  # gyrator, V1 to VL
-    (V3,    -1,  VL),  # V3 to VL
-    (VL,    +1,  V3),  # VL to V3
-    (V3,    -1,  V3),  # V3 termination
+    (INPUT, +1, V1),   # input
+    (V1,    -1, V1),   # V1 termination
+    (VL,    -1, V1),   # gyrator, VL to V1
+    (V1,    +1, VL),   # gyrator, V1 to VL
+    (V3,    -1, VL),   # V3 to VL
+    (VL,    +1, V3),   # VL to V3
+    (V3,    -1, V3),   # V3 termination
 )
-GNEG_CELLS = {V1: 4, V3: 2}    # one for each OTA output on the terminated nodes
+GNEG_CELLS = {V1: 3, V3: 2}    # one for each OTA output on the terminated nodes
 
 
 # ------------------------------------------------------------------------------
@@ -180,7 +177,7 @@ def gm_at_common_mode(gm, sensitivity, output_shift, input_shift):
 
 
 def ladder_otas(port, sensitivity, node_shift):
-    """The ladder's OTAs, each with its Gm at the common mode of its own input
+    """The seven OTAs, each with its Gm at the common mode of its own input
     and output nodes. node_shift gives each node's offset from vcm."""
     return tuple(port._replace(gm=gm_at_common_mode(port.gm, sensitivity, node_shift[b], node_shift[a]))
                  for a, _, b in OTAS)
@@ -334,7 +331,7 @@ class Passives(NamedTuple):
 
 
 class Ladder(NamedTuple):
-    otas:     tuple     # TwoPort of each of the ladder's OTAs, in OTAS order
+    otas:     tuple     # TwoPort of each of the seven OTAs, in OTAS order
     load:     TwoPort   # the next stage's OTA, for its input admittance
     passives: Passives
 
@@ -351,13 +348,11 @@ def node_matrix(lad, f):
     for node in (V1, VL, V3):
         y[node, node] += s * p.c_wire / 2.0
 
-    # OTAs: input loading, reverse transfer, Gm and output admittance. An OTA
-    # whose input gain is g sees g times its node, so it loads the node with
-    # g^2 of its input admittance, and it carries a well on |g| of each side.
-    for port, (a, gain, b) in zip(lad.otas, OTAS):
-        y[a, a] += gain ** 2 * y_in(port, f) + abs(gain) * s * p.c_well / 2.0
-        y[a, b] += gain * y_rev(port, f)
-        y[b, a] -= gain * gm_of(port, f)
+    # OTAs: input loading, reverse transfer, Gm and output admittance
+    for port, (a, sign, b) in zip(lad.otas, OTAS):
+        y[a, a] += y_in(port, f) + s * p.c_well / 2.0
+        y[a, b] += sign * y_rev(port, f)
+        y[b, a] -= sign * gm_of(port, f)
         y[b, b] += y_out(port, f)
 
     # capacitors, both halves of each floating one
@@ -513,9 +508,9 @@ def thd_db(lad, odds, tone_hz, amplitude):
     nodes = node_voltages(lad, tone_hz) * amplitude
     z3 = np.linalg.inv(node_matrix(lad, 3 * tone_hz))
     third = 0j
-    for odd, (a, gain, b) in zip(odds, OTAS):
-        drive = abs(gain * nodes[a])
-        phase = np.exp(3j * np.angle(gain * nodes[a]))
+    for odd, (a, sign, b) in zip(odds, OTAS):
+        drive = abs(nodes[a])
+        phase = np.exp(3j * np.angle(sign * nodes[a]))
         third += z3[V3, b] * third_harmonic_current(odd, drive) * phase
     return 20 * np.log10(max(abs(third), 1e-300) / abs(nodes[V3]))
 
@@ -523,4 +518,4 @@ def thd_db(lad, odds, tone_hz, amplitude):
 def largest_input_amplitude(lad, tone_hz, amplitude):
     """Largest amplitude at any OTA's input for the source sine."""
     nodes = node_voltages(lad, tone_hz) * amplitude
-    return max(abs(gain * nodes[a]) for a, gain, _ in OTAS)
+    return max(abs(nodes[a]) for a, _, _ in OTAS)

@@ -12,13 +12,8 @@
 * ------------------------------------------------------------------------------
 * OTAs
 * ------------------------------------------------------------------------------
-* The input drives two OTAs, each taking one side of it against vcm. Each then
-* sees half the input's swing, as the inner OTAs do, and the input stage's
-* third harmonic falls by 12 dB (Recorded runs, Sec. 17).
-xa1a inp vcm v1p v1n s1p s1n vcm pbias nbias vdd vss ota
-xa1b vcm inn v1p v1n s1p s1n vcm pbias nbias vdd vss ota
-
-* V1 termination
+* input and V1 termination
+xa1 inp inn v1p v1n s1p s1n vcm pbias nbias vdd vss ota
 xa2 v1n v1p v1p v1n s1p s1n vcm pbias nbias vdd vss ota
 
 * gyrator for L2
@@ -36,7 +31,6 @@ xa7 outn outp outp outn s3p s3n vcm pbias nbias vdd vss ota
 * One cell for each OTA output on the terminated nodes. VL has none, because
 * its loss offsets the OTAs' excess phase.
 xg1 v1p v1n nbias vss gneg
-xg1b v1p v1n nbias vss gneg
 xg2 v1p v1n nbias vss gneg
 xg3 v1p v1n nbias vss gneg
 xg6 outp outn nbias vss gneg
@@ -71,8 +65,6 @@ xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
 * perimeter 45.50 um). Each OTA's wells sit on its two inputs.
 dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5

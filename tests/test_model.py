@@ -116,27 +116,17 @@ def test_large_signal_ratio_of_a_known_cubic():
     assert model.large_signal_ratio(odd, 0.25) == pytest.approx(1 - 0.0625)
 
 
-def test_ladder_thd_of_an_ideal_ladder_with_a_known_cubic_at_the_input():
+def test_ladder_thd_of_an_ideal_ladder_with_one_known_cubic():
     lad = model.ideal_ladder(40e-6)
     linear = model.Odd(40e-6, 0.0, 0.0)
     odds = [linear] * len(model.OTAS)
     assert model.thd_db(lad, odds, 1e5, 0.15) < -200
-    # Only the two input OTAs, each at half the input, are nonlinear. Their
-    # third harmonics add to a quarter of one OTA's at the whole input, and
-    # V1 carries it to the output much as it does the fundamental.
-    cubic = model.Odd(40e-6, -40e-6, 0.0)
-    for k, (node, _, _) in enumerate(model.OTAS):
-        if node == model.INPUT:
-            odds[k] = cubic
-    expected = 20 * math.log10(model.hd3(cubic, 0.15) / 4)
-    assert expected - 1.0 < model.thd_db(lad, odds, 1e5, 0.15) < expected + 1.0
-
-
-def test_split_input_otas_add_to_one():
-    lad = model.ideal_ladder(40e-6)
-    v = model.node_voltages(lad, 1e3)
-    assert abs(v[model.V3]) == pytest.approx(0.5, rel=1e-3)
-    assert model.largest_input_amplitude(lad, 1e5, 0.15) == pytest.approx(0.075, rel=0.05)
+    odds[0] = model.Odd(40e-6, -40e-6, 0.0)
+    # the input OTA's third harmonic is the only one, so the output carries it
+    # through the ladder's transimpedance from V1 at 3f
+    thd = model.thd_db(lad, odds, 1e5, 0.15)
+    expected = model.hd3(odds[0], 0.15)
+    assert 20 * math.log10(expected) - 1.0 < thd < 20 * math.log10(expected) + 1.0
 
 
 # ------------------------------------------------------------------------------

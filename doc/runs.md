@@ -591,7 +591,17 @@ THD improves by 3.8 to 8.5 dB and meets the stretch row at four corners;
 hot_low misses it by 0.85 dB. The ladder junction falls by 28 to 32 mV, the
 cut-off moves by -0.4 to +0.3%, noise rises by about 6% with the eighth OTA,
 and the supply current at typical by 0.09 mA, within the specification's
-1.5 mA. The change was kept. The model now gives -62.9 dB at typical against
-the transistors' -52.3 dB: with the input stage split, the OTAs'
-differential cubic no longer sets THD, and what is left (for example the
-gneg cells and the nodes' common-mode swing) is outside the model.
+1.5 mA. The model gave -62.9 dB at typical against the transistors' -52.3 dB:
+with the input stage split, the OTAs' differential cubic no longer sets THD,
+and what is left (for example the gneg cells and the nodes' common-mode
+swing) is outside the model.
+
+The change was committed (b9e8552) and REVERTED after its clean-clone CI run
+(started 06:17 on 2026-12-25, 33 minutes 25 seconds, exit 2). Its new
+instances change every mismatch seed's draws, and sample 6 of the ten fixed
+seeds of the locked mismatch row then stopped at the start-up check, with
+VL's common mode 25.7 mV from vcm at reset release. This is the static node
+common-mode fault of Sec. 9, 10 and 13 (seed 12 of the 30-seed run, seed 2 of
+the merged netlist of Sec. 12), which the split neither causes nor mends. The
+split can come back with that fix. The same run also failed the project row
+model_cutoff at cold_high (-4.11%): see doc/notes/model_code_rounding.md.
