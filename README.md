@@ -35,19 +35,20 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 4af649e on
-2026-12-25 (.ci/run with an empty HOME, started at 01:13 and done in 30 minutes
-37 seconds on this 8-core machine with nothing else running, of which the
-spec group of `signoff run signoff/filter.toml` took 1813 s). The circuit is
-that of commit d7e4e8d, whose CI run of 2026-12-24 gave the same figures but
-the cold_high noise (105 uV there, 106 uV here, now that the noise runs in a
-process of its own) and took 70 minutes. It ended SIGNOFF PASS ota
-and SIGNOFF OPEN filter: every built row of the specification passed at the
-five locked corners, the project's replica-junction row failed at cold_high,
-and all that failed is listed in signoff/pending. The chip
-bench simulates the whole circuit, logic included, with the OTA extracted from
-its Magic layout and every other cell from its schematic; the layout check
-(DRC, LVS, extraction, planted fault) covers the OTA alone.
+Every figure below is from the clean-clone CI run of commit 87021cd on
+2026-12-25 (.ci/run with an empty HOME, started at 06:54 and done in 30
+minutes 59 seconds on this 8-core machine with nothing else running, of which
+the spec group of `signoff run signoff/filter.toml` took 1517 s). It ended
+SIGNOFF PASS ota and SIGNOFF OPEN filter: every row of the specification
+passed at the five locked corners, the project's replica-junction row failed
+at cold_high, and all that failed is listed in signoff/pending. The faults
+check caught all four planted faults (a DAC bit at half weight, a well tap
+left out of the layout, pass B's decision left uninverted in the logic, and
+half of the switched capacitor drawn with three squares instead of four). The
+chip bench simulates the whole circuit, logic included, with the OTA
+extracted from its Magic layout and every other cell from its schematic; the
+layout check (DRC, LVS, extraction) covers the OTA alone. doc/datasheet.md,
+generated from this run by `make datasheet`, gives every row at every corner.
 
 | Figure (chip bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
 |---|---|---|---|---|---|
@@ -69,36 +70,54 @@ its Magic layout and every other cell from its schematic; the layout check
 
 Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
 the calibrated cut-off error has a mean of +0.99%, a standard deviation of
-1.18% and its worst at +2.77%; at the fixed code 20 the same seeds give
--0.12%, 1.26% and -2.25%. The search removes only the error that the replica
-and the ladder share; the local mismatch between them stays (doc/runs.md,
-Sec. 5 gives each device group's part of one OTA's Gm spread). The CMFB loop's
-phase margin is at least 75.9 degrees, and the node common mode comes back from
-the rail to within 16.0 mV of vcm (cm_recover). The OTA bench, on the extracted OTA, gives Gm at code 63 from 45.9 uS
-(hot_low) to 72.3 uS, and a least Gm step between codes of 0.15% (hot_low).
+1.18% and its worst at +2.77%. The search removes only the error that the
+replica and the ladder share; the local mismatch between them stays
+(doc/runs.md, Sec. 5). The CMFB loop's phase margin is at least 75.9 degrees,
+and the node common mode comes back from the rail to within 16.0 mV of vcm
+(cm_recover). The OTA bench, on the extracted OTA, gives Gm at code 63 from
+45.9 uS (hot_low) to 72.3 uS, and a least Gm step between codes of 0.15%
+(hot_low).
 
-Missed or not built, as signoff/pending lists them: the replica's junction
-row at cold_high (0.262 V against 0.25 V), the stretch rows (the cut-off
-within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at every
-corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at hot_low), the
-DAC step at the calibrated code (up to 1.62% against 1.5%, doc/runs.md,
-Sec. 7), the pair's saturation margin at hot_low, the 0.20 V junction target
-of the five-corner plan, the CPU time of one chip run (about 12 minutes
-against 6) and of CI (30 minutes 37 seconds against 30), the model, the search logic's OpenROAD flow, the
-datasheet and two planted faults. Each unmet row has its recorded attempts in
-doc/runs.md (Sec. 7, 11 and 12).
+The error-and-noise model (litgm/model.py), fitted at each corner by the
+model bench, agrees with a transistor AC of the filter within 1.72% (hot_low,
+code 63) at codes 0, 20, 63 and its own code, against the specification's 2%.
+It also gives the ladder junction within 3 mV and the noise within 4% of the
+chip bench (doc/runs.md, Sec. 14). Outside the locked corners it missed 2%
+once, at code 63 of the crossing sf -40 C 1.62 V (+2.61%), and its calibrated
+code lies one or two codes from the chip bench's at seven of eleven corners,
+so its calibrated cut-off can stand 3 to 5% from the transistors' there
+(doc/runs.md, Sec. 18). The search logic went through the stock
+OpenROAD flow with no route violation, 19.98 ns of setup slack (set by the
+reset input's 20 ns bound) and 0.120 ns of hold slack at the slow and fast corners with a 5% derate.
+
+Missed, as signoff/pending lists them with their attempts: the replica's
+junction row at cold_high (0.262 V against 0.25 V), the stretch rows (the
+cut-off within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at
+every corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at
+hot_low), the DAC step at the calibrated code (up to 1.62% against 1.5%), the
+pair's saturation margin at hot_low, the 0.20 V junction target of the
+five-corner plan, the CPU time of one chip run (about 12 minutes against 6)
+and of CI (30 minutes 59 seconds against 30), two of the 13 crossings and one
+of the 30 mismatch seeds (both at the start-up check, from the static node
+common mode). Splitting the input stage into two OTAs met the THD stretch row
+at four corners but was reverted, because it changes the mismatch draws and
+one of CI's ten seeds then meets the same start-up check (doc/runs.md,
+Sec. 17).
 
 Outside CI, all 13 crossings were run by make crossings on commit 60d1c92
 (doc/runs.md, Sec. 9): 11 meet every locked row, with the cut-off from -2.57
 to +1.80% and THD at -41.34 dB at worst, and miss the replica-junction row at
 sf -40 C (0.253 and 0.262 V); ss 85 C 1.62 V with high MIM and fs 85 C 1.98 V
 stop at the start-up check, with the node common mode 21.4 and 20.5 mV from
-vcm against a 20 mV band. The 30-seed mismatch run at
-typical (make mismatch SAMPLES=30 on commit ccb159e) gave figures at 29 seeds,
-all within 4% after calibration (mean +0.53%, sd 1.20%, worst +2.77%, 1.29%
-rms against the 0.8% aimed at); seed 12 stopped at the same start-up check
-(doc/runs.md, Sec. 10). Three attempts on that node common mode are in
-doc/runs.md, Sec. 13.
+vcm against a 20 mV band. The 30-seed mismatch run at typical (make mismatch
+SAMPLES=30 on commit ccb159e) gave figures at 29 seeds, all within 4% after
+calibration (mean +0.53%, sd 1.20%, worst +2.77%, 1.29% rms against the 0.8%
+aimed at); seed 12 stopped at the same start-up check (doc/runs.md, Sec. 10).
+Three attempts on that node common mode are in doc/runs.md, Sec. 13. The
+model's yield over 200 draws (make yield) puts 92.5% of parts within 4% and
+50% within 2%, with the worst at +6.2%, more pessimistic than the transistor
+run (doc/runs.md, Sec. 15). With the force pins driven through 10, 100 and
+300 ohm the code stays at 20 (make -j3 r1, Sec. 1).
 
 ## 3. Using it
 
