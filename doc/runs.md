@@ -644,7 +644,8 @@ model_cutoff at cold_high (-4.11%): see doc/notes/model_code_rounding.md.
 The model bench was run outside sign-off (python3 benches/model.py, as make
 model) at 1.8 V for every process at -40, 27 and 85 C, each with the MIM
 corner that scripts/header.sh gives the process, on commit 87021cd,
-2026-12-25 from 07:31. Its cut-off agreed with the transistor AC within
+2026-12-25 from 07:31. make model CORNER=ss in the clean clone of that
+commit, after its CI run, printed the figures of the ss 27 C row. Its cut-off agreed with the transistor AC within
 0.65% at every code compared. ff -40 C stopped, because the filter's cut-off
 at code 63 lies above the 2 MHz that the cut-off measurement searches. Of the
 four crossings below, fs 85 C 1.62 V agreed within 1.58% (code 63), and
@@ -687,3 +688,14 @@ nodes, and at 1.4 to 1.7 per volt of output common mode that moves the
 replica's Gm by about one code. Modelling it, and checking the model's code
 at more corners on transistors, was not done; until then the transistor
 crossings of Sec. 9 stand for the range.
+
+Attempt 1 on that miss: at sf -40 C 1.62 V the nodes sit +50 mV (V1, V3) and
++61 mV (VL) from vcm at code 63, beyond the +-30 mV over which the bench
+measures Gm's common-mode sensitivity, and Gm bends there. The bench was
+changed on a copy to fit a parabola through output steps of -60, -30, +30 and
++60 mV, and run at the five locked corners' settings and the two crossings
+(make model's settings, 2026-12-25 at 08:10). The miss at code 63 went from
++2.61% to +2.35%, while code 0 there moved from -0.38% to -1.07% and typical's
+code 0 from -0.11% to -0.31%; the locked corners stayed within 1.62%. The
+change was not kept. The model's excess phase, fitted at 2 MHz instead of
+1 MHz, moved no figure by more than 0.03%.
