@@ -164,17 +164,32 @@ def link_logic(run):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck_head(title, header, netlist, vdd, ramped=False):
+# Runs 2 and 3 hold the code with static sources and need no logic. Their
+# several analyses met Icarus already finished inside d_cosim, and once that
+# left ngspice waiting forever (doc/notes/cosim_hang.md), so they take this
+# stand-in, whose outputs sit low as the logic's do at reset.
+HELD_LOGIC = """.subckt sar_logic clk rst_n cmp code0 code1 code2 code3 code4 code5
++ chop strobe_en done cal_fail
+""" + "".join(f"r{pin} {pin} 0 1meg\n" for pin in
+              ["code0", "code1", "code2", "code3", "code4", "code5", "chop", "strobe_en", "done",
+               "cal_fail"]) + ".ends sar_logic\n"
+
+
+def deck_head(title, header, netlist, vdd, ramped=False, logic=True):
     """Common part of every deck. ramped starts the supply and references
     from zero with a transient; otherwise they hold their DC values, because
-    ngspice solves a transient's first point from the DC values where given."""
+    ngspice solves a transient's first point from the DC values where given.
+    logic False puts the stand-in HELD_LOGIC in place of the search logic."""
 
     def ramp(value, unit=""):
         if ramped:
             return f"pwl(0 0 {RAMP_S} {value}{unit})"
         return f"dc {value}{unit}"
 
-    levels = "\n".join(f".include {ROOT / 'spice' / name}" for name in HIER_LEVELS)
+    levels = "\n".join(f".include {ROOT / 'spice' / name}" for name in HIER_LEVELS
+                       if logic or name != "sar_logic.spice")
+    if not logic:
+        levels += "\n" + HELD_LOGIC
     period = 1 / CLOCK_HZ
     return f"""* {title}
 .include {header}
@@ -329,7 +344,7 @@ rsign sign inn 1k
 def run2_deck(header, netlist, vdd, code, nodes):
     alter = "\n".join(f"alter vcode{bit} dc = {level}" for bit, level in code_bits(vdd, code))
     return deck_head("chip run 2: AC at the reset code and at a held code", header, netlist,
-                     vdd) + f"""
+                     vdd, logic=False) + f"""
 * ------------------------------------------------------------------------------
 * Signal through 1 kohm a side, code held by static sources
 * ------------------------------------------------------------------------------
@@ -368,7 +383,8 @@ def run3_deck(header, netlist, vdd, code, nodes):
     point starts from run 2's at that code: within one process the noise
     analysis's operating point fell into the second DC state at sf -40 C 1.62 V
     where the AC's did not (doc/notes/second_dc_state.md)."""
-    return deck_head("chip run 3: noise at a held code", header, netlist, vdd) + f"""
+    return deck_head("chip run 3: noise at a held code", header, netlist, vdd,
+                     logic=False) + f"""
 * ------------------------------------------------------------------------------
 * Signal source as in run 2, code held by static sources
 * ------------------------------------------------------------------------------
