@@ -35,10 +35,13 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 87021cd on
-2026-12-25 (.ci/run with an empty HOME, started at 06:54 and done in 30
-minutes 59 seconds on this 8-core machine with nothing else running, of which
-the spec group of `signoff run signoff/filter.toml` took 1517 s). It ended
+Every figure below is from the clean-clone CI run of commit 2e6ebcc on
+2026-12-25 (.ci/run with an empty HOME, started at 08:31 and done in 31
+minutes 43 seconds on this 8-core machine with nothing else running, of which
+the spec group of `signoff run signoff/filter.toml` took 1587 s). The CI run
+of commit 87021cd, whose chip bench still ran the search logic in runs 2 and
+3, gave the same figures in 30 minutes 59 seconds; that of commit be207c0 hung
+in run 2 (doc/notes/cosim_hang.md) and was stopped. It ended
 SIGNOFF PASS ota and SIGNOFF OPEN filter: every row of the specification
 passed at the five locked corners, the project's replica-junction row failed
 at cold_high, and all that failed is listed in signoff/pending. The faults
@@ -97,7 +100,7 @@ every corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at
 hot_low), the DAC step at the calibrated code (up to 1.62% against 1.5%), the
 pair's saturation margin at hot_low, the 0.20 V junction target of the
 five-corner plan, the CPU time of one chip run (about 12 minutes against 6)
-and of CI (30 minutes 59 seconds against 30), two of the 13 crossings and one
+and of CI (31 minutes 43 seconds against 30), two of the 13 crossings and one
 of the 30 mismatch seeds (both at the start-up check, from the static node
 common mode). Splitting the input stage into two OTAs met the THD stretch row
 at four corners but was reverted, because it changes the mismatch draws and
