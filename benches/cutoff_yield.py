@@ -105,9 +105,7 @@ def draw(fitted, spreads, rng):
     sc_scale = 1.0 + np.mean(rng.normal(0.0, spreads.capacitor(SC_SIDE_UM), SC_SQUARES))
 
     def current(code, chop):
-        return model.replica_current(fitted.gm_law[code], fitted.odd(code),
-                                     fitted.cells.blend(fitted.cells.sensitivity, code),
-                                     replica_errors, offsets, chop)
+        return fitted.replica_current(code, replica_errors, offsets, chop)
 
     code, _, _ = model.search(current, fitted.g_sc * sc_scale)
 
@@ -137,11 +135,7 @@ def main():
           f"{spreads.gm * 100:.3f}%, offset {spreads.offset * 1e3:.3f} mV, C1 {spreads.c1 * 100:.4f}%")
 
     setup = argparse.Namespace(corner="tt", temp="27", vdd="1.8", rescap="typical")
-    header, netlist, run, vdd, temp = bench.local_setup(setup)
-    cells = bench.Characterised(run, bench.ngspice(run, "cells", bench.cells_deck(header, netlist, vdd)),
-                                bench.ngspice(run, "nodes", bench.node_deck(header, netlist, vdd)))
-    g_sc = bench.parse_g_sc(bench.ngspice(run, "sc", bench.sc_deck(header, netlist, vdd)))
-    fitted = bench.Fitted(cells, g_sc, temp)
+    fitted = bench.fit(*bench.local_setup(setup))
     print(f"note: model fitted at typical, nominal code {fitted.code}")
 
     rng = np.random.default_rng(DRAW_SEED)

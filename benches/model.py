@@ -495,9 +495,11 @@ class Fitted:
     def odd(self, code):
         return self.cells.blend(self.cells.odds, code)
 
-    def replica_current(self, code):
+    def replica_current(self, code, errors=(0.0,) * model.REPLICA_OTAS,
+                        offsets=(0.0,) * model.REPLICA_OTAS, chop=+1):
         return model.replica_current(self.gm_law[int(code)], self.odd(code),
-                                     self.cells.blend(self.cells.sensitivity, code))
+                                     self.cells.blend(self.cells.sensitivity, code),
+                                     errors, offsets, chop)
 
     def node_shift(self, code):
         return {model.INPUT: 0.0, model.V1: self.cells.cm_term[code],
@@ -532,6 +534,14 @@ class Fitted:
     def junction_fwd_v(self, code, amplitude):
         swing = model.largest_input_amplitude(self.ladder(code), chip.TONE_HZ, amplitude)
         return float(model.junction_forward(self.cells.blend(self.cells.junctions, code), swing))
+
+
+def fit(header, netlist, run, vdd, temp):
+    """Runs the cell, node and switched-capacitor decks and fits the model."""
+    cells = Characterised(run, ngspice(run, "cells", cells_deck(header, netlist, vdd)),
+                          ngspice(run, "nodes", node_deck(header, netlist, vdd)))
+    g_sc = parse_g_sc(ngspice(run, "sc", sc_deck(header, netlist, vdd)))
+    return Fitted(cells, g_sc, temp)
 
 
 def report(fitted):
@@ -592,10 +602,7 @@ def main():
     else:
         header, netlist, run, vdd, temp = local_setup(args)
 
-    cells = Characterised(run, ngspice(run, "cells", cells_deck(header, netlist, vdd)),
-                          ngspice(run, "nodes", node_deck(header, netlist, vdd)))
-    g_sc = parse_g_sc(ngspice(run, "sc", sc_deck(header, netlist, vdd)))
-    fitted = Fitted(cells, g_sc, temp)
+    fitted = fit(header, netlist, run, vdd, temp)
     report(fitted)
     records(fitted)
 
@@ -625,7 +632,7 @@ def main():
         ("model_margin_code63_mv", fitted.margin[model.TOP_CODE] * 1e3),
         ("model_margin_top_code", fitted.margin_top_code),
         ("law_rms_pct", float(np.sqrt(np.mean(fitted.law_error_pct ** 2)))),
-        ("g_sc_us", g_sc * 1e6),
+        ("g_sc_us", fitted.g_sc * 1e6),
     ]
     print("note: every model_ figure is from the model, fitted at this corner; fc_agree_pct "
           "compares it with a transistor AC of the filter, extracted OTA where signoff gives it")

@@ -222,18 +222,24 @@ def parse_number(token):
     return value if math.isfinite(value) else None
 
 
-def read_values(path, corner_names, source=None):
-    """Rows of a sign-off values.csv. Every line must parse."""
-    path = Path(path)
+def csv_rows(path, header):
+    """The lines of a CSV file after its header, numbered from 2, once the
+    file is found and its header is the one given."""
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: file not found") from None
     lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}:1: header is not {','.join(VALUES_HEADER)}")
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}:1: header is not {','.join(header)}")
+    return enumerate(lines[1:], start=2)
+
+
+def read_values(path, corner_names, source=None):
+    """Rows of a sign-off values.csv. Every line must parse."""
+    path = Path(path)
     values = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in csv_rows(path, VALUES_HEADER):
         if len(fields) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}:{number}: {len(fields)} fields where "
                                  f"{len(VALUES_HEADER)} were expected")
@@ -604,15 +610,8 @@ class Recorded(NamedTuple):
 
 
 def read_recorded(path):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: file not found") from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != RECORDED_HEADER:
-        raise DatasheetError(f"{path}:1: header is not {','.join(RECORDED_HEADER)}")
     records = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in csv_rows(path, RECORDED_HEADER):
         # The run is the last column and is written by hand, so any commas
         # past the sixth field belong to it.
         if len(fields) < len(RECORDED_HEADER):
