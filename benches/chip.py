@@ -134,10 +134,11 @@ def write_models(run, corner, temp, vdd, rescap=None):
 
 
 def local_setup(args):
-    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD_RESCAP_FORCE."""
+    """Header and netlist for make sim, in build/sim/CORNER_TEMP_VDD_RESCAP_FORCE_VCM_RAMP."""
     rescap = args.rescap or DEFAULT_RESCAP.get(args.corner, "typical")
     run = (ROOT / "build" / "sim"
-           / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}_{args.force_ohms:g}ohm")
+           / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}_{args.force_ohms:g}ohm"
+             f"_vcm{args.vcm:g}_ramp{args.ramp_us:g}us")
     header, netlist = write_models(run, args.corner, args.temp, args.vdd, rescap)
     return header, netlist, run, float(args.vdd)
 
@@ -597,7 +598,7 @@ def run2_figures(run, tone_gain_db):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    global FORCE_OHMS
+    global FORCE_OHMS, VCM, RAMP_S, RELEASE_S, STOP_S, WINDOW_S
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
@@ -607,8 +608,14 @@ def main():
                              "low at ff, else typical")
     parser.add_argument("--force-ohms", type=float, default=FORCE_OHMS,
                         help="source resistance of the force pins frefp, frefn")
+    parser.add_argument("--vcm", type=float, default=VCM, help="common-mode input, V")
+    parser.add_argument("--ramp-us", type=float, default=RAMP_S * 1e6,
+                        help="supply ramp; reset release and the measurements move with it")
     args = parser.parse_args()
     FORCE_OHMS = args.force_ohms
+    VCM = args.vcm
+    delay = args.ramp_us * 1e-6 - RAMP_S
+    RAMP_S, RELEASE_S, STOP_S, WINDOW_S = (t + delay for t in (RAMP_S, RELEASE_S, STOP_S, WINDOW_S))
     check_replica()
     if "SIGNOFF_DIR" in os.environ:
         header, netlist, run, vdd = signoff_setup()

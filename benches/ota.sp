@@ -35,7 +35,7 @@ voutn outn 0 dc 1.2 ac 0
 * ------------------------------------------------------------------------------
 * Ladder capacitor, for the mismatch spread of make yield
 * ------------------------------------------------------------------------------
-xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
 vcap cap 0 dc 1.2 ac 0
 
 .csparam vsupply = {vdd}

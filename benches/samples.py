@@ -41,6 +41,9 @@ CROSSING_FIGURES = ["code", "code_a", "code_b", "cal_fail", "fc_error_pct",
                     "fc_uncal_error_pct", "ripple_db", "atten_db", "gain_db", "thd_db",
                     "junction_fwd_v", "replica_fwd_v", "noise_uvrms", "settle_us"]
 CROSSING_DIR = ROOT / "build" / "crossings"
+CM_DECKS = {"benches/cm_recover.sp": ["worst_cm_mv", "recover_mv"],
+            "benches/cm_static.sp": ["static_cm_mv"]}
+CM_FIGURES = [f for figures in CM_DECKS.values() for f in figures]
 
 # ------------------------------------------------------------------------------
 # Mismatch and margin
@@ -138,16 +141,29 @@ def crossing_command(process, temp, vdd, rescap):
 def crossing_row(name, text, returncode):
     """Table row and failure reason (None if the run passed) of one crossing.
     returncode None is a run of unknown exit status (--table-only)."""
-    failed = [name, "FAILED"] + [""] * len(CROSSING_FIGURES)
+    failed = [name, "FAILED"] + [""] * (len(CROSSING_FIGURES) + len(CM_FIGURES))
     if returncode:
         return failed, f"exit {returncode}: {last_line(text)}"
     if "chip bench failed" in text:
         return failed, last_line(text)
     try:
-        values = read_figures(text, CROSSING_FIGURES)
+        values = read_figures(text, CROSSING_FIGURES + CM_FIGURES)
     except SampleError as error:
         return failed, str(error)
-    return [name, "ok"] + [values[f] for f in CROSSING_FIGURES], None
+    return [name, "ok"] + [values[f] for f in CROSSING_FIGURES + CM_FIGURES], None
+
+
+def cm_decks(process, temp, vdd, rescap, stream):
+    """The common-mode decks on the extracted OTA, their figure lines written
+    to stream. Returns the first non-zero exit status, or 0."""
+    status = 0
+    for deck in CM_DECKS:
+        command = [str(ROOT / "scripts" / "run_deck.sh"), "--extracted", deck,
+                   process, temp, vdd, rescap]
+        stream.flush()
+        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        status = status or result.returncode
+    return status
 
 
 def crossings(args):
@@ -164,10 +180,12 @@ def crossings(args):
         command = crossing_command(*crossing)
         if args.dry_run:
             print("python3", " ".join(command[1:]), ">", shown(out), "2>&1")
+            for deck in CM_DECKS:
+                print("scripts/run_deck.sh --extracted", deck, " ".join(crossing), ">>", shown(out), "2>&1")
             continue
         if args.table_only:
             if not out.exists():
-                rows.append([name, "FAILED"] + [""] * len(CROSSING_FIGURES))
+                rows.append([name, "FAILED"] + [""] * (len(CROSSING_FIGURES) + len(CM_FIGURES)))
                 failures.append(f"{name}: not run, no {shown(out)}")
                 continue
             text, returncode = out.read_text(), None
@@ -178,6 +196,7 @@ def crossings(args):
             with open(out, "w") as stream:
                 returncode = subprocess.run(command, cwd=ROOT, stdout=stream,
                                             stderr=subprocess.STDOUT).returncode
+                returncode = returncode or cm_decks(*crossing, stream)
             text = out.read_text()
             status = "ok" if returncode == 0 else f"exit {returncode}: {last_line(text)}"
             print(f"    {status} after {time.monotonic() - start:.0f} s", flush=True)
@@ -188,7 +207,7 @@ def crossings(args):
     if args.dry_run:
         return 0
     print()
-    print_table(["crossing", "run"] + CROSSING_FIGURES, rows)
+    print_table(["crossing", "run"] + CROSSING_FIGURES + CM_FIGURES, rows)
     for failure in failures:
         print(f"failed {failure}")
     print(f"{len(rows) - len(failures)} of {len(rows)} runs completed with every figure "

@@ -7,8 +7,9 @@
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# w and l in um. Every device is drawn as groups of two fingers of w / fingers
-# that share the middle contact, so fingers is even.
+# w and l in um. A device is drawn as groups of two fingers of w / fingers
+# that share the middle contact, or with fingers 1 as one finger, whose outer
+# terminal faces the nearer end of its row.
 #      name  model           w     l   fingers  drain  gate   source  bulk
 set devices {
        MF1   nfet_01v8       20    2   4        vdd    inp    g1      vss
@@ -30,8 +31,20 @@ set devices {
        MC1B  nfet_01v8       3     2.5 2        s1     senn   vss     vss
        MC2A  nfet_01v8       3     2.5 2        s2     senp   vss     vss
        MC2B  nfet_01v8       3     2.5 2        s2     senn   vss     vss
-       ML1   pfet_01v8       68.6  2   4        outp   pbias  vdd     vdd
-       ML2   pfet_01v8       68.6  2   4        outn   pbias  vdd     vdd
+       ML1   pfet_01v8       80    2   4        outp   pbias  vdd     vdd
+       ML2   pfet_01v8       80    2   4        outn   pbias  vdd     vdd
+       MK1   nfet_01v8       2     1   2        outp   z      vss     vss
+       MK2   nfet_01v8       2     1   2        outn   z      vss     vss
+       MQ    nfet_01v8       0.6   16  1        pq     vcm    vss     vss
+       TA1   nfet_01v8       1     16  1        ta     senp   vss     vss
+       TA2   nfet_01v8       1     16  1        ta     senn   vss     vss
+       TB1   nfet_01v8       1     16  1        tb     vcm    vss     vss
+       TB2   nfet_01v8       1     16  1        tb     vcm    vss     vss
+       MA    nfet_01v8       12    3   4        na     na     ta      vss
+       MB    nfet_01v8       12    3   4        z      na     tb      vss
+       MPA   pfet_01v8_lvt   12    20  1        na     pq     vdd     vdd
+       MPZ   pfet_01v8_lvt   12    20  1        z      pq     vdd     vdd
+       MPQ   pfet_01v8_lvt   12    20  2        pq     pq     vdd     vdd
 }
 
 foreach {name model w l fingers drain gate source bulk} $devices {
@@ -51,8 +64,11 @@ set well_surround   0.18
 set half_width      18.3
 set pair_offset     0.85
 set pair_center     9.40
+set mim_offset      12.25
 
-# The m3 columns that join the rows. Each net of a pair has its mirror image.
+# The m3 columns that join the rows. Each net of a pair has its mirror image,
+# and a single net has a column on each side. The loop's columns start below
+# the CMFB rows and reuse the x of columns that end above them.
 #      net    x      width
 set columns {
        inn   -1.5   0.4
@@ -73,6 +89,27 @@ set columns {
        vdd    9.0   0.8
        vss  -10.5   0.8
        vss   10.5   0.8
+       vcm   -1.5   0.4
+       vcm    1.5   0.4
+       senp  -2.5   0.4
+       senn   2.5   0.4
+       ta    -3.5   0.4
+       ta     3.5   0.4
+       tb    -4.5   0.4
+       tb     4.5   0.4
+       na    -6.5   0.4
+       na     6.5   0.4
+       pq    -7.5   0.4
+       pq     7.5   0.4
+       z    -11.5   0.4
+       z     11.5   0.4
+}
+
+# Miller capacitors, beside the columns on both sides
+#      name  top    bottom  size  side
+set capacitors {
+       CC1   outp   z       9.85  -1
+       CC2   outn   z       9.85   1
 }
 
 set layer_of {
@@ -132,15 +169,19 @@ proc gate_stack {x y} {
 # ------------------------------------------------------------------------------
 # Finger row
 # ------------------------------------------------------------------------------
-# tokens name device groups from left to right. "dummy" is one finger that
-# shares its neighbour's outer contact, and "dummy:NET" a finger of its own
-# diffusion. A side lists its m2 tracks outward from the diffusion, and a rail
-# of that side's tap follows them. Returns the bottom of the row's space.
+# tokens name device groups, or single fingers, from left to right. "dummy" is
+# one finger that shares its neighbour's outer contact, and "dummy:NET" a finger
+# of its own diffusion. A side lists its m2 tracks outward from the diffusion,
+# and a rail of that side's tap follows them. Returns the bottom of the row's
+# space.
 #
 # Magic's netlist gives a device whose source and drain are one node the whole
 # node's diffusion area. Every dummy therefore sits on its own bulk net, where
 # that junction has no bias, and LVS drops it as shorted. A dummy beside a
 # signal net (the pair's tail) is drawn apart on the well net instead.
+#
+# A row of long gates sets dummy_length, because its dummies only need to give
+# the end gates a poly neighbour, and full-length ones would not fit the width.
 proc row {tokens top options} {
     global device layer_of gate_to_contact island_gap track_first \
         track_pitch well_surround
@@ -152,6 +193,7 @@ proc row {tokens top options} {
     set rail_above ""
     set rail_below ""
     set taps ""
+    set dummy_length ""
     dict with options {}
 
     # one model a row
@@ -174,6 +216,7 @@ proc row {tokens top options} {
         set spec $device($name)
         set length [dict get $spec l]
         set width [expr {[dict get $spec w] / double([dict get $spec fingers])}]
+        if {[string match dummy* $token] && $dummy_length ne ""} {set length $dummy_length}
         if {[regexp {^dummy:(.+)$} $token -> net]} {
             lappend groups [list 1 $width [list $net [list dummy $length $net] $net]]
         } elseif {$token eq "dummy"} {
@@ -183,7 +226,12 @@ proc row {tokens top options} {
             set out [dict get $spec $outer]
             set mid [dict get $spec [expr {$outer eq "s" ? "d" : "s"}]]
             set finger [list $token $length [dict get $spec g]]
-            lappend groups [list 0 $width [list $out $finger $mid $finger $out]]
+            if {[dict get $spec fingers] == 1} {
+                set items [expr {2 * $i < $count ? [list $out $finger $mid] : [list $mid $finger $out]}]
+            } else {
+                set items [list $out $finger $mid $finger $out]
+            }
+            lappend groups [list 0 $width $items]
         }
     }
 
@@ -405,6 +453,32 @@ set y [row {dummy MR1A MR2B MR2A MR1B dummy} $y [dict create \
 set y [expr {$y - $row_gap}]
 set y [row {dummy MC1A MC2B MC2A MC1B dummy} $y [dict create \
     span [list -$half_width $half_width] above {senp senn} below {s1 s2} rail_below vss]]
+set y [expr {$y - $row_gap}]
+
+# CM sinks, mirrored, and the detector's current source
+set y [row {dummy MK1 MQ MK2 dummy} $y [dict create \
+    span [list -$half_width $half_width] above {z vcm} below {outp outn pq} rail_below vss]]
+set y [expr {$y - $row_gap}]
+
+# detector triodes, A and B pairs crossed over two rows
+set y [row {dummy TA1 TB1 dummy} $y [dict create dummy_length 1 \
+    span [list -$half_width $half_width] above {senp vcm} below {ta tb} rail_below vss]]
+set y [expr {$y - $row_gap}]
+set y [row {dummy TB2 TA2 dummy} $y [dict create dummy_length 1 \
+    span [list -$half_width $half_width] above {vcm senn} below {ta tb} rail_below vss]]
+set y [expr {$y - $row_gap}]
+
+# detector diode and its mirror
+set y [row {dummy:vss MA MA MB MB dummy:vss} $y [dict create \
+    span [list -$half_width $half_width] above {ta tb} below {na z} rail_below vss]]
+set y [expr {$y - $row_gap}]
+
+# pq mirror in the vdd well, MPQ split about the axis
+set y [row {dummy MPA MPZ dummy} $y [dict create dummy_length 1 \
+    span [list -$half_width $half_width] above {na z} below {pq} rail_below vdd]]
+set y [expr {$y - $row_gap}]
+set y [row {dummy MPQ dummy} $y [dict create dummy_length 1 \
+    span [list -$half_width $half_width] above {pq} rail_below vdd]]
 
 # ------------------------------------------------------------------------------
 # Columns on m3
@@ -423,6 +497,43 @@ foreach {net x width} $columns {
     rect m3 [expr {$x - $width / 2.0}] [expr {[lindex $levels 0] - 0.3}] \
         [expr {$x + $width / 2.0}] [expr {[lindex $levels end] + 0.3}]
     set column_top($net) [list $x [lindex $levels end]]
+}
+
+# ------------------------------------------------------------------------------
+# Miller capacitors
+# ------------------------------------------------------------------------------
+# Each capacitor is centred on the first z track, that of the sink row, where
+# its output column ends and the z column starts. The m3 bottom plate runs into
+# the z column, and an m4 strip takes the top plate to the output column.
+# mim_offset keeps the capm 1.35 um from the vss column, because Magic asks
+# 1.34 um to unrelated m3 (capm.11).
+set level [lindex [lsearch -inline -index 0 $tracks z] 1]
+foreach {name top bottom size side} $capacitors {
+    foreach {net x width} $columns {
+        if {$net eq $top} {set top_x $x}
+        if {$net eq $bottom && $x * $side > 0} {set bottom_x $x}
+    }
+    set near [expr {$side * $mim_offset}]
+    set far  [expr {$side * ($mim_offset + $size)}]
+    set left  [expr {min($near, $far)}]
+    set right [expr {max($near, $far)}]
+    set y1 [expr {$level - $size / 2.0}]
+    set y2 [expr {$level + $size / 2.0}]
+
+    # bottom plate, joined to the z column
+    rect m3 [expr {min($left - 0.14, $bottom_x)}] [expr {$y1 - 0.14}] \
+        [expr {max($right + 0.14, $bottom_x)}] [expr {$y2 + 0.14}]
+
+    # capm, its contact and the top plate
+    rect mimcap $left $y1 $right $y2
+    rect mimcc  [expr {$left + 0.5}] [expr {$y1 + 0.5}] [expr {$right - 0.5}] [expr {$y2 - 0.5}]
+    rect m4     [expr {$left + 0.3}] [expr {$y1 + 0.3}] [expr {$right - 0.3}] [expr {$y2 - 0.3}]
+
+    # top plate to the output column
+    set reach [expr {$near + $side}]
+    rect m4 [expr {min($reach, $top_x) - 0.2}] [expr {$level - 0.4}] \
+        [expr {max($reach, $top_x) + 0.2}] [expr {$level + 0.4}]
+    square via3 $top_x $level 0.32
 }
 
 # ------------------------------------------------------------------------------
@@ -451,7 +562,7 @@ foreach net {inp inn outp outn senp senn vcm pbias nbias vdd vss} {
 # inner nets, labelled but not ports
 # The extracted netlist then keeps the schematic's names, so a bench can probe
 # a node such as tail on the layout as it does on the schematic.
-foreach net {tail g1 g2 d1 d2 r1 r2 s1 s2} {
+foreach net {tail g1 g2 d1 d2 r1 r2 s1 s2 pq na z ta tb} {
     lassign $column_top($net) x y
     square m3 $x $y 0.4
     label $net c metal3

@@ -21,7 +21,7 @@ from litgm import ladder, measure
 # ------------------------------------------------------------------------------
 # Capacitor squares of spice/filter_core.spice (cap_mim_m3_1, side in um). The
 # floating capacitors are two halves with opposite bottom plates.
-CAPACITOR_SIDES_UM = {"c1": 47.74, "c_l": 37.66, "c_l_ground": 20.25, "c2": 24.81}
+CAPACITOR_SIDES_UM = {"c1": 46.41, "c_l": 36.38, "c_l_ground": 20.15, "c2": 24.68}
 
 WELL_AREA_UM2     = 93.21      # drawn pair well, one ps2nw diode each
 WELL_PERIMETER_UM = 45.5

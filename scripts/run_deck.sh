@@ -2,18 +2,28 @@
 # ------------------------------------------------------------------------------
 # run_deck.sh  One plain deck at one kit corner, outside sign-off
 # ------------------------------------------------------------------------------
-# usage: run_deck.sh DECK PROCESS TEMP VDD [RESCAP]
+# usage: run_deck.sh [--extracted] DECK PROCESS TEMP VDD [RESCAP]
 # Prints the deck's "name = number" lines. The run folder keeps the log.
+# --extracted simulates the OTA's extraction (make pex) in place of its
+# schematic, as sign-off does.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+view=schematic
+if [ "${1:-}" = --extracted ]; then view=extracted; shift; fi
 deck=${1:?deck}; shift
 process=${1:?process}; temp=${2:?temp}; vdd=${3:?vdd}; rescap=${4:-}
-run=$root/build/deck/$(basename "$deck" .sp)_${process}_${temp}_${vdd}${rescap:+_$rescap}
+run=$root/build/deck/$(basename "$deck" .sp)_${process}_${temp}_${vdd}${rescap:+_$rescap}_$view
 mkdir -p "$run"
 
 "$root/scripts/header.sh" "$process" "$temp" "$vdd" $rescap > "$run/header.spice"
 cells=("$root"/build/xschem/*.spice)
 test -s "${cells[0]}" || { echo "run_deck.sh: no cell netlists, run make netlist" >&2; exit 1; }
+if [ $view = extracted ]; then
+  test -s "$root/build/pex/ota.spice" || { echo "run_deck.sh: no build/pex/ota.spice, run make pex" >&2; exit 1; }
+  for i in "${!cells[@]}"; do
+    [ "$(basename "${cells[$i]}")" = ota.spice ] && cells[$i]=$root/build/pex/ota.spice
+  done
+fi
 
 # The deck's title line goes first, then the models and cells that sign-off
 # would supply, then the rest of the deck with its project paths made absolute.

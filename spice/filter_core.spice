@@ -40,23 +40,24 @@ xg7 outp outn nbias vss gneg
 * Capacitors, cap_mim_m3_1, 2 fF/um2 on (w + 0.15)(l + 0.15)
 * ------------------------------------------------------------------------------
 * Floating capacitors are two halves with opposite bottom plates.
-* C1, 9.17 pF
-xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
-xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+* C1, 8.67 pF. Each OTA output adds 0.33 pF a side of Miller capacitor and CM
+* detector gate, which the sizes allow for.
+xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
+xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
 
-* C_L, 5.72 pF floating plus 0.83 pF a side to ground for the CM loop of VL
-xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=37.66 l=37.66 m=1
-xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=37.66 l=37.66 m=1
-xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=20.25 l=20.25 m=1
-xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=20.25 l=20.25 m=1
+* C_L, 5.34 pF floating plus 0.82 pF a side to ground for the CM loop of VL
+xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=36.38 l=36.38 m=1
+xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=36.38 l=36.38 m=1
+xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15 m=1
+xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15 m=1
 
 * C3, as C1
-xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
-xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=47.74 l=47.74 m=1
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
 
 * bridge C2, 2 x 0.62 pF a side
-xcbp v1p outp sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
-xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81 m=1
+xcbp v1p outp sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68 m=1
+xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68 m=1
 
 * ------------------------------------------------------------------------------
 * Well diodes

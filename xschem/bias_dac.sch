@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias_dac  6-bit current-steered PMOS bias DAC} -400 -520 0 0 0.5 0.5 {}
 T {Input mirror} -40 -380 0 0 0.3 0.3 {}
-T {Unit sources, I_u = two half units} 380 -380 0 0 0.3 0.3 {}
+T {Unit sources, I_u = two half units; each array is one instance of mult = N} 380 -380 0 0 0.3 0.3 {}
 T {Steering switches} 380 -90 0 0 0.3 0.3 {}
 T {Code inverters} 380 270 0 0 0.3 0.3 {}
 T {Dump and output diodes} 1780 -380 0 0 0.3 0.3 {}
@@ -22,62 +22,62 @@ C {devices/opin.sym} -200 -300 0 0 {name=p8 lab=pbias}
 C {devices/opin.sym} -200 -260 0 0 {name=p9 lab=nbias}
 C {devices/iopin.sym} -200 -180 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -200 -140 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Min[1:0] W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Min W=4 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {ibias diode, 2 x 5 uA, wide and long for low Vdsat} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mcopy[1:0] W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mcopy W=4 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=ibias}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l6 lab=pref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {1:1 copy, 10 uA into the reference} 140 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref[42:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref W=1 L=4 nf=1 mult=43 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l9 lab=pref}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=pref}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l12 lab=vdd}
 T {43 half units, so I_u = 10 uA / 21.5: code 20 gives 18 uA a side at typical} 120 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mfixed[37:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mfixed W=1 L=4 nf=1 mult=38 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l13 lab=pref}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l15 lab=ufixed}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l16 lab=vdd}
 T {19 units always on} 360 -140 0 0 0.2 0.2 {}
 T {half unit 1/4 at 0.23 uA: 4 um2 for matching, saturated above 0.3 V} 380 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=Mbit0[1:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=Mbit0 W=1 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l17 lab=pref}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l19 lab=u0}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 lab=vdd}
 T {1 unit} 580 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=Mbit1[3:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=Mbit1 W=1 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l21 lab=pref}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l23 lab=u1}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l24 lab=vdd}
 T {2 units} 780 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=Mbit2[7:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=Mbit2 W=1 L=4 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l25 lab=pref}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l27 lab=u2}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l28 lab=vdd}
 T {4 units} 980 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=Mbit3[15:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=Mbit3 W=1 L=4 nf=1 mult=16 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l29 lab=pref}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l31 lab=u3}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l32 lab=vdd}
 T {8 units} 1180 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=Mbit4[31:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=Mbit4 W=1 L=4 nf=1 mult=32 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l33 lab=pref}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l35 lab=u4}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l36 lab=vdd}
 T {16 units} 1380 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=Mbit5[63:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=Mbit5 W=1 L=4 nf=1 mult=64 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l37 lab=pref}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l39 lab=u5}
@@ -217,19 +217,19 @@ C {devices/lab_pin.sym} 2020 120 0 1 {name=l142 lab=dump}
 C {devices/lab_pin.sym} 2020 180 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l144 lab=vss}
 T {dump diode, same area as the nbias diode, holds steered drains near nbias} 1940 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mnbias[3:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mnbias W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l145 lab=nbias}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l146 lab=nbias}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l148 lab=vss}
 T {four OTA mirror units, 4.5 uA each at code 20} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mpcopy[3:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mpcopy W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l149 lab=nbias}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l150 lab=pbias}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l152 lab=vss}
 T {1:1 copy of I_out for pbias} 1960 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=Mpbias[3:0] W=16 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=Mpbias W=16 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l153 lab=pbias}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l155 lab=pbias}

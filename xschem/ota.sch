@@ -7,6 +7,7 @@ E {}
 T {ota.sch  Gate-and-bulk-driven PMOS OTA with triode CMFB} 0 -460 0 0 0.4 0.4 {}
 T {Sizes are for 18 uA a side at code 20. Bias units: pfet_01v8 W=8 L=1 and nfet_01v8 W=2 L=2 at 4.5 uA.} 0 -420 0 0 0.25 0.25 {}
 T {Each pair device has its own n-well, tied to the opposite input (bulks crossed).} 0 -395 0 0 0.25 0.25 {}
+T {The CM loop: triode detector, error node z, sinks on the outputs, Miller capacitors from the outputs to z.} 0 -370 0 0 0.25 0.25 {}
 
 T {level-shift followers} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF1 W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -152,19 +153,115 @@ C {devices/lab_pin.sym} 1020 550 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l76 lab=vss}
 
 T {output loads} 800 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=68.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=19.89 as=19.89 pd=137.78 ps=137.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=80 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l77 lab=pbias}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l79 lab=outp}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l80 lab=vdd}
-T {4.29 bias units at L=2 as the tail: output resistance; the extra 7% offsets the lvt mirror's Vds error} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=68.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=19.89 as=19.89 pd=137.78 ps=137.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {5 bias units, 25% over the mirror: the CM sink always has current to take} 840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=80 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l83 lab=outn}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l84 lab=vdd}
+
+T {CM detector current, from vcm} 1300 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MQ W=0.6 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=l101 lab=vcm}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l102 lab=pq}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l104 lab=vss}
+T {gate at vcm as TB1, TB2 and 0.3 of their W/L: 0.16 Vov across them at every corner} 1340 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MPQ W=12 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l105 lab=pq}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l107 lab=pq}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l108 lab=vdd}
+T {lvt: headroom for MQ at ss, -40 C, 1.62 V} 1540 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -200 0 0 {name=MPA W=12 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l109 lab=pq}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l111 lab=na}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l112 lab=vdd}
+T {240 um2 a device: branch match sets most of the CM offset} 1740 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=MPZ W=12 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l113 lab=pq}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l115 lab=z}
+C {devices/lab_pin.sym} 1920 -200 0 1 {name=l116 lab=vdd}
+T {matches MPA} 1940 -160 0 0 0.2 0.2 {}
+T {CM detector: triodes on the outputs against triodes on vcm} 1300 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MA W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l117 lab=na}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l118 lab=na}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l119 lab=ta}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l120 lab=vss}
+T {diode; 36 um2 keeps the na pole 5x above the loop's unity gain} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MB W=12 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l121 lab=na}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l122 lab=z}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l123 lab=tb}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l124 lab=vss}
+T {matches MA; drives z} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=TA1 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l125 lab=senp}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l126 lab=ta}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l128 lab=vss}
+T {triode, as TB1} 1340 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=TA2 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l129 lab=senn}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l130 lab=ta}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l132 lab=vss}
+T {triode, as TB1} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=TB1 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l133 lab=vcm}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l134 lab=tb}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l136 lab=vss}
+T {16 um2 for matching; Vds near 0.16 Vov} 1740 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=TB2 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l137 lab=vcm}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l138 lab=tb}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l140 lab=vss}
+T {matches TB1} 1940 240 0 0 0.2 0.2 {}
+T {CM sinks and Miller capacitors} 1300 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MK1 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l141 lab=z}
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l142 lab=outp}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1320 400 0 1 {name=l144 lab=vss}
+T {3 uA at code 20, above 100 uA with z high: pulls a node off the rail} 1340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MK2 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l145 lab=z}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l146 lab=outn}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l148 lab=vss}
+T {matches MK1} 1540 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=CC1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 370 0 1 {name=l149 lab=outp}
+C {devices/lab_pin.sym} 1700 430 0 1 {name=l150 lab=z}
+T {0.2 pF a side: splits the z and output poles} 1740 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 400 0 0 {name=CC2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 370 0 1 {name=l151 lab=outn}
+C {devices/lab_pin.sym} 1900 430 0 1 {name=l152 lab=z}
+T {matches CC1} 1940 440 0 0 0.2 0.2 {}
 
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=inn}
