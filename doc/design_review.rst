@@ -128,9 +128,10 @@ shortest bench that shows it.
    * - S2
      - The ladder's common mode may latch near vdd after an overload.
      - major
-     - None needed. With every integrating node started at vdd, the common
-       mode returns to within 6.3 mV of vcm in 10 us at the three corners.
-     - cm_recover bench, held as a project row (worst_cm_mv at most 20).
+     - None was needed at the three corners then run, where every node came
+       back within 6.3 mV of vcm in 10 us. The latch was later found at
+       sf, -40 C, 1.62 V (M1 in Sec. 4) and is fixed there.
+     - cm_recover bench from both rails, held as project rows (Sec. 4).
    * - S3
      - With the halves of C_sc in antiphase, the balance read at the end of
        phi2 depends on the clock's duty cycle.
@@ -258,3 +259,84 @@ said otherwise; doc/runs.md gives the runs behind them.
        (doc/runs.md Sec. 12).
      - CI time recorded in the README; chip_cpu_time and ci_time in
        signoff/pending while either misses.
+
+4. Review of the five-corner circuit
+====================================
+
+The five-corner circuit was run beyond CI from both rails, at other codes
+and with vcm moved, which gave cases M1 to M8. A check of the revised plan by
+hand gave N1 to N5. The table gives the cases that the common-mode loop
+answers, and M5, as they stand in this design. M3 and M6 to M8 and N1 to N3
+belong to later work and stay open. Figures named "schematic sweep" are from
+benches/cm_recover.sp, benches/cm_static.sp and benches/cmfb.sp on the
+schematic OTA at the five locked corners and the 13 crossings (doc/runs.md,
+Sec. 19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The ladder latched with every node near vdd at sf, -40 C, 1.62 V, at
+       every code, from the rail and after an input overload, because each
+       later OTA's pair starves and its load holds the next node high.
+     - blocking
+     - Each OTA has a common-mode loop whose pull-down does not depend on the
+       pair: NMOS triodes on the outputs against triodes on vcm, a detector
+       current derived from vcm, an error node z and NMOS sinks on both
+       outputs that can take over 100 uA, with 0.2 pF Miller capacitors from
+       the outputs to z. From either rail every node is back within 0.02 mV
+       of its static value 10 us later at codes 0, 20 and 63 at all 18
+       corners (schematic sweep).
+     - cm_recover (worst_cm_mv at most 20 mV from vcm, recover_mv at most
+       10 mV from the static value) at the five corners in CI; both decks at
+       every crossing in make crossings (doc/runs.md, Sec. 20).
+   * - M2
+     - The static node common mode followed the code (53, 5 and 36 mV from
+       vcm at codes 0, 15 and 63 at typical) and barely followed vcm, so
+       vcm at 1.15 or 1.25 V failed the start-up band.
+     - major
+     - The loop's gain sets the node common mode to the detector's balance.
+       The loads carry 25% over the mirror so that the sinks always have
+       current to take. Within 4.8 mV of vcm at every code from 0 to 63 with
+       vcm at 1.15, 1.2 and 1.25 V at all 18 corners (schematic sweep), and
+       4.5 mV at the five corners on the extracted OTA.
+     - cm_static row (at most 10 mV) at the five corners in CI and at the
+       crossings; chip runs with vcm at 1.15 and 1.25 V (doc/runs.md,
+       Sec. 22); the static common mode over mismatch seeds (Sec. 21).
+   * - M4
+     - CI took 41 minutes 30 seconds on one machine, set by 15 chip runs of
+       about 12 CPU-minutes each.
+     - minor
+     - The extraction's parallel fingers are merged with summed junctions,
+       and the DAC's arrays are single instances of mult = N. One chip run
+       takes about 4.5 CPU-minutes at typical (signoff sim, extracted OTA).
+     - CI's wall time and CPU-minutes on a clean clone (doc/runs.md,
+       Sec. 23).
+   * - M5
+     - signoff/ota.toml judged the drawn OTA at three of the five corners.
+     - minor
+     - The five corners of the filter's limits.
+     - signoff run signoff/ota.toml.
+   * - N4
+     - A sink set by triode devices alone rises only about 1.4 times over its
+       quiescent current, too little to pull a latched node down within the
+       supply current.
+     - major
+     - The sinks are driven from z, which swings to either rail, so their
+       current runs from about 3 uA at rest to over 100 uA. The triodes only
+       sense. Supply current 1.05 mA at typical.
+     - cm_recover at sf, -40 C, 1.62 V (make crossings); supply_current at
+       typical.
+   * - N5
+     - A level-shift loop would move the followers' pole with their current,
+       unseen by the replica.
+     - major
+     - No level-shift loop. The followers keep their two bias units from
+       nbias, scaled by the DAC.
+     - fc_error at cold_high and hot_low (signoff run).

@@ -24,7 +24,12 @@ cut-off follows a capacitor ratio and the clock. It runs from 1.62 to 1.98 V and
 Each OTA shifts its inputs down with nfet_01v8 source followers onto a
 pfet_01v8_lvt pair whose devices sit in their own n-wells, tied crossed to the
 opposite inputs. A PMOS tail, plain nfet_01v8_lvt output mirrors and
-triode-device CMFB complete it. A small cross-coupled NMOS cell (gneg) on each
+triode-device CMFB complete it. The common mode of each OTA's outputs is held
+by a loop with gain: NMOS triodes on the two outputs are weighed against
+triodes on vcm, with a detector current taken from vcm, and the error drives
+NMOS sinks on both outputs through Miller capacitors. Its pull-down does not
+depend on the pair's current, so the ladder has one operating point and comes
+back from either rail. A small cross-coupled NMOS cell (gneg) on each
 OTA output of the two terminated nodes cancels about half of that output's
 conductance, which holds the pass-band gain. The OTA is drawn in Magic by
 layout/ota.tcl (doc/layout.md), and every bench simulates its extraction. The

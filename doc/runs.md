@@ -699,3 +699,210 @@ changed on a copy to fit a parabola through output steps of -60, -30, +30 and
 code 0 from -0.11% to -0.31%; the locked corners stayed within 1.62%. The
 change was not kept. The model's excess phase, fitted at 2 MHz instead of
 1 MHz, moved no figure by more than 0.03%.
+
+## 19. Common-mode loop (schematic sweep over 18 corners)
+
+The OTA's common-mode loop was sized on copies of the schematic netlist with
+benches/cm_recover.sp, benches/cm_static.sp and benches/cmfb.sp, run on
+2026-12-25 between 12:25 and 13:05 at the five locked corners and the 13
+crossings, and with 16 to 24 fixed mismatch seeds of a static deck at code 20
+(typical, vcm 1.2 V, MC_MM_SWITCH set, seeds 1 to 24). The ladder capacitors
+were those before the trim of commit 4cebd7b. Each row below is one attempt.
+
+| Attempt | Detector current | Compensation | Result |
+|---|---|---|---|
+| 1 | pbias, 2.25 uA at code 20; triodes 0.5/8, MA, MB 4/2 and then 8/4 | 0.85 pF from z to vdd | static 4 to 10 mV low at sf -40 C 1.62 V; with MA, MB 8/4 a low DC state (nodes at 0.17 V) at code 63 at fs 85 C 1.62 V, and at tt with vcm at 1.15 V |
+| 2 | pbias; triodes 0.5/4, MA, MB 16/4 | 0.85 pF from z to vdd | static within 4.4 mV, phase margin 63.8 degrees or more, but from the rail 33 mV off at fs -40 C 1.62 V after 10 us and a 6 us oscillation from vss at sf -40 C 1.62 V, code 63 |
+| 3 | as 2 | 75 to 200 fF from z to vdd | phase margin down to -27 degrees at code 63, oscillates |
+| 4 | as 2 | 0.2 pF Miller, output to z | phase margin 69.7 degrees or more, back from both rails, static within 1.9 mV; 15 mV rms over 16 seeds, worst -38 mV |
+| 5 | pbias, sources 32/8, MA, MB 32/4, triodes 1/20 | as 4 | 5.3 mV rms over 16 seeds; low DC state at code 63 at 12 corners |
+| 6 | from vcm (MQ), lvt sources 12/20, MA, MB 32/4, triodes 1/16 | as 4 | 3.0 mV rms; phase margin 21 to 29 degrees at code 0 |
+| 7 | as 6, MA, MB 16/4, loads 80 | 0.3 pF Miller | phase margin 54.8 degrees at sf -40 C 1.62 V |
+| 8 (kept) | as 6, MA, MB 12/3, loads 80 | 0.4 pF Miller | below |
+| 9 | as 8 at a quarter of the area (sources 6/10, triodes 0.5/8) | 0.4 pF Miller | 7.0 mV rms, worst 18.7 mV over 24 seeds |
+
+Attempt 8 at the 18 corners: the static common mode is the worst node's
+distance from vcm at every code from 0 to 63 with vcm at 1.15, 1.2 and
+1.25 V, worst_cm_mv and recover_mv are the worst node 10 us after a start at
+either rail at codes 0, 20 and 63 (from vcm and from the node's static
+value), and the phase margin is the least over the three nodes and the
+replica at codes 0, 20 and 63.
+
+| Corner | static CM (mV) | worst_cm_mv | recover_mv | phase margin (deg) |
+|---|---|---|---|---|
+| typical | 2.99 | 2.46 | 0.005 | 74.7 |
+| slow_cold | 3.07 | 2.52 | 0.008 | 72.2 |
+| fast_hot | 2.96 | 2.35 | 0.016 | 75.9 |
+| hot_low | 4.29 | 3.72 | 0.009 | 78.0 |
+| cold_high | 3.51 | 2.81 | 0.011 | 67.7 |
+| ss 85 C 1.62 V, high MIM | 4.84 | 4.27 | 0.008 | 78.5 |
+| ff -40 C 1.98 V, low MIM | 3.30 | 2.64 | 0.015 | 68.8 |
+| ff 85 C 1.62 V, low MIM | 3.25 | 2.55 | 0.011 | 75.2 |
+| fs -40 C 1.62 V, typical MIM | 2.71 | 2.17 | 0.009 | 72.3 |
+| fs -40 C 1.98 V, typical MIM | 2.80 | 2.27 | 0.014 | 73.6 |
+| fs 85 C 1.62 V, typical MIM | 4.29 | 3.72 | 0.009 | 78.6 |
+| fs 85 C 1.98 V, typical MIM | 4.32 | 3.77 | 0.014 | 79.1 |
+| sf -40 C 1.62 V, typical MIM | 3.74 | 3.01 | 0.005 | 67.2 |
+| sf -40 C 1.98 V, typical MIM | 3.51 | 2.79 | 0.010 | 68.7 |
+| sf 85 C 1.62 V, typical MIM | 3.28 | 2.74 | 0.008 | 75.1 |
+| sf 85 C 1.98 V, typical MIM | 3.25 | 2.70 | 0.007 | 75.8 |
+| ss -40 C 1.62 V, low MIM | 3.07 | 2.52 | 0.009 | 73.8 |
+| ff 85 C 1.98 V, high MIM | 2.96 | 2.35 | 0.016 | 74.5 |
+
+Over 24 seeds attempt 8 gave 4.3 mV rms and a worst node of 10.0 mV at code
+20 (schematic). On the extracted OTA of commit 4cebd7b the three decks gave
+at the five locked corners a static common mode within 4.45 mV (hot_low),
+worst_cm_mv 3.84 mV, recover_mv 0.009 mV and a phase margin of at least 74.3
+degrees (cold_high), through scripts/run_deck.sh --extracted.
+
+## 20. Crossings on the common-mode loop (make crossings)
+
+make crossings on commit 4cebd7b (extracted OTA, merged fingers), one chip run
+at a time followed by scripts/run_deck.sh --extracted with benches/cm_recover.sp
+(every node from vdd and from vss at codes 0, 20 and 63) and
+benches/cm_static.sp (every code, vcm at 1.15, 1.2 and 1.25 V), started at
+13:34 and finished at 14:44 on 2026-12-25 beside the 30-seed run of Sec. 21
+and other chip runs. 4228 s wall, 4012 s user. All 13 crossings gave every
+figure.
+
+| Crossing | code (a, b) | fc_error (%) | at code 20 (%) | ripple (dB) | atten (dB) | gain (dB) | THD (dB) | junction / replica (V) | noise (uV) | static CM (mV) | from the rails: worst_cm_mv / recover_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 85 C 1.62 V, high MIM | 39 (39, 39) | -1.41 | -22.47 | 0.62 | 39.7 | -6.73 | -47.64 | 0.124 / 0.148 | 154 | 5.01 | 4.40 / 0.004 |
+| ff -40 C 1.98 V, low MIM | 6 (6, 6) | -0.91 | +29.98 | 0.62 | 39.9 | -6.83 | -41.61 | 0.042 / 0.100 | 125 | 3.62 | 2.88 / 0.006 |
+| ff 85 C 1.62 V, low MIM | 21 (21, 21) | -1.71 | -3.21 | 0.66 | 39.9 | -6.75 | -46.58 | -0.012 / 0.020 | 158 | 3.85 | 3.09 / 0.007 |
+| fs -40 C 1.62 V, typical MIM | 16 (16, 16) | -0.86 | +6.00 | 0.57 | 39.7 | -6.87 | -43.10 | -0.012 / 0.025 | 124 | 3.11 | 2.52 / 0.007 |
+| fs -40 C 1.98 V, typical MIM | 13 (13, 13) | -0.77 | +12.24 | 0.58 | 39.8 | -6.78 | -43.16 | -0.011 / 0.033 | 126 | 3.20 | 2.62 / 0.008 |
+| fs 85 C 1.62 V, typical MIM | 36 (36, 36) | -0.55 | -17.37 | 0.54 | 39.8 | -6.79 | -45.85 | -0.043 / -0.012 | 158 | 4.45 | 3.84 / 0.004 |
+| fs 85 C 1.98 V, typical MIM | 33 (33, 33) | +2.07 | -13.02 | 0.53 | 40.0 | -6.55 | -46.20 | -0.041 / -0.003 | 162 | 4.50 | 3.90 / 0.007 |
+| sf -40 C 1.62 V, typical MIM | 14 (14, 14) | -1.08 | +9.29 | 0.59 | 39.8 | -6.85 | -41.80 | 0.221 / 0.254 | 124 | 4.08 | 3.30 / 0.009 |
+| sf -40 C 1.98 V, typical MIM | 11 (11, 11) | -0.80 | +16.30 | 0.57 | 39.9 | -6.77 | -41.83 | 0.222 / 0.262 | 126 | 3.81 | 3.05 / 0.008 |
+| sf 85 C 1.62 V, typical MIM | 29 (29, 29) | -1.78 | -13.35 | 0.65 | 39.8 | -6.72 | -47.05 | 0.169 / 0.191 | 157 | 3.90 | 3.14 / 0.007 |
+| sf 85 C 1.98 V, typical MIM | 27 (27, 27) | +1.51 | -8.40 | 0.54 | 40.0 | -6.52 | -47.34 | 0.173 / 0.193 | 159 | 3.65 | 2.93 / 0.010 |
+| ss -40 C 1.62 V, low MIM | 8 (8, 8) | +0.21 | +25.33 | 0.53 | 39.8 | -6.91 | -41.09 | 0.143 / 0.189 | 128 | 3.48 | 2.89 / 0.005 |
+| ff 85 C 1.98 V, high MIM | 37 (38, 36) | +0.94 | -19.57 | 0.50 | 40.0 | -6.47 | -47.38 | 0.031 / 0.057 | 155 | 3.52 | 2.82 / 0.008 |
+
+Every crossing meets every locked row: the cut-off within 4% (-1.78 to
++2.07%), gain, ripple, attenuation, THD (-41.09 dB at worst against -40 dB),
+the ladder's junction (0.222 V at worst against 0.25 V), noise, and none
+asserts cal_fail. No crossing and no code latches from either rail: every
+node is back within 0.011 mV of its static value 10 us after a start at vdd
+or at vss, and the static common mode lies within 5.01 mV of vcm at every
+code and vcm. The two crossings that stopped at the start-up check in Sec. 9
+now start within 2.2 us. The replica-junction project row is missed at sf
+-40 C (0.254 and 0.262 V), as at cold_high, and the cut-off stretch row (2%)
+at fs 85 C 1.98 V (+2.07%). The sf -40 C 1.62 V crossing, where the ladder
+latched (design review, M1), calibrates at code 14 with -1.08%.
+
+## 21. Mismatch over 30 seeds on the common-mode loop
+
+make mismatch SAMPLES=30 at typical on commit 4cebd7b (extracted OTA with
+merged fingers, the DAC's arrays as mult = N), started at 13:35 and finished
+at 13:58 on 2026-12-25, eight runs at a time beside make crossings. 1403 s
+wall, 9644 s user. The summary is make's own (benches/samples.py), and the
+other columns were read from the same command.log files.
+
+| Figure | value |
+|---|---|
+| seeds with figures | 30 of 30 |
+| calibrated cut-off: mean / sd / rms / worst (%) | -0.08 / 0.83 / 0.82 / -2.03 (seed 16) |
+| within 4% / within 2% | 30 / 29 |
+| cut-off at the reset code: mean / sd / worst (%) | -2.16 / 1.49 / -5.86 (seed 28) |
+| calibrated code | 19 to 24 |
+| code_a and code_b apart, worst | 10 codes |
+| cal_fail asserted | none |
+| start-up (us), worst | 1.88 |
+
+Every seed starts (the nodes' common mode enters the 20 mV band within
+1.9 us of the supply ramp), calibrates and lies within 4%, against 29 of 30
+in Sec. 10, whose seeds drew other numbers. The rms, 0.82%, is at the 0.8%
+aimed at. The merged netlist draws other numbers from the same seeds than the
+landed netlist of Sec. 10, so seed K here is not seed K there. The two passes
+still differ by up to 10 codes, the offsets of later work.
+
+## 22. Supply ramps and vcm moved
+
+The chip bench (benches/chip.py with --ramp-us and --vcm, extracted OTA of
+commit 4cebd7b), run on 2026-12-25 from 13:58, six at a time beside make
+crossings. With the 100 us ramp, reset release and every measurement move
+with the ramp's end. A start-up of 0 us means that every node was already
+within 20 mV of vcm when the ramp ended.
+
+| Corner | vcm (V) | ramp (us) | start-up (us) | code (a, b) | cal_fail | fc_error (%) | THD (dB) | junction / replica (V) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.2 | 100 | 0 | 21 (21, 21) | 0 | +0.13 | -45.30 | 0.081 / 0.109 |
+| sf -40 C 1.62 V, typical MIM | 1.2 | 100 | 0 | 14 (14, 14) | 0 | -1.08 | -41.80 | 0.221 / 0.254 |
+| hot_low | 1.15 | 2 | 2.23 | 63 (63, 63) | 1 | -15.27 | -43.88 | 0.030 / 0.055 |
+| hot_low | 1.25 | 2 | 1.85 | 45 (45, 45) | 0 | -2.87 | -45.98 | -0.034 / -0.003 |
+| cold_high | 1.15 | 2 | 1.13 | 18 (18, 18) | 0 | -0.72 | -42.74 | 0.242 / 0.269 |
+| cold_high | 1.25 | 2 | 1.69 | 17 (17, 17) | 0 | -0.25 | -42.59 | 0.226 / 0.255 |
+
+The chip starts and calibrates from the 100 us ramp at typical and at the
+crossing where the ladder used to latch. With vcm moved 50 mV either way the
+nodes start at every corner run, which the five-corner circuit did not
+(design review, M2). At hot_low with vcm at 1.15 V the search runs to code 63
+and asserts cal_fail: the gates of the pair sit 50 mV lower, the pair leaves
+saturation against its mirror diode at a lower code (the pair-margin row of
+signoff/pending), and Gm at code 63 is short of what the switched capacitors
+ask. That bounds vcm from below at hot_low and is listed in signoff/pending.
+At cold_high the replica's junction reaches 0.269 V with vcm at 1.15 V.
+
+## 23. Static common mode over 30 seeds
+
+signoff sim signoff/filter.toml cm_static --corner typical --samples 30 on
+commit 4cebd7b (extracted OTA), 2026-12-25 from 14:00, 245 s wall, 1697 s
+user. Each sample is benches/cm_static.sp: the ladder's operating point at
+every code with vcm at 1.15, 1.2 and 1.25 V, with the kit's mismatch. Without
+mismatch the figure is 3.14 mV. The table gives the worst of the three nodes
+a sample, over the 30 samples.
+
+| vcm (V) | code | worst (mV) | rms (mV) | samples over 10 mV |
+|---|---|---|---|---|
+| 1.15 | 0 | 18.0 | 9.2 | 8 |
+| 1.15 | 20 | 15.3 | 7.4 | 3 |
+| 1.15 | 63 | 11.8 | 6.8 | 3 |
+| 1.2 | 0 | 19.0 | 10.0 | 10 |
+| 1.2 | 20 | 16.2 | 7.9 | 4 |
+| 1.2 | 63 | 12.3 | 6.8 | 4 |
+| 1.25 | 0 | 18.0 | 10.8 | 15 |
+| 1.25 | 20 | 17.1 | 8.4 | 6 |
+| 1.25 | 63 | 13.2 | 6.8 | 5 |
+
+Over all codes and the three vcm values the worst sample reaches 20.0 mV
+(seed 7), and 16 of 30 samples exceed 10 mV somewhere, mostly at code 0. At
+code 20 and vcm 1.2 V, near the calibrated codes of Sec. 21 (19 to 24), 26 of
+30 lie within 10 mV. The spread is the detector's offset: a triode detector
+refers its branch currents' mismatch to the common mode multiplied by about
+0.8 V, and each node settles near the lowest threshold of its two or three
+OTAs (doc/notes/cm_detector_mismatch.md, and Sec. 19 for the attempts on
+device area). The start-up band of 20 mV holds at every one of the 30 chip
+seeds of Sec. 21. Listed in signoff/pending.
+
+## 24. The model's balance at hot_low
+
+On commit 4cebd7b (extracted OTA), at hot_low the model bench (benches/model.py
+--corner fs --temp 85 --vdd 1.62 --rescap high) balances the replica at code
+44.3 with the cut-off at -4.85%, while the chip bench calibrates at code 55
+with -1.32% (code_a and code_b both 55, no wrong decision). The calibrator
+alone, held at fixed codes by copies of benches/calibrator_steps.py (50% clock,
+chop low, 48 cycles a code, run on 2026-12-25 at 14:20), gives the hold
+voltage below.
+
+| Code | V_o mean over the last 2 us (mV) | V_o at the 12th strobe (mV) | hold nodes' common mode from vcm: mean / peak to peak (mV) |
+|---|---|---|---|
+| 40 | -2.39 | | 8.8 / 81 |
+| 44 | +3.74 | -13.77 | 9.0 / 75 |
+| 50 | +12.15 | -6.20 | 9.2 / 78 |
+| 55 | +17.38 | -1.41 | 9.3 / 79 |
+| 60 | +21.08 | | 9.3 / 81 |
+
+The mean crosses zero near code 42, where the model balances, but the
+comparator reads the hold voltage at the strobe, where it crosses zero near
+code 56, where the chip ends. The hold nodes' common mode ripples by 75 to 80
+mV with each dump of the switched capacitors, and at these codes Gm follows
+the output common mode by about 1.7% per 10 mV, so the replica's current over
+a period is not its DC current at vcm, which is what the model takes. At
+hot_low Gm rises only 0.14% a code near the top, so the difference moves the
+code by 11. The other four corners' model runs on the same commit gave the
+balance cut-off within 0.5% of zero (slow_cold +0.26%, fast_hot -0.43%,
+cold_high -0.23%). The model_cutoff row is listed in signoff/pending for
+hot_low.
