@@ -3,8 +3,9 @@
 * ==============================================================================
 * Integrating nodes V1 (v1p, v1n), VL (vlp, vln) and V3 (outp, outn). The sense
 * nets of each node's OTAs are ports so that the cmfb bench can break the loops.
-* Capacitors put the cut-off at 1.01 MHz with the bias DAC at code 20, where
-* the replica balances the switched capacitors at typical.
+* Capacitors are trimmed so that the replica balances the switched capacitors
+* at typical near code 21, where the chip bench puts the calibrated cut-off at
+* +0.13% (Recorded runs, Sec. 22, extracted OTA).
 
 .subckt filter_core inp inn outp outn v1p v1n vlp vln s1p s1n slp sln s3p s3n
 + vcm pbias nbias vdd vss
