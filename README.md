@@ -40,92 +40,98 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 2e6ebcc on
-2026-12-25 (.ci/run with an empty HOME, started at 08:31 and done in 31
-minutes 43 seconds on this 8-core machine with nothing else running, of which
-the spec group of `signoff run signoff/filter.toml` took 1587 s). The CI run
-of commit 87021cd, whose chip bench still ran the search logic in runs 2 and
-3, gave the same figures in 30 minutes 59 seconds; that of commit be207c0 hung
-in run 2 (doc/notes/cosim_hang.md) and was stopped. It ended
-SIGNOFF PASS ota and SIGNOFF OPEN filter: every row of the specification
-passed at the five locked corners, the project's replica-junction row failed
-at cold_high, and all that failed is listed in signoff/pending. The faults
-check caught all four planted faults (a DAC bit at half weight, a well tap
-left out of the layout, pass B's decision left uninverted in the logic, and
-half of the switched capacitor drawn with three squares instead of four). The
-chip bench simulates the whole circuit, logic included, with the OTA
-extracted from its Magic layout and every other cell from its schematic; the
-layout check (DRC, LVS, extraction) covers the OTA alone. doc/datasheet.md,
-generated from this run by `make datasheet`, gives every row at every corner.
+Every figure below is from the clean-clone CI run of commit c3c1582 on
+2026-12-25 (.ci/run with an empty HOME, started at 16:23 and done in 28
+minutes 58 seconds on this 8-core machine with nothing else running, 12136 s
+user and 98 s system, 203.9 CPU-minutes in all; the spec group of
+`signoff run signoff/filter.toml` took 1518 s). The same simulations took 13
+minutes 44 seconds and 90.1 CPU-minutes in the clean-clone run of commit
+0159cd1 on the machine of an earlier session, so a CPU-second on this one
+does less than half the work. It ended SIGNOFF PASS ota and SIGNOFF OPEN
+filter: every row of the specification passed at the five locked corners, the
+project's replica-junction row failed at cold_high and the model's
+calibrated cut-off at hot_low, and all that failed is listed in
+signoff/pending. The faults check caught three of the four planted faults (a
+DAC bit at half weight, a well tap left out of the layout, pass B's decision
+left uninverted in the logic). The fourth, half of the switched capacitor
+drawn with three squares instead of four, breaks the model's cut-off row,
+which already fails at hot_low, so it stands in signoff/pending until that
+row is met. The chip bench simulates the whole circuit, logic included, with
+the OTA extracted from its Magic layout and every other cell from its
+schematic; the layout check (DRC, LVS, extraction) covers the OTA alone.
+doc/datasheet.md, generated from this run by `make datasheet`, gives every
+row at every corner.
 
 | Figure (chip bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
 |---|---|---|---|---|---|
 | process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
-| calibrated code | 20 | 20 | 17 | 45 | 18 |
-| cut-off error, calibrated (%) | +0.20 | -1.32 | -1.03 | +3.15 | -1.78 |
-| cut-off error at code 20 (%) | +0.20 | -1.32 | +4.80 | -23.88 | +2.06 |
-| gain at 100 kHz (dB) | -6.52 | -6.68 | -6.45 | -6.82 | -6.56 |
-| pass-band ripple (dB) | 0.59 | 0.63 | 0.81 | 0.49 | 0.68 |
-| attenuation from 2.71 MHz (dB) | 40.0 | 39.8 | 40.1 | 39.8 | 40.0 |
-| notch (MHz) | 3.11 | 3.09 | 3.06 | 3.25 | 3.08 |
-| THD (dB) | -45.3 | -42.9 | -46.7 | -45.3 | -42.7 |
-| output noise (uV rms, clock stopped) | 120 | 103 | 138 | 115 | 106 |
-| supply current (mA) | 0.93 | 0.85 | 0.91 | 1.43 | 0.90 |
-| start-up (us) | 0.41 | 0.79 | 0.17 | 0.30 | 0.72 |
+| calibrated code | 21 | 20 | 18 | 55 | 18 |
+| cut-off error, calibrated (%) | +0.13 | -1.27 | -1.27 | -1.32 | +0.32 |
+| cut-off error at code 20 (%) | -1.46 | -1.27 | +2.03 | -26.47 | +3.61 |
+| gain at 100 kHz (dB) | -6.65 | -6.83 | -6.58 | -6.86 | -6.71 |
+| pass-band ripple (dB) | 0.50 | 0.61 | 0.72 | 0.58 | 0.48 |
+| attenuation from 2.71 MHz (dB) | 39.9 | 39.7 | 40.0 | 39.7 | 39.8 |
+| notch (MHz) | 3.15 | 3.15 | 3.10 | 3.23 | 3.18 |
+| THD (dB) | -45.3 | -42.8 | -46.7 | -44.3 | -42.7 |
+| output noise (uV rms, clock stopped) | 144 | 124 | 162 | 159 | 124 |
+| supply current (mA) | 1.05 | 0.94 | 1.03 | 1.77 | 1.01 |
+| start-up (us) | 1.43 | 1.17 | 1.40 | 2.03 | 0.97 |
 | search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
-| ladder junction, forward (V) | 0.079 | 0.165 | -0.015 | -0.023 | 0.235 |
-| replica junction, forward (V) | 0.109 | 0.190 | 0.027 | 0.004 | 0.262 |
+| ladder junction, forward (V) | 0.081 | 0.165 | -0.013 | -0.003 | 0.235 |
+| replica junction, forward (V) | 0.109 | 0.190 | 0.027 | 0.025 | 0.262 |
 
 Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
-the calibrated cut-off error has a mean of +0.99%, a standard deviation of
-1.18% and its worst at +2.77%. The search removes only the error that the
-replica and the ladder share; the local mismatch between them stays
-(doc/runs.md, Sec. 5). The CMFB loop's phase margin is at least 75.9 degrees,
-and the node common mode comes back from the rail to within 16.0 mV of vcm
-(cm_recover). The OTA bench, on the extracted OTA, gives Gm at code 63 from
+the calibrated cut-off error has a mean of +0.01%, a standard deviation of
+0.90% and its worst at -1.93%, and cal_fail is asserted at none. The two
+passes of the search still lie up to 10 codes apart (seed 1: 17 and 27), the
+comparator's and the replica's offsets of later work. The CMFB loops keep at
+least 74.1 degrees of phase margin (cold_high). The node common mode comes
+back to within 3.8 mV of vcm 10 us after every integrating node starts at
+either rail, at codes 0, 20 and 63 (cm_recover), and the static common mode
+lies within 4.5 mV of vcm at every code with vcm at 1.15, 1.2 and 1.25 V
+(cm_static). The OTA bench, on the extracted OTA, gives Gm at code 63 from
 45.9 uS (hot_low) to 72.3 uS, and a least Gm step between codes of 0.15%
 (hot_low).
 
 The error-and-noise model (litgm/model.py), fitted at each corner by the
-model bench, agrees with a transistor AC of the filter within 1.72% (hot_low,
-code 63) at codes 0, 20, 63 and its own code, against the specification's 2%.
-It also gives the ladder junction within 3 mV and the noise within 4% of the
-chip bench (doc/runs.md, Sec. 14). Outside the locked corners it missed 2%
-once, at code 63 of the crossing sf -40 C 1.62 V (+2.61%), and its calibrated
-code lies one or two codes from the chip bench's at seven of eleven corners,
-so its calibrated cut-off can stand 3 to 5% from the transistors' there
-(doc/runs.md, Sec. 18). The search logic went through the stock
-OpenROAD flow with no route violation, 19.98 ns of setup slack (set by the
-reset input's 20 ns bound) and 0.120 ns of hold slack at the slow and fast corners with a 5% derate.
+model bench, agrees with a transistor AC of the filter within 1.78% (hot_low)
+at codes 0, 20, 63 and its own code, against the specification's 2%. Its own
+search puts the cut-off within 0.5% of zero at four corners but at -4.85% at
+hot_low, where the comparator reads the hold voltage at the strobe and the
+model takes its mean (doc/runs.md, Sec. 24). The search logic went through
+the stock OpenROAD flow with no route violation, 19.98 ns of setup slack (set
+by the reset input's 20 ns bound) and 0.120 ns of hold slack at the slow and
+fast corners with a 5% derate.
+
+Outside CI, on the circuit of commit 4cebd7b (doc/runs.md, Secs. 20 to 23):
+all 13 crossings start from either rail and meet every locked row, with the
+cut-off from -1.78 to +2.07% and THD at -41.09 dB at worst; the static node
+common mode stays within 5.0 mV of vcm there. The 30-seed mismatch run at
+typical gave figures at every seed, all within 4% after calibration (mean
+-0.08%, sd 0.83%, 0.82% rms, worst -2.03%), with no cal_fail and the two
+passes up to 10 codes apart. Over the same 30 seeds the static common mode
+lies within 10 mV of vcm at code 20 in 26 of them (worst 16.2 mV), the
+detector's branch matching. The chip starts and calibrates from supply ramps
+of 2 and 100 us at the five corners, and with vcm at 1.15 and 1.25 V at
+cold_high and at 1.25 V at hot_low; with vcm at 1.15 V at hot_low the search
+runs to code 63 and asserts cal_fail (cut-off -15.3%), because the pair
+leaves saturation at a lower code with its gates 50 mV lower. One chip run at
+typical took 271 CPU-seconds there on the machine of that session (doc/runs.md,
+Sec. 12 has the earlier 697 s). The model's yield over 200 draws (make yield)
+on commit 4cebd7b puts 95.5% of parts within 4% and 72% within 2%, worst
++5.59% (doc/recorded.csv).
 
 Missed, as signoff/pending lists them with their attempts: the replica's
-junction row at cold_high (0.262 V against 0.25 V), the stretch rows (the
-cut-off within 2%, missed at hot_low with +3.15%; THD below -50 dB, missed at
-every corner; Gm at code 63 10% over need, 45.9 uS against 48.4 uS at
-hot_low), the DAC step at the calibrated code (up to 1.62% against 1.5%), the
-pair's saturation margin at hot_low, the 0.20 V junction target of the
-five-corner plan, the CPU time of one chip run (about 12 minutes against 6)
-and of CI (31 minutes 43 seconds against 30), two of the 13 crossings and one
-of the 30 mismatch seeds (both at the start-up check, from the static node
-common mode). Splitting the input stage into two OTAs met the THD stretch row
-at four corners but was reverted, because it changes the mismatch draws and
-one of CI's ten seeds then meets the same start-up check (doc/runs.md,
-Sec. 17).
-
-Outside CI, all 13 crossings were run by make crossings on commit 60d1c92
-(doc/runs.md, Sec. 9): 11 meet every locked row, with the cut-off from -2.57
-to +1.80% and THD at -41.34 dB at worst, and miss the replica-junction row at
-sf -40 C (0.253 and 0.262 V); ss 85 C 1.62 V with high MIM and fs 85 C 1.98 V
-stop at the start-up check, with the node common mode 21.4 and 20.5 mV from
-vcm against a 20 mV band. The 30-seed mismatch run at typical (make mismatch
-SAMPLES=30 on commit ccb159e) gave figures at 29 seeds, all within 4% after
-calibration (mean +0.53%, sd 1.20%, worst +2.77%, 1.29% rms against the 0.8%
-aimed at); seed 12 stopped at the same start-up check (doc/runs.md, Sec. 10).
-Three attempts on that node common mode are in doc/runs.md, Sec. 13. The
-model's yield over 200 draws (make yield) puts 92.5% of parts within 4% and
-50% within 2%, with the worst at +6.2%, more pessimistic than the transistor
-run (doc/runs.md, Sec. 15). With the force pins driven through 10, 100 and
-300 ohm the code stays at 20 (make -j3 r1, Sec. 1).
+junction row at cold_high (0.262 V against 0.25 V), the model's calibrated
+cut-off at hot_low (-4.85%) and the planted fault that it guards, the
+stretch rows (the cut-off within 2%, missed only at the crossing fs 85 C
+1.98 V with +2.07%; THD below -50 dB, missed at every corner; Gm at code 63
+10% over need, 45.9 uS against 48.4 uS at hot_low), the DAC step at the
+calibrated code (up to 1.62% against 1.5%), the pair's saturation margin at
+hot_low, the 0.20 V junction target of the five-corner plan, the static
+common mode over 30 seeds (26 of 30 within 10 mV), vcm at 1.15 V at hot_low,
+the model's agreement at code 63 of the crossing sf -40 C 1.62 V, and CI's
+CPU time (203.9 CPU-minutes on this machine against 200).
 
 ## 3. Using it
 

@@ -906,3 +906,37 @@ code by 11. The other four corners' model runs on the same commit gave the
 balance cut-off within 0.5% of zero (slow_cold +0.26%, fast_hot -0.43%,
 cold_high -0.23%). The model_cutoff row is listed in signoff/pending for
 hot_low.
+
+## 25. Clean-clone CI of the common-mode loop, and CPU time on this machine
+
+.ci/run on a clean clone of commit c3c1582 with an empty HOME, started at
+16:23 on 2026-12-25 with nothing else running, under /usr/bin/time. It exited
+0 with SIGNOFF PASS ota and SIGNOFF OPEN filter. The filter's open items are
+the replica-junction row at cold_high (0.262 V), the model's cut-off row at
+hot_low (-4.85%) and the planted fault sc_half_b_three_squares, which that
+row guards. Every other row passed at the five corners and at the ten
+mismatch seeds.
+
+| Figure | value |
+|---|---|
+| wall time | 1738 s (28 min 58 s) |
+| CPU time, user + system | 12136 + 98 s = 203.9 CPU-minutes |
+| spec group of signoff/filter.toml | 1518 s |
+| faults group of signoff/filter.toml | 185 s |
+| ten seeds: mean / sd / worst calibrated cut-off (%) | +0.01 / 0.90 / -1.93 |
+| ten seeds: passes apart, worst; cal_fail | 10 codes (seed 1, 17 and 27); none |
+| cm_recover, worst from vcm / from static (mV) | 3.84 / 0.009 |
+| cm_static, worst (mV) | 4.45 (hot_low) |
+| CMFB phase margin, least (deg) | 74.1 (cold_high) |
+
+The clean-clone run of commit 0159cd1, on the machine of the session before
+(the same simulations, only benches' printing changed since), took 823.8 s
+wall and 5317 + 91 s of CPU time, 90.1 CPU-minutes. On this machine a chip run
+at typical (python3 benches/chip.py --corner tt --temp 27 --vdd 1.8 in a clone
+of c3c1582, beside one other chip run) took 499.8 + 3.6 s of CPU time and
+518.6 s wall, against 271 s for the same run on commit 4cebd7b on that
+machine (recorded.csv). A CPU-second here does about 0.54 of the work, so
+both of the issue's CPU limits (6 CPU-minutes a chip run, 200 for CI) are met
+on that machine and missed here (8.4 and 203.9), and the CI's wall time of 30
+minutes is met here. Both stand in signoff/pending as ci_time and
+chip_cpu_time with these figures.
