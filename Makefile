@@ -13,8 +13,8 @@ SAMPLES ?= 30
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim model yield cmfb r1 steps crossings mismatch margin test pytest signoff \
-        pending datasheet clean
+.PHONY: all netlist sim model yield cmfb r1 steps crossings mismatch offsets margin test pytest \
+        signoff pending datasheet clean
 
 all: netlist sar-cosim pex
 
@@ -97,6 +97,18 @@ mismatch: netlist sar-cosim
 	status=$$?; \
 	$(PYTHON) benches/samples.py mismatch --samples $(SAMPLES) \
 	  --folder $(MISMATCH_DIR)/spec/chip || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status" >&2; fi; exit $$status
+
+# Offsets of the calibration's comparator and replica over mismatch samples at
+# typical, then their spreads and the passes' spread in codes. The summary and
+# the exit status follow the mismatch target. SAMPLES=0 runs nominal devices.
+OFFSETS_DIR := build/signoff/filter.sim.cal_offsets
+offsets: netlist
+	rm -rf $(OFFSETS_DIR)
+	signoff sim signoff/filter.toml cal_offsets --corner typical --samples $(SAMPLES); \
+	status=$$?; \
+	$(PYTHON) benches/cal_offsets.py --samples $(SAMPLES) \
+	  --folder $(OFFSETS_DIR)/spec/cal_offsets || exit 1; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status" >&2; fi; exit $$status
 
 # Saturation margin of the OTA's pair at the corners of the locked limits

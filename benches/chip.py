@@ -29,6 +29,7 @@ VCM = 1.2
 VREF = 0.25               # differential reference, V
 TONE_HZ = 100e3
 TONE_VPP = 0.3            # differential, at the source
+IBIAS_UA = 10.0           # bias DAC input
 CLOCK_HZ = 4e6
 RAMP_S = 2e-6
 RELEASE_S = 12e-6         # reset release, 10 us after the ramp
@@ -57,8 +58,8 @@ NODES = {"v1": (f"{CORE}.v1p", f"{CORE}.v1n"),
          "vl": (f"{CORE}.vlp", f"{CORE}.vln"),
          "v3": ("outp", "outn")}
 
-# Bulk-driven devices of the seven ladder OTAs: (tail node, well node).
-LADDER_INPUTS = {"xa1": ("inp", "inn"), "xa2": ("v1n", "v1p"),
+# Bulk-driven devices of the ladder OTAs: (tail node, well node).
+LADDER_INPUTS = {"xa1a": ("inp", "vcm"), "xa1b": ("vcm", "inn"), "xa2": ("v1n", "v1p"),
                  "xa3": ("vln", "vlp"), "xa4": ("v1p", "v1n"),
                  "xa5": ("outn", "outp"), "xa6": ("vlp", "vln"),
                  "xa7": ("outn", "outp")}
@@ -138,7 +139,7 @@ def local_setup(args):
     rescap = args.rescap or DEFAULT_RESCAP.get(args.corner, "typical")
     run = (ROOT / "build" / "sim"
            / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}_{args.force_ohms:g}ohm"
-             f"_vcm{args.vcm:g}_ramp{args.ramp_us:g}us")
+             f"_vcm{args.vcm:g}_ramp{args.ramp_us:g}us_tone{args.tone_mvpp:g}mvpp_ibias{args.ibias_ua:g}ua")
     header, netlist = write_models(run, args.corner, args.temp, args.vdd, rescap)
     return header, netlist, run, float(args.vdd)
 
@@ -221,7 +222,7 @@ ilbn vddload lnbias 18u
 * ------------------------------------------------------------------------------
 vdd vdd 0 {ramp(vdd)}
 vload vddload 0 {ramp(vdd)}
-ibias vdd ibias {ramp(10, "u")}
+ibias vdd ibias {ramp(IBIAS_UA, "u")}
 vcmsrc cmsrc 0 {ramp(VCM)}
 rcm cmsrc vcm 1k
 vrefp refsp 0 {ramp(VCM + VREF / 2)}
@@ -545,7 +546,7 @@ def run1_figures(run, vdd):
     for ota, wells in LADDER_INPUTS.items():
         tail = column(data, f"v({CORE}.xcore.{ota}.tail)")
         for well in wells:
-            name = well if well in ("inp", "inn", "outp", "outn") else f"{CORE}.{well}"
+            name = well if well in ("inp", "inn", "outp", "outn", "vcm") else f"{CORE}.{well}"
             worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
     figures["junction_fwd_v"] = worst
 
@@ -598,7 +599,7 @@ def run2_figures(run, tone_gain_db):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    global FORCE_OHMS, VCM, RAMP_S, RELEASE_S, STOP_S, WINDOW_S
+    global FORCE_OHMS, VCM, TONE_VPP, IBIAS_UA, RAMP_S, RELEASE_S, STOP_S, WINDOW_S
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
@@ -611,8 +612,14 @@ def main():
     parser.add_argument("--vcm", type=float, default=VCM, help="common-mode input, V")
     parser.add_argument("--ramp-us", type=float, default=RAMP_S * 1e6,
                         help="supply ramp; reset release and the measurements move with it")
+    parser.add_argument("--tone-mvpp", type=float, default=TONE_VPP * 1e3,
+                        help="differential tone amplitude at the source, mVpp")
+    parser.add_argument("--ibias-ua", type=float, default=IBIAS_UA,
+                        help="bias current into the ibias pin, uA")
     args = parser.parse_args()
     FORCE_OHMS = args.force_ohms
+    IBIAS_UA = args.ibias_ua
+    TONE_VPP = args.tone_mvpp * 1e-3
     VCM = args.vcm
     delay = args.ramp_us * 1e-6 - RAMP_S
     RAMP_S, RELEASE_S, STOP_S, WINDOW_S = (t + delay for t in (RAMP_S, RELEASE_S, STOP_S, WINDOW_S))

@@ -2,13 +2,19 @@
 # ==============================================================================
 # cutoff_yield.py  Cut-off yield after calibration, through the model
 # ==============================================================================
-"""Draws per-OTA Gm, capacitor and offset errors, calibrates each draw through
-the model fitted at typical, and prints the share of draws within 4% and 2%.
+"""Draws Gm, capacitor and offset errors, calibrates each draw through the
+model fitted at typical, and prints the share of draws within 4% and 2%.
 
-The spreads come from a transistor mismatch run of the OTA bench at typical
-(signoff sim signoff/filter.toml ota --samples N), which prints each sample's
-Gm at code 20, input offset and a C1-sized capacitor. The model is fitted from
-the model bench's decks at typical, run here.
+One bias DAC feeds every OTA of the chip, so its error is drawn once a chip
+and applied to the replica and the ladder alike, and each OTA draws its own
+local error beside it. The spreads come from two transistor mismatch runs at
+typical. The OTA bench (signoff/filter.toml, ota) biases the OTA from a DAC of
+its own and prints Gm at code 20, the input offset and a C1-sized capacitor.
+The lone-OTA bench (signoff/ota.toml, ota_lone) biases it from an ideal
+current through copies of the DAC's output diodes, which leaves the DAC's
+unit cells out. The DAC's part is what the first spread holds beyond the
+second. The copied diodes draw their own mismatch in every sample, so the
+local spread is taken a little large and the DAC's a little small. The model is fitted from the model bench's decks at typical, run here.
 """
 
 import argparse
@@ -32,8 +38,10 @@ from litgm import measure, model  # noqa: E402
 # ------------------------------------------------------------------------------
 SAMPLES        = 30
 DRAW_SEED      = 2024       # fixed, so that a rerun draws the same errors
-SAMPLE_FOLDER  = ROOT / "build" / "signoff" / "filter.sim.ota" / "spec" / "ota"
-FIGURES        = ("gm_code20_us", "offset_mv", "cap_c1_pf")
+MISMATCH_RUNS  = {          # bench: configuration, figures read from each sample
+    "ota":      ("signoff/filter.toml", ("gm_code20_us", "offset_mv", "cap_c1_pf")),
+    "ota_lone": ("signoff/ota.toml", ("gm_code20_us",)),
+}
 SC_SQUARES     = 8          # switched-capacitor squares, 24.66 um a side
 SC_SIDE_UM     = 24.66
 
@@ -45,25 +53,32 @@ class YieldError(Exception):
 # ------------------------------------------------------------------------------
 # Spreads from the transistor mismatch run
 # ------------------------------------------------------------------------------
-def mismatch_run(samples):
-    """Runs the OTA bench's mismatch samples at typical. The folder is
-    emptied first, because a run that signoff refuses leaves the last run's
-    samples in place."""
-    subprocess.run(["rm", "-rf", str(SAMPLE_FOLDER.parent.parent)], check=True)
-    result = subprocess.run(["signoff", "sim", "signoff/filter.toml", "ota", "--corner", "typical",
+def sample_folder(bench_name):
+    config = pathlib.Path(MISMATCH_RUNS[bench_name][0]).stem
+    return ROOT / "build" / "signoff" / f"{config}.sim.{bench_name}" / "spec" / bench_name
+
+
+def mismatch_run(bench_name, samples):
+    """Runs a bench's mismatch samples at typical. The folder is emptied
+    first, because a run that signoff refuses leaves the last run's samples
+    in place."""
+    config = MISMATCH_RUNS[bench_name][0]
+    subprocess.run(["rm", "-rf", str(sample_folder(bench_name).parent.parent)], check=True)
+    result = subprocess.run(["signoff", "sim", config, bench_name, "--corner", "typical",
                              "--samples", str(samples)], cwd=ROOT)
     if result.returncode != 0:
-        raise YieldError(f"signoff sim of the OTA bench exited {result.returncode}")
+        raise YieldError(f"signoff sim of the {bench_name} bench exited {result.returncode}")
 
 
-def read_samples(samples):
-    values = {name: [] for name in FIGURES}
+def read_samples(bench_name, samples):
+    figures = MISMATCH_RUNS[bench_name][1]
+    values = {name: [] for name in figures}
     for k in range(1, samples + 1):
-        log = SAMPLE_FOLDER / f"typical_sample_{k}" / "run.log"
+        log = sample_folder(bench_name) / f"typical_sample_{k}" / "run.log"
         if not log.exists():
             raise YieldError(f"{log} is missing")
         text = log.read_text()
-        for name in FIGURES:
+        for name in figures:
             found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
             if len(found) != 1:
                 raise YieldError(f"{log}: {len(found)} lines of {name}, one expected")
@@ -71,14 +86,25 @@ def read_samples(samples):
     return {name: np.array(v) for name, v in values.items()}
 
 
-class Spreads:
-    """One-sigma errors: Gm and C1 relative, offset in volts."""
+def relative_spread(values):
+    return float(np.std(values, ddof=1) / np.mean(values))
 
-    def __init__(self, samples):
-        gm, offset, cap = (samples[name] for name in FIGURES)
-        self.gm = float(np.std(gm, ddof=1) / np.mean(gm))
+
+class Spreads:
+    """One-sigma errors: Gm and C1 relative, offset in volts. gm is an OTA
+    with its own DAC, local an OTA without the DAC's unit cells, and dac the
+    difference of their variances."""
+
+    def __init__(self, with_dac, lone):
+        gm, offset, cap = (with_dac[name] for name in MISMATCH_RUNS["ota"][1])
+        self.gm = relative_spread(gm)
+        self.local = relative_spread(lone["gm_code20_us"])
+        if self.local > self.gm:
+            raise YieldError(f"the lone OTA spreads {100 * self.local:.3f}% in Gm, more than "
+                             f"{100 * self.gm:.3f}% with its DAC, so the DAC's part is undefined")
+        self.dac = math.sqrt(self.gm ** 2 - self.local ** 2)
         self.offset = float(np.std(offset, ddof=1) * 1e-3)
-        self.c1 = float(np.std(cap, ddof=1) / np.mean(cap))
+        self.c1 = relative_spread(cap)
         self.count = len(gm)
 
     def capacitor(self, side_um):
@@ -94,8 +120,9 @@ def draw(fitted, spreads, rng):
     """One draw: the calibrated code and cut-off error, and the cut-off error
     at the reset code."""
     sides = model.CAPACITOR_SIDES_UM
-    gm_errors = rng.normal(0.0, spreads.gm, len(model.OTAS))
-    replica_errors = rng.normal(0.0, spreads.gm, model.REPLICA_OTAS)
+    dac_error = rng.normal(0.0, spreads.dac)
+    gm_errors = (1 + dac_error) * (1 + rng.normal(0.0, spreads.local, len(model.OTAS))) - 1
+    replica_errors = (1 + dac_error) * (1 + rng.normal(0.0, spreads.local, model.REPLICA_OTAS)) - 1
     offsets = rng.normal(0.0, spreads.offset, model.REPLICA_OTAS)
 
     def pair(side):
@@ -107,14 +134,14 @@ def draw(fitted, spreads, rng):
     def current(code, chop):
         return fitted.replica_current(code, replica_errors, offsets, chop)
 
-    code, _, _ = model.search(current, fitted.g_sc * sc_scale)
+    code, _, _ = model.search(current, fitted.hold.g_sc * sc_scale)
 
     def ladder(at):
         nominal = fitted.ladder(at)
         otas = tuple(p._replace(gm=p.gm * (1 + e)) for p, e in zip(nominal.otas, gm_errors))
         p = nominal.passives
         passives = p._replace(c1=p.c1 * scale["c1"], c_l=p.c_l * scale["c_l"],
-                              c_lg=p.c_lg * scale["c_l_ground"], c2=p.c2 * scale["c2"])
+                              c_lg=p.c_lg * scale["c_l_ground"], c2=p.c2 * scale["c2"], c3=p.c3 * scale["c3"])
         return nominal._replace(otas=otas, passives=passives)
 
     error = 100 * (model.cutoff_hz(ladder(code)) / 1e6 - 1)
@@ -129,10 +156,13 @@ def main():
                         help="transistor mismatch samples of the OTA bench")
     args = parser.parse_args()
 
-    mismatch_run(args.samples)
-    spreads = Spreads(read_samples(args.samples))
-    print(f"note: spreads from {spreads.count} samples of the OTA bench at typical: Gm "
-          f"{spreads.gm * 100:.3f}%, offset {spreads.offset * 1e3:.3f} mV, C1 {spreads.c1 * 100:.4f}%")
+    for bench_name in MISMATCH_RUNS:
+        mismatch_run(bench_name, args.samples)
+    spreads = Spreads(*(read_samples(name, args.samples) for name in MISMATCH_RUNS))
+    print(f"note: spreads from {spreads.count} samples of each bench at typical: Gm "
+          f"{spreads.gm * 100:.3f}% with the OTA's own DAC, {spreads.local * 100:.3f}% without its "
+          f"unit cells, so {spreads.dac * 100:.3f}% from the DAC, drawn once a chip; offset "
+          f"{spreads.offset * 1e3:.3f} mV, C1 {spreads.c1 * 100:.4f}%")
 
     setup = argparse.Namespace(corner="tt", temp="27", vdd="1.8", rescap="typical")
     fitted = bench.fit(*bench.local_setup(setup))
@@ -150,6 +180,9 @@ def main():
         ("mean_pct", float(np.mean(errors))),
         ("sd_pct", float(np.std(errors, ddof=1))),
         ("rms_pct", float(math.sqrt(np.mean(errors ** 2)))),
+        ("gm_sd_pct", spreads.gm * 100),
+        ("gm_local_sd_pct", spreads.local * 100),
+        ("gm_dac_sd_pct", spreads.dac * 100),
         ("uncal_sd_pct", float(np.std(uncalibrated, ddof=1))),
         ("code_min", int(codes.min())),
         ("code_max", int(codes.max())),

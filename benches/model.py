@@ -35,9 +35,12 @@ VCM               = 1.2
 CHARACTERISED     = (0, 10, 20, 30, 40, 50, 63)        # codes with AC, DC sweep and noise
 COMPARED          = (0, 20, 63)                          # filter AC codes beside the model's
 CM_STEP_V         = 0.03                                 # common-mode step for Gm's sensitivity
+G_OUT_STEP_V      = 0.004                                # the same for the output conductance's
 SWEEP_V           = np.round(np.arange(-0.30, 0.3001, 0.02), 3)  # differential DC sweep
 SC_CYCLES         = 12                                   # switched-capacitor transient
 SC_AVERAGED       = 8                                    # last cycles averaged
+HOLD_CYCLES       = 24                                   # hold-capacitor transient
+HOLD_LEAK_OHMS    = 1e9                                  # DC path of the hold nodes to vcm
 NGSPICE_TIMEOUT_S = 1800
 
 CELL_LEVELS = ["filter.spice", "filter_core.spice"]
@@ -129,6 +132,20 @@ def cm_steps():
     return "\n".join(lines)
 
 
+def g_out_steps():
+    """Control lines for the output conductance at 1 kHz with the outputs at
+    vcm and moved off it in common mode, with the output drive on."""
+    lines = []
+    for shift in (-G_OUT_STEP_V, 0.0, G_OUT_STEP_V):
+        lines += [f"  alter voutp dc = {VCM + shift:g}",
+                  f"  alter voutn dc = {VCM + shift:g}",
+                  "  ac lin 1 1k 1k",
+                  "  let g_out = -real(i(voutp) - i(voutn)) / 2",
+                  f'  echo "g_out_row $point {shift:g} $&g_out"']
+    lines += [f"  alter voutp dc = {VCM}", f"  alter voutn dc = {VCM}"]
+    return "\n".join(lines)
+
+
 def cells_deck(header, netlist, vdd):
     """The OTA with inputs and outputs held by sources, and beside it the other
     parts of the ladder, each held by its own source: a gneg cell, a well diode
@@ -178,7 +195,8 @@ set wr_vecnames
 set numdgt=10
 option noinit
 
-* Every code: operating point, Gm at 1 kHz and the replica's drive
+* Every code: operating point, Gm at 1 kHz, and the drive of each replica OTA.
+* The first replica OTA's current leaves its plot through a shell variable.
 let code = 0
 while code < 64
 {code_alters()}
@@ -194,9 +212,14 @@ while code < 64
 {drive("in", 0)}
   alter vinp dc = {VCM + model.REPLICA_DRIVE_V}
   op
-  let replica = (i(voutp) - i(voutn)) / 2
-  echo "replica_row $&code $&replica"
+  let replica_a = (i(voutp) - i(voutn)) / 2
+  set replica_a = "$&replica_a"
   alter vinp dc = {VCM}
+  alter vinn dc = {VCM - model.REPLICA_DRIVE_V}
+  op
+  let replica_b = (i(voutp) - i(voutn)) / 2
+  alter vinn dc = {VCM}
+  echo "replica_row $&code $replica_a $&replica_b"
   let code = code + 1
 end
 
@@ -211,6 +234,7 @@ foreach point {codes}
 {drive("out", 0.5)}
   ac dec 20 1k 10meg
   wrdata ac_out_code$point i(vinp) i(vinn) i(voutp) i(voutn)
+{g_out_steps()}
 {drive("out", 0)}
 {drive("in", 0.5)}
 {cm_steps()}
@@ -319,6 +343,53 @@ echo "g_sc = $&g_sc"
 """
 
 
+def hold_deck(header, netlist, vdd, current):
+    """The switched capacitors against the hold capacitor, which a current
+    source charges in place of the replica. The current is the switched
+    capacitors' from nodes held at vcm, so the hold voltage settles near zero
+    at the strobe, as at the replica's balance. The comparator is left out."""
+    period = 1 / model.CLOCK_HZ
+    start, stop = (HOLD_CYCLES - SC_AVERAGED) * period, HOLD_CYCLES * period
+    side = model.HOLD_SIDE_UM
+    return f"""* model bench: switched capacitors against the hold capacitor
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {VCM}
+vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
+vstrobe strobe_en 0 {vdd}
+xphases clk strobe_en phi1 phi1b phi2 phi2b strobe vdd 0 clock_phases
+vrefp refp 0 {VCM + model.REFERENCE_V / 2}
+vrefn refn 0 {VCM - model.REFERENCE_V / 2}
+rforcep refp ap {chip.FORCE_OHMS}
+rforcen refn an {chip.FORCE_OHMS}
+xsc ap an hp hn phi1 phi1b phi2 phi2b vdd 0 sc_resistor
+
+* Hold capacitor, its wire load and a DC path for the operating point
+xcha hp hn sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
+xchb hn hp sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
+cwhp hp 0 {model.HOLD_WIRE_F:g}
+cwhn hn 0 {model.HOLD_WIRE_F:g}
+rleakp hp vcm {HOLD_LEAK_OHMS:g}
+rleakn hn vcm {HOLD_LEAK_OHMS:g}
+
+* Replica stand-in, off at the operating point
+bhold hn hp i = {current:.6e} * min(time / 1n, 1)
+
+.control
+option noinit
+save v(hp) v(hn) v(strobe)
+tran 0.2n {stop}
+let vo = v(hp) - v(hn)
+meas tran vo_strobe find vo when v(strobe)={vdd / 2} rise=last
+meas tran vo_mean avg vo from={start} to={stop}
+echo "hold_row {current:.6e} $&vo_strobe $&vo_mean"
+.endc
+.end
+"""
+
+
 # ------------------------------------------------------------------------------
 # Filter deck
 # ------------------------------------------------------------------------------
@@ -387,13 +458,13 @@ class Characterised:
     def __init__(self, run, output, node_output):
         ops = rows(output, "op_row", 4)
         gms = rows(output, "gm_row", 2)
-        replicas = rows(output, "replica_row", 2)
+        replicas = rows(output, "replica_row", 3)
         for name, table in (("op_row", ops), ("gm_row", gms), ("replica_row", replicas)):
             if table.shape[0] != model.TOP_CODE + 1 or np.any(table[:, 0] != np.arange(64)):
                 raise BenchError(f"{name}: {table.shape[0]} lines where codes 0 to 63 were expected")
         self.codes = np.arange(model.TOP_CODE + 1)
         self.gm = gms[:, 1]
-        self.replica = replicas[:, 1]
+        self.replica = replicas[:, 1] + replicas[:, 2]
         self.tail = ops[:, 1]
         self.drain = np.maximum(ops[:, 2], ops[:, 3])
         self.v_fwd = self.tail - VCM
@@ -405,6 +476,7 @@ class Characterised:
 
         sweeps = rows(output, "sweep_row", 5)
         steps = rows(output, "cm_row", 4)
+        conductances = rows(output, "g_out_row", 3)
         self.ports, self.odds, self.junctions, self.noise = {}, {}, {}, {}
         self.sensitivity = {}
         self.passives = {}
@@ -416,10 +488,17 @@ class Characterised:
             step = steps[steps[:, 0] == code]
             if step.shape[0] != 4:
                 raise BenchError(f"common-mode steps at code {code}: {step.shape[0]} lines, 4 expected")
-            slope = [(step[(step[:, 1] == port) & (step[:, 2] > 0), 3][0]
-                      - step[(step[:, 1] == port) & (step[:, 2] < 0), 3][0])
-                     / (2 * CM_STEP_V * self.gm[code]) for port in (0, 1)]
-            self.sensitivity[code] = model.CommonModeGain(*slope)
+            low, high = ([step[(step[:, 1] == port) & (sign * step[:, 2] > 0), 3][0] for port in (0, 1)]
+                         for sign in (-1, +1))
+            conductance = conductances[conductances[:, 0] == code]
+            if conductance.shape[0] != 3:
+                raise BenchError(f"output conductance steps at code {code}: {conductance.shape[0]} lines, "
+                                 "3 expected")
+            g_low, g_centre, g_high = conductance[np.argsort(conductance[:, 1]), 2]
+            slope, bend = model.slope_and_bend(g_centre, G_OUT_STEP_V, g_low, g_high)
+            self.sensitivity[code] = model.fit_common_mode_gain(
+                self.gm[code], CM_STEP_V, low[0], high[0], low[1], high[1])._replace(
+                    conductance=slope, conductance_bend=bend)
             v, current = inside[:, 1], inside[:, 2]
             self.odds[code] = model.fit_odd(v, current)
             self.junctions[code] = model.fit_junction(v, np.maximum(inside[:, 3], inside[:, 4]))
@@ -440,7 +519,7 @@ class Characterised:
             y_neg = -(negp - negn) / 2
             c = [-(cap[at]).imag / w for cap in caps]
             self.passives[code] = model.Passives(
-                c1=c[0], c_l=c[1], c_lg=c[2], c2=c[3], c_well=-well[at].imag / w,
+                c1=c[0], c_l=c[1], c_lg=c[2], c2=c[3], c3=c[4], c_well=-well[at].imag / w,
                 g_neg=float(y_neg[0].real), c_neg=float(y_neg[at].imag / w))
             noise = measure.read_wrdata(run / f"noise_code{code}", "r")
             if not np.allclose(noise.scale, f):
@@ -472,34 +551,59 @@ def parse_g_sc(output):
     return float(values[0])
 
 
+def parse_hold(output):
+    """The switched capacitors' conductance as the hold capacitor loads them:
+    the source's current over the reference and the hold voltage at the
+    strobe. The mean hold voltage is taken from its value at the strobe."""
+    found = rows(output, "hold_row", 3)
+    if found.shape[0] != 1:
+        raise BenchError(f"hold deck printed {found.shape[0]} hold_row lines, one expected")
+    current, vo_strobe, vo_mean = found[0]
+    return model.Hold(g_sc=current / (model.REFERENCE_V + vo_strobe), mean_vo=vo_mean - vo_strobe)
+
+
 class Fitted:
     """The model at one corner, with its parameters from the cell deck."""
 
-    def __init__(self, cells, g_sc, temp):
+    def __init__(self, cells, g_sc, hold, temp):
         self.cells, self.g_sc, self.temp = cells, g_sc, temp
         self.source_to_drain = cells.tail - cells.drain
         self.law = model.fit_gain_law(cells.codes, cells.gm, cells.v_fwd, self.source_to_drain)
         self.gm_law = np.asarray(model.gm_law(self.law, cells.codes, cells.v_fwd, self.source_to_drain))
         self.law_error_pct = 100 * (self.gm_law / cells.gm - 1)
-        self.replica_model = np.array([self.replica_current(c) for c in cells.codes])
-        self.replica_error_pct = 100 * (self.replica_model / (model.REPLICA_OTAS * cells.replica) - 1)
-        self.balance = model.balance_code(self.replica_current, g_sc)
+        self.replica_model = np.array([self.replica_at_vcm(c) for c in cells.codes])
+        self.replica_error_pct = 100 * (self.replica_model / cells.replica - 1)
+        self.hold = hold
+        self.balance = model.balance_code(self.replica_current, self.hold.g_sc)
         self.code = model.calibrated_code(self.balance)
         self.margin = model.saturation_margin(self.law, cells.codes, self.source_to_drain)
         kept = np.flatnonzero(self.margin >= model.MARGIN_LIMIT_V)
         self.margin_top_code = int(kept[-1]) if kept.size else -1
 
     def search(self):
-        return model.search(lambda code, chop: self.replica_current(code), self.g_sc)
+        return model.search(lambda code, chop: self.replica_current(code), self.hold.g_sc)
 
     def odd(self, code):
         return self.cells.blend(self.cells.odds, code)
 
     def replica_current(self, code, errors=(0.0,) * model.REPLICA_OTAS,
                         offsets=(0.0,) * model.REPLICA_OTAS, chop=+1):
+        """The replica on the hold nodes, at its balance."""
         return model.replica_current(self.gm_law[int(code)], self.odd(code),
                                      self.cells.blend(self.cells.sensitivity, code),
-                                     errors, offsets, chop)
+                                     self.hold_cm(code), self.cells.blend(self.cells.ports, code).g_out,
+                                     self.hold.mean_vo, errors, offsets, chop)
+
+    def replica_at_vcm(self, code):
+        """The replica with its outputs held at vcm, as the cell deck runs it."""
+        return model.replica_current(self.gm_law[int(code)], self.odd(code),
+                                     self.cells.blend(self.cells.sensitivity, code))
+
+    def hold_cm(self, code):
+        """The hold nodes sit where the replica's two OTAs, sensing them, put
+        their common mode: that of the node VL, whose OTA also senses its own
+        outputs with no gneg cell."""
+        return float(self.cells.cm_gyrator[int(code)])
 
     def node_shift(self, code):
         return {model.INPUT: 0.0, model.V1: self.cells.cm_term[code],
@@ -537,11 +641,13 @@ class Fitted:
 
 
 def fit(header, netlist, run, vdd, temp):
-    """Runs the cell, node and switched-capacitor decks and fits the model."""
+    """Runs the cell, node, switched-capacitor and hold decks and fits the
+    model."""
     cells = Characterised(run, ngspice(run, "cells", cells_deck(header, netlist, vdd)),
                           ngspice(run, "nodes", node_deck(header, netlist, vdd)))
     g_sc = parse_g_sc(ngspice(run, "sc", sc_deck(header, netlist, vdd)))
-    return Fitted(cells, g_sc, temp)
+    hold = ngspice(run, "hold", hold_deck(header, netlist, vdd, g_sc * model.REFERENCE_V))
+    return Fitted(cells, g_sc, parse_hold(hold), temp)
 
 
 def report(fitted):
@@ -554,21 +660,27 @@ def report(fitted):
     print(f"note: law residual over codes 0 to 63: rms {np.sqrt(np.mean(fitted.law_error_pct ** 2)):.3f}%, "
           f"worst {fitted.law_error_pct[worst]:+.3f}% at code {worst}")
     worst = int(np.argmax(np.abs(fitted.replica_error_pct)))
-    print(f"note: replica current from law and cubic against its own op: worst "
-          f"{fitted.replica_error_pct[worst]:+.3f}% at code {worst}")
+    print(f"note: replica pair's current from law, cubic and input common mode against its own op: "
+          f"worst {fitted.replica_error_pct[worst]:+.3f}% at code {worst}")
     print("note: code  Gm_uS  k3_per_V2  tau_ns  A0_dB  Cin_fF  Cout_fF  v_fwd0_mV  "
-          "junction_a1  cm_out_per_V  cm_in_per_V  node_cm_mV  vl_cm_mV")
+          "junction_a1  cm_out_per_V  cm_in_per_V  cm_in_per_V2  gout_cm_per_V  gout_cm_per_V2  "
+          "node_cm_mV  vl_cm_mV")
     for code in CHARACTERISED:
         odd, port, junction = cells.odds[code], cells.ports[code], cells.junctions[code]
         print(f"note: {code:4d}  {cells.gm[code] * 1e6:5.2f}  {odd.g3 / odd.g1:9.4f}  "
               f"{port.tau * 1e9:6.2f}  {measure.db(model.dc_gain(port)):5.2f}  {port.c_in * 1e15:6.1f}  "
               f"{port.c_out * 1e15:7.1f}  {junction.v0 * 1e3:9.1f}  {junction.a1:11.3f}  "
               f"{cells.sensitivity[code].output:12.3f}  {cells.sensitivity[code].input:11.3f}  "
+              f"{cells.sensitivity[code].input_bend:12.3f}  {cells.sensitivity[code].conductance:13.2f}  "
+              f"{cells.sensitivity[code].conductance_bend:14.0f}  "
               f"{cells.cm_term[code] * 1e3:10.1f}  {cells.cm_gyrator[code] * 1e3:8.1f}")
     p = cells.passives[model.RESET_CODE if model.RESET_CODE in cells.passives else CHARACTERISED[0]]
     print(f"note: C1 half {p.c1 * 1e12:.3f} pF, C_L half {p.c_l * 1e12:.3f} pF, C_L ground "
           f"{p.c_lg * 1e12:.3f} pF, C2 {p.c2 * 1e12:.3f} pF, well {p.c_well * 1e15:.1f} fF, "
           f"G_sc {fitted.g_sc * 1e6:.3f} uS (C_sc {fitted.g_sc / model.CLOCK_HZ * 1e12:.3f} pF)")
+    print(f"note: against the hold capacitor G_sc is {fitted.hold.g_sc * 1e6:.3f} uS "
+          f"({100 * (fitted.hold.g_sc / fitted.g_sc - 1):+.3f}%), and the hold voltage's mean lies "
+          f"{fitted.hold.mean_vo * 1e3:.2f} mV above its value at the strobe")
 
 
 def records(fitted):
@@ -576,9 +688,20 @@ def records(fitted):
     trials and THD against the tone's amplitude."""
     code, (code_a, code_b), trials = fitted.search()
     print(f"note: search through the model: pass A {code_a}, pass B {code_b}, code {code}")
+    at = fitted.code
+    sensitivity = fitted.cells.blend(fitted.cells.sensitivity, at)
+    half = model.REPLICA_DRIVE_V / 2
+    terms = (("input common mode, both OTAs", sensitivity.input_bend * half ** 2),
+             ("hold nodes' common mode", model.common_mode_factor(sensitivity, fitted.hold_cm(at), 0.0) - 1),
+             ("output conductance on the mean hold voltage",
+              -model.REPLICA_OTAS * fitted.hold.mean_vo / fitted.replica_current(at)
+              * model.g_out_at_common_mode(fitted.cells.blend(fitted.cells.ports, at).g_out, sensitivity,
+                                           fitted.hold_cm(at))))
+    print(f"note: replica's current at code {at}, parts beyond its DC Gm at vcm: "
+          + ", ".join(f"{name} {100 * value:+.3f}%" for name, value in terms))
     print("note: trial  replica_uA  capacitors_uA  kept")
     for trial, excess, kept in trials:
-        reference = fitted.g_sc * model.REFERENCE_V
+        reference = fitted.hold.g_sc * model.REFERENCE_V
         print(f"note: {trial:5d}  {(excess + reference) * 1e6:10.4f}  {reference * 1e6:13.4f}  "
               f"{'yes' if kept else 'no'}")
     print("note: tone_mVpp  thd_dB  largest_OTA_input_mV  junction_fwd_mV  (model, code "
@@ -633,6 +756,7 @@ def main():
         ("model_margin_top_code", fitted.margin_top_code),
         ("law_rms_pct", float(np.sqrt(np.mean(fitted.law_error_pct ** 2)))),
         ("g_sc_us", fitted.g_sc * 1e6),
+        ("g_sc_hold_us", fitted.hold.g_sc * 1e6),
     ]
     print("note: every model_ figure is from the model, fitted at this corner; fc_agree_pct "
           "compares it with a transistor AC of the filter, extracted OTA where signoff gives it")

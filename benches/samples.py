@@ -49,6 +49,7 @@ CM_FIGURES = [f for figures in CM_DECKS.values() for f in figures]
 # Mismatch and margin
 # ------------------------------------------------------------------------------
 MISMATCH_FIGURES = ["fc_error_pct", "fc_uncal_error_pct"]
+SAMPLE_FIGURES   = ["code", "code_a", "code_b", "cal_fail"] + MISMATCH_FIGURES
 MISMATCH_ROW = ("fc_error_mismatch", "fc_error_pct")   # cross-checked in values.csv
 FC_LIMIT_PCT = 4.0
 SIGNOFF_CHIP = ROOT / "build" / "signoff" / "filter.sim.chip" / "spec" / "chip"
@@ -257,14 +258,24 @@ def mismatch(args):
             continue
         text = log.read_text()
         try:
-            values[sample] = read_figures(text, MISMATCH_FIGURES)
+            values[sample] = read_figures(text, SAMPLE_FIGURES)
         except SampleError as error:
             problems.append(f"sample {sample}: {error}; last line: {last_line(text)}")
     problems += values_csv_check(folder, args.corner, values)
 
     print(f"mismatch at {args.corner}, {len(values)} of {args.samples} samples with values, "
           f"from {shown(folder)}")
+    if values:
+        print_table(["sample"] + SAMPLE_FIGURES,
+                    [[sample] + [f"{values[sample][f]:g}" for f in SAMPLE_FIGURES]
+                     for sample in sorted(values)])
     if len(values) >= 2:
+        passes = [values[s]["code_a"] - values[s]["code_b"] for s in sorted(values)]
+        mean = sum(passes) / len(passes)
+        std = math.sqrt(sum((d - mean) ** 2 for d in passes) / (len(passes) - 1))
+        flagged = sum(values[s]["cal_fail"] != 0 for s in values)
+        print(f"code_a - code_b: mean {mean:+.2f}, std {std:.2f}, largest apart "
+              f"{max(abs(d) for d in passes):g} codes; cal_fail at {flagged} samples")
         rows = []
         for figure in MISMATCH_FIGURES:
             data = [(values[s][figure], s) for s in sorted(values)]

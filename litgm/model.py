@@ -21,7 +21,11 @@ from litgm import ladder, measure
 # ------------------------------------------------------------------------------
 # Capacitor squares of spice/filter_core.spice (cap_mim_m3_1, side in um). The
 # floating capacitors are two halves with opposite bottom plates.
-CAPACITOR_SIDES_UM = {"c1": 46.41, "c_l": 36.38, "c_l_ground": 20.15, "c2": 24.68}
+CAPACITOR_SIDES_UM = {"c1": 45.96, "c_l": 36.38, "c_l_ground": 20.15, "c2": 24.68,
+                      "c3": 46.41}
+
+HOLD_SIDE_UM      = 70.36      # each half of C_h in spice/calibrator.spice
+HOLD_WIRE_F       = 30e-15     # estimated wire load a side of the hold nodes
 
 WELL_AREA_UM2     = 93.21      # drawn pair well, one ps2nw diode each
 WELL_PERIMETER_UM = 45.5
@@ -42,19 +46,22 @@ MARGIN_LIMIT_V   = 0.05        # pair Vsd - Vdsat kept in saturation
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
-# The seven OTAs of the ladder: input node, input sign (-1 where the inputs are
-# crossed), output node. Node 0 is the filter's input, then V1, VL and V3.
+# The OTAs of the ladder: input node, input gain and output node. The gain is
+# -1 where the inputs are crossed, and 0.5 for each of the two input OTAs,
+# which take one side of the input each against vcm. Node 0 is the filter's
+# input, then V1, VL and V3.
 INPUT, V1, VL, V3 = range(4)
 OTAS = (
-    (INPUT, +1, V1),   # input
-    (V1,    -1, V1),   # V1 termination
-    (VL,    -1, V1),   # gyrator, VL to V1
-    (V1,    +1, VL),   # gyrator, V1 to VL
-    (V3,    -1, VL),   # V3 to VL
-    (VL,    +1, V3),   # VL to V3
-    (V3,    -1, V3),   # V3 termination
+    (INPUT, 0.5, V1),  # input, positive side against vcm
+    (INPUT, 0.5, V1),  # input, vcm against the negative side
+    (V1,    -1,  V1),  # V1 termination
+    (VL,    -1,  V1),  # gyrator, VL to V1
+    (V1,    +1,  VL),  # gyrator, V1 to VL
+    (V3,    -1,  VL),  # V3 to VL
+    (VL,    +1,  V3),  # VL to V3
+    (V3,    -1,  V3),  # V3 termination
 )
-GNEG_CELLS = {V1: 3, V3: 2}    # one for each OTA output on the terminated nodes
+GNEG_CELLS = {V1: 4, V3: 2}    # one for each OTA output on the terminated nodes
 
 
 # ------------------------------------------------------------------------------
@@ -165,21 +172,58 @@ def fit_gain_law(codes, gm, v_fwd, source_to_drain, rounds=3):
 # ------------------------------------------------------------------------------
 # The CMFB's sense triodes degenerate the output mirrors, so Gm rises with the
 # output common mode against vcm, and a little with the input's. The ladder's
-# nodes sit off vcm by a static error that changes with the code.
+# nodes sit off vcm by a static error that changes with the code. Each
+# sensitivity is a parabola through the steps either side of vcm. The bend
+# matters for the replica, whose two OTAs sit half the drive above and below
+# vcm at their inputs, so that their slopes cancel and their bends add.
+#
+# The output conductance follows the output common mode far more steeply,
+# by about 3% per mV at hot_low, and bends within a few mV, so it is fitted
+# through steps of a few mV. The nodes' few mV off vcm then move the ladder's
+# cut-off by more than 1% at hot_low.
 
 class CommonModeGain(NamedTuple):
-    output: float   # relative Gm change per volt of output common mode
-    input:  float   # the same for the input common mode
+    output: float                  # relative Gm change per volt of output common mode
+    input:  float                  # the same for the input common mode
+    output_bend: float = 0.0       # relative Gm change per volt squared
+    input_bend:  float = 0.0
+    conductance: float = 0.0       # relative g_out change per volt of output common mode
+    conductance_bend: float = 0.0  # the same per volt squared
+
+
+def common_mode_factor(sensitivity, output_shift, input_shift):
+    return (1.0 + sensitivity.output * output_shift + sensitivity.output_bend * output_shift ** 2
+            + sensitivity.input * input_shift + sensitivity.input_bend * input_shift ** 2)
+
+
+def slope_and_bend(centre, step, low, high):
+    """Relative slope and bend of a parabola through a value at vcm and at
+    vcm -+ step."""
+    return (high - low) / (2 * step * centre), (high + low - 2 * centre) / (2 * step ** 2 * centre)
+
+
+def fit_common_mode_gain(gm, step, output_low, output_high, input_low, input_high):
+    """Slopes and bends from Gm at vcm and at vcm -+ step on each side."""
+    output, output_bend = slope_and_bend(gm, step, output_low, output_high)
+    input_slope, input_bend = slope_and_bend(gm, step, input_low, input_high)
+    return CommonModeGain(output, input_slope, output_bend, input_bend)
+
+
+def g_out_at_common_mode(g_out, sensitivity, output_shift):
+    return g_out * (1.0 + sensitivity.conductance * output_shift
+                    + sensitivity.conductance_bend * output_shift ** 2)
 
 
 def gm_at_common_mode(gm, sensitivity, output_shift, input_shift):
-    return gm * (1.0 + sensitivity.output * output_shift + sensitivity.input * input_shift)
+    return gm * common_mode_factor(sensitivity, output_shift, input_shift)
 
 
 def ladder_otas(port, sensitivity, node_shift):
-    """The seven OTAs, each with its Gm at the common mode of its own input
-    and output nodes. node_shift gives each node's offset from vcm."""
-    return tuple(port._replace(gm=gm_at_common_mode(port.gm, sensitivity, node_shift[b], node_shift[a]))
+    """The ladder's OTAs, each with its Gm at the common mode of its own input
+    and output nodes, and its output conductance at that of its output node.
+    node_shift gives each node's offset from vcm."""
+    return tuple(port._replace(gm=gm_at_common_mode(port.gm, sensitivity, node_shift[b], node_shift[a]),
+                               g_out=g_out_at_common_mode(port.g_out, sensitivity, node_shift[b]))
                  for a, _, b in OTAS)
 
 
@@ -326,12 +370,13 @@ class Passives(NamedTuple):
     c_well: float   # one well diode at vcm, F
     g_neg:  float   # one gneg cell, S (negative)
     c_neg:  float   # one gneg cell, F
+    c3:     float   # one half of C3, F
     c_wire: float = WIRE_F
     c_load: float = LOAD_F
 
 
 class Ladder(NamedTuple):
-    otas:     tuple     # TwoPort of each of the seven OTAs, in OTAS order
+    otas:     tuple     # TwoPort of each of the ladder's OTAs, in OTAS order
     load:     TwoPort   # the next stage's OTA, for its input admittance
     passives: Passives
 
@@ -348,16 +393,18 @@ def node_matrix(lad, f):
     for node in (V1, VL, V3):
         y[node, node] += s * p.c_wire / 2.0
 
-    # OTAs: input loading, reverse transfer, Gm and output admittance
-    for port, (a, sign, b) in zip(lad.otas, OTAS):
-        y[a, a] += y_in(port, f) + s * p.c_well / 2.0
-        y[a, b] += sign * y_rev(port, f)
-        y[b, a] -= sign * gm_of(port, f)
+    # OTAs: input loading, reverse transfer, Gm and output admittance. An OTA
+    # whose input gain is g sees g times its node, so it loads the node with
+    # g^2 of its input admittance, and it carries a well on |g| of each side.
+    for port, (a, gain, b) in zip(lad.otas, OTAS):
+        y[a, a] += gain ** 2 * y_in(port, f) + abs(gain) * s * p.c_well / 2.0
+        y[a, b] += gain * y_rev(port, f)
+        y[b, a] -= gain * gm_of(port, f)
         y[b, b] += y_out(port, f)
 
     # capacitors, both halves of each floating one
     y[V1, V1] += s * 2 * p.c1
-    y[V3, V3] += s * 2 * p.c1
+    y[V3, V3] += s * 2 * p.c3
     y[VL, VL] += s * (2 * p.c_l + p.c_lg / 2.0)
     y[V1, V1] += s * p.c2 / 2.0
     y[V3, V3] += s * p.c2 / 2.0
@@ -402,30 +449,46 @@ def ideal_ladder(gm, fc=1e6):
     caps = ladder.capacitors(gm, fc)
     ideal = TwoPort(gm, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
     passives = Passives(c1=caps.c1 / 2, c_l=caps.c_l / 2, c_lg=0.0, c2=2 * caps.c2,
-                        c_well=0.0, g_neg=0.0, c_neg=0.0, c_wire=0.0, c_load=0.0)
+                        c_well=0.0, g_neg=0.0, c_neg=0.0, c3=caps.c3 / 2,
+                        c_wire=0.0, c_load=0.0)
     return Ladder((ideal,) * len(OTAS), ideal._replace(gm=0.0), passives)
 
 
 # ------------------------------------------------------------------------------
 # Calibration
 # ------------------------------------------------------------------------------
-# The two replica OTAs each drive REPLICA_DRIVE_V against vcm, and their
-# current meets the switched capacitors' G_sc REFERENCE_V on the hold
-# capacitor. The search ends at the code where the two balance.
+# The two replica OTAs each drive REPLICA_DRIVE_V against vcm, one from above
+# and one from below, and their current meets the switched capacitors' on the
+# hold capacitor. The comparator reads the hold voltage at the strobe, so the
+# search ends where that voltage crosses zero. The charge balance then has
+# three parts that a DC replica at vcm leaves out. The hold nodes sit at the
+# replica's own output common mode. The hold voltage ramps over each period
+# from its value at the strobe, and the replica's output conductance takes
+# back a current in proportion to its mean. The switched capacitors, loaded
+# by the ramping hold capacitor, take a little less charge than from nodes
+# held at vcm.
 
-def replica_current(gm, odd, sensitivity, errors=(0.0,) * REPLICA_OTAS, offsets=(0.0,) * REPLICA_OTAS,
-                    chop=+1):
-    """Current of the replica's OTAs for a small-signal Gm. Each takes the
-    drive on one input against vcm, which lifts its input common mode by half
-    the drive, and the cubic term sets its large-signal ratio. errors are the
-    OTAs' relative Gm errors and offsets their input offsets, which add to the
-    drive with chop = +1 (pass A) and subtract with chop = -1 (pass B). The
-    switched capacitors hold the hold nodes' common mode at the reference's,
-    vcm."""
-    gm = gm_at_common_mode(gm, sensitivity, 0.0, REPLICA_DRIVE_V / 2.0)
+class Hold(NamedTuple):
+    g_sc:    float   # switched capacitors against the hold capacitor, S
+    mean_vo: float   # mean hold voltage over a period, zero at the strobe, V
+
+
+def replica_current(gm, odd, sensitivity, hold_cm=0.0, g_out=0.0, mean_vo=0.0,
+                    errors=(0.0,) * REPLICA_OTAS, offsets=(0.0,) * REPLICA_OTAS, chop=+1):
+    """Current of the replica's OTAs into the hold nodes for a small-signal
+    Gm. OTA a takes the drive on its positive input and sits half the drive
+    above vcm, and OTA b on its negative input, half the drive below. The
+    cubic term sets the large-signal ratio and the output common mode is the
+    hold nodes'. Each OTA's output conductance draws on the mean hold voltage.
+    errors are the OTAs' relative Gm errors and offsets their input offsets,
+    which add to the drive with chop = +1 (pass A) and subtract with chop = -1
+    (pass B)."""
     ratio = large_signal_ratio(odd, REPLICA_DRIVE_V)
-    return sum(gm * (1.0 + error) * (REPLICA_DRIVE_V + chop * offset) * ratio
-               for error, offset in zip(errors, offsets, strict=True))
+    total = 0.0
+    for side, error, offset in zip((+1, -1), errors, offsets, strict=True):
+        factor = common_mode_factor(sensitivity, hold_cm, side * REPLICA_DRIVE_V / 2.0)
+        total += gm * factor * (1.0 + error) * (REPLICA_DRIVE_V + chop * offset) * ratio
+    return total - REPLICA_OTAS * g_out_at_common_mode(g_out, sensitivity, hold_cm) * mean_vo
 
 
 def balance_code(current_of_code, g_sc):
@@ -508,9 +571,9 @@ def thd_db(lad, odds, tone_hz, amplitude):
     nodes = node_voltages(lad, tone_hz) * amplitude
     z3 = np.linalg.inv(node_matrix(lad, 3 * tone_hz))
     third = 0j
-    for odd, (a, sign, b) in zip(odds, OTAS):
-        drive = abs(nodes[a])
-        phase = np.exp(3j * np.angle(sign * nodes[a]))
+    for odd, (a, gain, b) in zip(odds, OTAS):
+        drive = abs(gain * nodes[a])
+        phase = np.exp(3j * np.angle(gain * nodes[a]))
         third += z3[V3, b] * third_harmonic_current(odd, drive) * phase
     return 20 * np.log10(max(abs(third), 1e-300) / abs(nodes[V3]))
 
@@ -518,4 +581,4 @@ def thd_db(lad, odds, tone_hz, amplitude):
 def largest_input_amplitude(lad, tone_hz, amplitude):
     """Largest amplitude at any OTA's input for the source sine."""
     nodes = node_voltages(lad, tone_hz) * amplitude
-    return max(abs(nodes[a]) for a, _, _ in OTAS)
+    return max(abs(gain * nodes[a]) for a, gain, _ in OTAS)

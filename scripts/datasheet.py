@@ -60,7 +60,8 @@ TOP_CODE        = 2 ** CODE_BITS - 1
 
 # Sections of the recorded runs that Secs. 3, 4 and 6 show. Any other section
 # is listed at the end of Sec. 9.
-RECORDED_PLACED = {"conditions", "crossings", "mismatch", "yield"}
+RECORDED_PLACED = {"conditions", "ranges", "crossings", "linearity", "mismatch", "yield"}
+RANGE_ITEM = re.compile(r"(?P<input>ibias|vcm), (?P<end>least|most) with every locked row met")
 
 WHERE  = re.compile(r"(?P<corner>[A-Za-z0-9_]+?)(?:[ _]sample[ _](?P<sample>\d+))?")
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
@@ -1027,19 +1028,32 @@ def section_conditions(inputs):
     vdd = [corner.vdd for corner in inputs.corners]
     temp = [corner.temp for corner in inputs.corners]
     typical = next(corner for corner in inputs.corners if corner.name == "typical")
+    ranges = [r for r in inputs.recorded if r.section == "ranges"]
+    ends = {}
+    for record in ranges:
+        match = RANGE_ITEM.fullmatch(record.item)
+        if match:
+            if parse_number(record.value) is None:
+                raise DatasheetError(f"{RECORDED}: unparsed ranges record '{record.item}'")
+            ends[match["input"], match["end"]] = record.value
     rows = [
         ("Supply, vdd", number(min(vdd)), number(typical.vdd), number(max(vdd)), "V"),
         ("Temperature", number(min(temp)), number(typical.temp), number(max(temp)), "C"),
-        ("Common-mode reference, vcm", "", number(c.vcm), "", "V"),
-        ("Reference current, ibias", "", number(c.ibias * 1e6), "", "uA"),
+        ("Common-mode reference, vcm", ends.get(("vcm", "least"), ""), number(c.vcm),
+         ends.get(("vcm", "most"), ""), "V"),
+        ("Reference current, ibias", ends.get(("ibias", "least"), ""), number(c.ibias * 1e6),
+         ends.get(("ibias", "most"), ""), "uA"),
         ("Clock, clk", "", number(c.clock_hz / 1e6), "", "MHz"),
         ("Reference, refp to refn and frefp to frefn", "", number(c.reference * 1e3), "", "mV"),
     ]
     text = f"""## 3. Operating conditions
 
 The filter is specified over the conditions below. The supply and temperature
-ranges are those of the specification's corners. The other values are those
-of the chip bench at typical, and the reference is centred on vcm.
+ranges are those of the specification's corners. The typical values of the
+others are those of the chip bench, and the reference is centred on vcm. The
+ranges of vcm and ibias are those over which recorded chip runs met every
+locked row at the corners that bind them (Sec. 3.1); a blank is a range not
+run.
 
 {table(["Parameter", "Min", "Typ", "Max", "Unit"], rows)}
 
@@ -1053,6 +1067,11 @@ The switched capacitors draw their charge through frefp and frefn, so the
 source resistance of these pins moves the balance. The chip bench drives them
 through {number(c.force_ohms)} ohm a side.
 """
+    if ranges:
+        text += ("\n### 3.1 Ranges of vcm and ibias\n\nThe chip runs behind the ranges of vcm "
+                 "and ibias are recorded below.\n\n" + recorded_table(ranges) + "\n")
+    else:
+        text += "\n### 3.1 Ranges of vcm and ibias\n\nNo run with vcm or ibias moved is recorded.\n"
     records = [r for r in inputs.recorded if r.section == "conditions"]
     if not records:
         return text + ("\nNo run with other source resistances is recorded, so no larger "
@@ -1146,8 +1165,17 @@ run's cell netlist holds its extraction.
         text += "\nThe rows that cover fewer corners do so for the reasons below.\n\n"
         text += table(["Row", "Corners", "Reason"],
                       [(f"`{r.name}`", ", ".join(r.corners), r.reason) for r in restricted]) + "\n"
+    records = [r for r in inputs.recorded if r.section == "linearity"]
+    text += "\n### 4.1 Linearity and dynamic range\n\n"
+    if records:
+        text += ("THD was run at larger tones outside sign-off. The dynamic range is the "
+                 "output tone's power at THD -40 dB over the output noise's from .noise, "
+                 "and the figure of merit is P / (N fc DR) with N = 3 poles.\n\n"
+                 + recorded_table(records) + "\n")
+    else:
+        text += "No run at larger tones is recorded.\n"
     records = [r for r in inputs.recorded if r.section == "crossings"]
-    text += f"\n### 4.1 Crossings outside the {spelled(len(inputs.corners))} corners\n\n"
+    text += f"\n### 4.2 Crossings outside the {spelled(len(inputs.corners))} corners\n\n"
     if records:
         text += ("The crossing corners were run outside sign-off, and their results are "
                  "recorded below.\n\n" + recorded_table(records))

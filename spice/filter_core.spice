@@ -13,8 +13,13 @@
 * ------------------------------------------------------------------------------
 * OTAs
 * ------------------------------------------------------------------------------
-* input and V1 termination
-xa1 inp inn v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+* The input drives two OTAs, each taking one side of it against vcm. Each then
+* sees half the input's swing, as the inner OTAs do, and the input stage's
+* third harmonic falls by 12 dB (Recorded runs, Sec. 17).
+xa1a inp vcm v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+xa1b vcm inn v1p v1n s1p s1n vcm pbias nbias vdd vss ota
+
+* V1 termination
 xa2 v1n v1p v1p v1n s1p s1n vcm pbias nbias vdd vss ota
 
 * gyrator for L2
@@ -32,6 +37,7 @@ xa7 outn outp outp outn s3p s3n vcm pbias nbias vdd vss ota
 * One cell for each OTA output on the terminated nodes. VL has none, because
 * its loss offsets the OTAs' excess phase.
 xg1 v1p v1n nbias vss gneg
+xg1b v1p v1n nbias vss gneg
 xg2 v1p v1n nbias vss gneg
 xg3 v1p v1n nbias vss gneg
 xg6 outp outn nbias vss gneg
@@ -41,10 +47,11 @@ xg7 outp outn nbias vss gneg
 * Capacitors, cap_mim_m3_1, 2 fF/um2 on (w + 0.15)(l + 0.15)
 * ------------------------------------------------------------------------------
 * Floating capacitors are two halves with opposite bottom plates.
-* C1, 8.67 pF. Each OTA output adds 0.33 pF a side of Miller capacitor and CM
-* detector gate, which the sizes allow for.
-xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
-xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
+* C1, 8.50 pF. Each OTA output adds 0.33 pF a side of Miller capacitor and CM
+* detector gate, which the sizes allow for. V1 carries four OTA outputs and
+* V3 two.
+xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=45.96 l=45.96 m=1
+xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=45.96 l=45.96 m=1
 
 * C_L, 5.34 pF floating plus 0.82 pF a side to ground for the CM loop of VL
 xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=36.38 l=36.38 m=1
@@ -52,7 +59,7 @@ xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=36.38 l=36.38 m=1
 xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15 m=1
 xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=20.15 l=20.15 m=1
 
-* C3, as C1
+* C3, 8.67 pF
 xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
 xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=46.41 l=46.41 m=1
 
@@ -67,6 +74,8 @@ xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68 m=1
 * perimeter 45.50 um). Each OTA's wells sit on its two inputs.
 dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
 dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5

@@ -1,18 +1,20 @@
 # litgm
 
 litgm is a self-calibrating 1 MHz fully differential elliptic Gm-C low-pass
-filter for SKY130 radio receivers. Seven gate-and-bulk-driven PMOS OTAs and MIM
+filter for SKY130 radio receivers. Eight gate-and-bulk-driven PMOS OTAs and MIM
 capacitors simulate a doubly terminated third-order LC ladder (0.5 dB ripple,
-1 MHz pass-band edge, 40 dB from 2.71 MHz). After reset a replica of two more OTAs, each
+1 MHz pass-band edge, 40 dB from 2.71 MHz). The input takes two of them, each
+driven by one side of the input against vcm, so that it sees half the input
+swing as the inner OTAs do. After reset a replica of two more OTAs, each
 taking half of a 250 mV reference, is balanced against a switched-capacitor
 resistor clocked at 4 MHz. A two-pass successive-approximation search then
-sets one 6-bit code that scales the bias current of all nine OTAs, so the
+sets one 6-bit code that scales the bias current of all ten OTAs, so the
 cut-off follows a capacitor ratio and the clock. It runs from 1.62 to 1.98 V and -40 to 85 C.
 
 ## 1. Block diagram
 
 ```
- inp,inn ──► [ filter_core: 7 x ota, 5 x gneg, MIM, well diodes ] ──► outp,outn
+ inp,inn ──► [ filter_core: 8 x ota, 6 x gneg, MIM, well diodes ] ──► outp,outn
                         ▲ pbias, nbias
  ibias ───► [ bias_dac ] ◄── code[5:0] ── [ sar (SystemVerilog) ] ◄── rst_n
                         │                     ▲ cmp   │ chop, strobe_en

@@ -940,3 +940,351 @@ both of the issue's CPU limits (6 CPU-minutes a chip run, 200 for CI) are met
 on that machine and missed here (8.4 and 203.9), and the CI's wall time of 30
 minutes is met here. Both stand in signoff/pending as ci_time and
 chip_cpu_time with these figures.
+
+## 26. The split input stage back, on the common-mode loop
+
+The input stage is again two OTAs (xa1a, xa1b in spice/filter_core.spice),
+each taking one side of the input against vcm, with a fourth gneg cell on V1
+(Sec. 17). V1 now carries four OTA outputs, each with 0.33 pF a side of
+Miller capacitor and detector gate, so C1 was trimmed from 46.41 to 45.96 um a
+side (8.50 pF); C3 keeps 46.41 um. The model follows it (the input OTAs at
+gain 0.5, their g_in at a quarter, C1 and C3 apart).
+
+The chip bench ran at the five corners with make sim's settings on the
+working tree on top of commit b84cfbc (extracted OTA), five at once beside
+other runs, 2026-12-25 from 17:20. The common-mode decks ran through
+`signoff sim signoff/filter.toml BENCH --corner X --samples 0` on the same
+tree. The figures before the split are from the clean-clone CI run of commit
+c3c1582 (Sec. 25).
+
+| Figure | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|
+| code | 21 | 20 | 19 | 55 | 18 |
+| code_a / code_b | 21 / 21 | 20 / 20 | 20 / 18 | 55 / 55 | 18 / 18 |
+| cut-off error (%) | -0.21 | -1.69 | -0.02 | -1.68 | +0.02 |
+| cut-off error at code 20 (%) | -1.80 | -1.69 | +1.62 | -26.74 | +3.30 |
+| THD, before (dB) | -45.3 | -42.8 | -46.7 | -44.3 | -42.7 |
+| THD, split input (dB) | -52.17 | -51.32 | -52.78 | -48.04 | -50.64 |
+| ladder junction (V) | 0.053 | 0.137 | -0.038 | -0.031 | 0.207 |
+| replica junction (V) | 0.109 | 0.190 | 0.028 | 0.025 | 0.262 |
+| ripple (dB) | 0.53 | 0.64 | 0.58 | 0.60 | 0.50 |
+| attenuation, 3 to 30 MHz (dB) | 39.97 | 39.73 | 40.14 | 39.74 | 39.88 |
+| noise, .noise (uV rms) | 152.0 | 130.7 | 170.7 | 167.5 | 130.9 |
+| supply current (mA) | 1.15 | 1.04 | 1.16 | 1.96 | 1.11 |
+| start-up (us) | 1.41 | 1.68 | 1.39 | 2.03 | 1.84 |
+| CPU time, user + system (s) | 342 | 348 | 356 | 393 | 500 |
+| CMFB phase margin, least (deg) | 78.0 | 79.0 | 75.3 | 84.1 | 74.1 |
+| cm_recover, worst from vcm (mV) | 2.57 | 2.88 | 2.81 | 3.84 | 3.05 |
+| cm_recover, from static (mV) | 0.010 | 0.006 | 0.008 | 0.006 | 0.007 |
+| cm_static, worst (mV) | 3.14 | 3.46 | 3.52 | 4.45 | 3.81 |
+
+Every locked row holds at the five corners. THD improves by 3.7 to 8.5 dB
+and meets the stretch row's -50 dB at four corners. hot_low misses it at
+-48.04 dB, where the pair runs out of saturation margin from code 37 and
+calibrates at code 55 (ota_pair_margin). The ladder junction at cold_high
+falls from 0.235 to 0.207 V. The eighth OTA adds about 0.1 mA and 6% of noise.
+The replica is unchanged, so its junction stays at 0.262 V at cold_high.
+
+## 27. Linearity and dynamic range
+
+The chip bench took a 600 mVpp tone at typical and cold_high and an 850 mVpp
+tone at typical (`--tone-mvpp`, otherwise as Sec. 26, same tree), 2026-12-25
+from 17:31.
+
+| Figure | typical | cold_high |
+|---|---|---|
+| THD at 300 mVpp (dB) | -52.17 | -50.64 |
+| THD at 600 mVpp (dB) | -44.01 | -42.76 |
+| THD at 850 mVpp (dB) | -40.64 | not run |
+| ladder junction at 600 mVpp (V) | 0.092 | 0.246 |
+| swing at THD -40 dB (mVpp at the source) | 908 | 765 |
+| output at THD -40 dB (mV rms) | 145.7 | 123.4 |
+| output noise, .noise, 10 kHz to 1 MHz (uV rms) | 152.0 | 130.9 |
+| dynamic range (dB) | 59.6 | 59.5 |
+| power (mW) | 2.07 | 2.19 |
+| figure of merit P / (N fc DR) (fJ) | 0.75 | 0.82 |
+
+THD rises by 8.2 dB for each doubling from 300 to 600 mVpp and by 6.7 dB
+per doubling above, less than the 12 dB of a cubic term alone. The swing at
+THD -40 dB is interpolated between the 600 and 850 mVpp runs at typical and
+extrapolated from the 300 and 600 mVpp runs at cold_high, where the ladder's
+junction reaches the locked 0.25 V at about 600 mVpp first. The output at
+that swing takes the tone's gain at its own amplitude. The dynamic range is
+that output's power over the output noise's (N = 3 poles, fc = 1 MHz). Before
+the split, THD at 600 mVpp was -34.3 dB at typical and -31.6 dB at cold_high
+with a dynamic range of about 55 dB.
+
+## 28. Operating ranges of ibias and vcm
+
+The chip bench ran with ibias or vcm moved (`--ibias-ua`, `--vcm`) at the
+corners that bind each, on the tree of Sec. 26, 2026-12-25 from 17:39. A
+lower ibias raises the code, so hot_low binds its low end, and a higher one
+lowers it, so fast_hot and cold_high bind its high end.
+
+| Run | code (a / b) | cal_fail | cut-off error (%) | THD (dB) | ladder / replica junction (V) |
+|---|---|---|---|---|---|
+| ibias 9 uA, hot_low | 63 (63 / 63) | 1 | -1.71 | -48.05 | -0.032 / 0.025 |
+| ibias 9.5 uA, hot_low | 59 (59 / 59) | 0 | -1.64 | -48.03 | -0.031 / 0.025 |
+| ibias 11 uA, fast_hot | 16 (16 / 16) | 0 | +0.68 | -52.75 | -0.037 / 0.039 |
+| ibias 11 uA, cold_high | 15 (15 / 15) | 0 | +0.61 | -50.63 | 0.207 / 0.269 |
+| vcm 1.15 V, hot_low | 63 (63 / 63) | 1 | -15.55 | -48.22 | 0.002 / 0.055 |
+| vcm 1.175 V, hot_low | 63 (63 / 63) | 1 | -7.10 | -47.72 | -0.007 / 0.047 |
+| vcm 1.25 V, hot_low | 45 (45 / 45) | 0 | -3.28 | -49.80 | -0.062 / -0.003 |
+| vcm 1.15 V, cold_high | 18 (18 / 18) | 0 | -1.02 | -50.55 | 0.214 / 0.270 |
+| vcm 1.25 V, cold_high | 17 (17 / 17) | 0 | -0.56 | -50.74 | 0.198 / 0.255 |
+
+Every locked row holds from 9.5 to 11 uA of ibias. At 9 uA hot_low needs a
+code above 63, the search rails and cal_fail is asserted (the top Gm margin,
+ota_top_margin). vcm holds from 1.2 to 1.25 V. Below 1.2 V at hot_low the
+pair's gates sit lower, it leaves saturation at a lower code, and the search
+runs to code 63 with cal_fail asserted (ota_pair_margin, vcm_low_hot_low). At
+1.25 V hot_low calibrates at -3.28%, because the replica's Gm follows vcm
+more than the ladder's. The replica junction exceeds the project's 0.25 V at
+cold_high at every setting, as at nominal.
+
+## 29. Offsets of the calibration's comparator and replica (make offsets)
+
+benches/cal_offsets.sp holds the bias DAC at code 20 at typical (tt, 27 C,
+1.8 V) and measures the two offsets that separate the passes, each on its own.
+The replica is the calibrator's own (spice/calibrator.spice, extracted OTA).
+Its offset is read in two ways. At DC, with the hold nodes shorted, it is the
+output current with the reference straight and swapped (125 mV on each OTA),
+referred to the 250 mV reference. In the transient, the clock runs and the hold
+voltage is read at the end of phi2, 24 cycles at each of codes 20 and 21 with
+the chopper low and high. The mean of the two chopper states at code 20 is the
+offset on the hold node, and the change from code 20 to 21 is the hold
+voltage's LSB. The comparator is a second strongarm instance, driven through
+100 ohm per side onto 20 pF at the hold nodes' common mode. Its threshold is
+found by 16 bisection steps within +-100 mV, after a high and after a low
+decision.
+
+The run was `make offsets SAMPLES=30` on the working tree on top of commit
+b84cfbc. It runs `signoff sim signoff/filter.toml cal_offsets --corner typical
+--samples 30` (bench cal_offsets, no row) and benches/cal_offsets.py. The
+samples are signoff's seeds 1 to 30, with the kit's mismatch models. It started
+at 17:42 and finished at 18:06 on 2026-12-25, eight at a time beside five chip
+runs, and took 1418 s wall and 4120 s user. One run with nominal devices
+(`make offsets SAMPLES=0`) took 111 s. It gives offsets below 0.02 mV and a
+hold-voltage LSB of 3.67 mV.
+
+The table gives the 30 samples' figures. Offsets in codes are divided by the
+hold voltage's LSB, and the replica's DC offset by the reference times the
+large-signal Gm step.
+
+| Figure | mean | sd | worst (seed) |
+|---|---|---|---|
+| comparator offset (mV) | +0.09 | 3.85 | -11.35 (22) |
+| replica offset at DC (mV) | -1.90 | 6.60 | -19.02 (22) |
+| replica offset on the hold node, switched (mV) | -1.73 | 5.97 | -17.12 (22) |
+| comparator offset (codes) | +0.02 | 1.06 | -3.19 (22) |
+| replica offset at DC / switched (codes) | -0.48 / -0.49 | 1.66 / 1.66 | -4.79 / -4.80 (22) |
+| code_a - code_b (codes) | +1.01 | 3.29 | +7.52 (11) |
+| hold-voltage LSB (mV) | 3.66 | 0.10 | 3.83 (15) |
+| DAC step at code 20 (%) | 1.60 | 0.03 | 1.66 (8) |
+
+The replica's offset is the larger, 1.66 codes against 1.06, and holds 71% of
+the spread's variance. Its DC and switched figures agree within 0.017 codes at
+every seed, so the switched capacitors, choppers and hold ripple add nothing
+measurable to it. The combined offset on the hold node is 7.1 mV rms (the two
+taken as independent), against the 6 mV of R8. Its second-order residual,
+1.5 (Vos / 250 mV)^2, is 0.12%. An earlier version of the deck, with a replica
+of its own, drew 7.67 mV for the replica, 3.75 mV for the comparator and a
+spread of 3.90 codes sd.
+
+The replica's offset was also split by device group, with mismatch left on one
+group of the OTA and switched off elsewhere (mult = 1e12), over the same 30
+seeds at DC. The script was kept outside the project. The table gives the sd of
+the replica's offset.
+
+| Group of the OTA | sd (mV) |
+|---|---|
+| all | 6.60 |
+| output mirrors (12/1, nfet_01v8_lvt) | 4.74 |
+| common-mode loop (error amplifier and output sinks) | 4.47 |
+| PMOS loads | 3.21 |
+| input pair | 3.19 |
+| follower sinks | 1.98 |
+| followers | 1.15 |
+| triode devices in the mirrors' sources | 0.63 |
+| tail | 0.005 |
+
+No group dominates. Halving the replica's offset would take about four times
+the gate area in the mirrors, the common-mode loop, the loads and the pair, in
+every OTA, since the replica is the drawn OTA. Chopping the replica's outputs in
+step with its inputs would remove the offset within each pass without touching
+the OTA. Neither was tried. A comparator without offset would narrow the
+spread only from 3.93 to 3.32 codes sd, so the comparator was left as drawn.
+
+cal_fail's threshold (MAX_SPREAD in rtl/sar.sv) is |mean| + 4.5 sd of
+code_a - code_b plus one code for the quantisation of the two passes, rounded
+up. The sd is the larger of the spread's own (3.29 codes) and the one that the
+two offsets give as independent sources, 2 x hypot(1.06, 1.66) = 3.93 codes.
+Over 30 samples the two offsets show a correlation of 0.33, which is chance for
+separate devices. This gives 1.01 + 4.5 x 3.93 + 1 = 19.7, so MAX_SPREAD is
+20 (it was 12). A stuck comparator drives both passes to the rails and is
+flagged by the rail test whatever the threshold. make sar-tb gives
+failures = 0 and make sar-reset gives unknown_outputs = 0. In sar_tb,
+spread_at_limit now has a spread of 20 (not flagged) and spread_over_limit a
+spread of 21 with code_a below code_b (flagged). large_negative_offset (spread
+15) lies between the old and new thresholds and now expects cal_fail low.
+
+The chip bench's passes differ by more than this bench predicts. Over the ten
+CI seeds (Datasheet, Sec. 6), code_a - code_b has an sd of 6.7 codes
+against 3.9 here, a ratio that chance gives with a probability of about
+1.4% (F test, 9 and 29 degrees of freedom). The 30
+seeds of Sec. 21 differ by at most 10 codes, which agrees with 3.9. The
+threshold stands on this bench until the chip's own code_a and code_b over 30
+seeds are recorded.
+
+## 30. The model's replica balance, its ladder, and the yield with one DAC a chip
+
+### 30.1 What the balance left out
+
+The comparator reads the hold voltage at the strobe, so the search ends where
+the replica's mean current over a period equals the charge that the switched
+capacitors take from the hold nodes. The model bench balanced one OTA's DC
+current, doubled, at vcm against the switched capacitors' conductance from
+nodes held at vcm. Runs outside sign-off at hot_low (working tree on top of
+b84cfbc, extracted OTA, decks built from the model bench's own) found the
+parts below.
+
+| Part | At hot_low, code 55 | Cause |
+|---|---|---|
+| input common mode of the two replica OTAs | -1.38% of the current | OTA a sits 62.5 mV above vcm at its inputs and OTA b 62.5 mV below. Their slopes of Gm against input common mode (1.0 to 1.5 per volt at codes 50 to 63) cancel and their bends (-3.4 to -3.7 per volt squared) add. The model had given both OTAs +62.5 mV, about +5.5% at code 44. |
+| hold nodes' common mode | +0.59% | the replica's loop holds the hold nodes 3 to 4 mV above vcm, as it holds VL |
+| output conductance on the mean hold voltage | -0.29% | the hold voltage ramps over each period, and its mean lies 9.9 mV above its value at the strobe |
+| switched capacitors against the hold capacitor | -1.01% of G_sc | the hold nodes still ramp when phi2 ends, so C_sc takes less charge than from nodes held at vcm |
+
+The calibrator's core (two replica OTAs, sc_resistor, C_h and its wire loads,
+no comparator) was run as a transient at codes 52, 56 and 58. At the strobe
+the hold voltage crosses zero between codes 55 and 56 (+0.22 mV at code 56).
+Read 2 ns before the clock edge, as benches/calibrator_steps.py reads it,
+the same transient crosses zero near code 57, because the hold voltage rises
+about 0.4 mV/ns there, one code at hot_low. The hold nodes' common mode
+averaged 3.0 to 3.4 mV above vcm over a period, with 87 mV peak to peak, and a
+DC pair with its hold nodes free sat at 3.4 mV, so the ripple itself moves Gm
+by less than 0.1%.
+
+The model bench now measures the replica at both OTAs' drives, fits each
+common-mode sensitivity as a parabola through steps of 30 mV either side of
+vcm, takes the hold nodes at VL's static common mode, and runs a fourth deck.
+In it the switched capacitors work against C_h, which a current source
+charges at the reference's balance, and the deck gives the loaded G_sc and
+the mean hold voltage above its value at the strobe. The pair's current from
+the law, the cubic term and the input common mode lies within 0.2% of the
+pair's own operating point at every code at hot_low.
+
+### 30.2 The ladder's output conductance
+
+With the balance fixed, the model's ladder still sat up to 1.82% above the
+transistor AC of the filter at hot_low (code 63) and 1.6% at fs 85 C 1.62 V.
+The error followed the nodes' common mode at every corner. The OTA's output
+conductance, measured with its outputs held at vcm, follows the output common
+mode steeply and bends within a few mV. At hot_low, code 55 it is 1.505,
+1.593, 1.734 and 1.853 uS with the outputs at -3, 0, +3 and +5 mV from vcm,
+while the input common mode leaves it unchanged and a gneg cell's
+conductance moves by 0.04% over 5 mV either side. The nodes sit 3.3 mV above vcm there. The model bench now fits the
+output conductance through steps of 4 mV either side of vcm at each
+characterised code, and every ladder OTA takes it at its output node's common
+mode. The model's cut-off then agrees with the transistor AC within 0.31% at
+every code compared, at the five corners and at the 12 crossings where the
+bench ran to the end (hot_low from +1.82% to within 0.16%; sf -40 C 1.62 V at code 63, +2.61% in
+Sec. 18 on commit 87021cd and +0.47% on this working tree before the change,
+now -0.05%).
+
+### 30.3 Model against the chip bench at the five corners
+
+python3 benches/model.py at each corner's settings, working tree on top of
+b84cfbc (split input stage, extracted OTA), 2026-12-25 at about 18:00. The
+chip bench's figures are python3 benches/chip.py on the same working tree.
+Before the change the model balanced at 20.93 at typical and at 44.29 at
+hot_low (-5.15% at the balance there).
+
+The table gives the model's balance, the code its own search reaches and the
+cut-off there, beside the chip bench's.
+
+| Corner | model: balance, code, cut-off | chip bench: code (a, b), cut-off | difference |
+|---|---|---|---|
+| typical | 21.23, 21, -0.21% | 21 (21, 21), -0.21% | +0.00% |
+| slow_cold | 20.95, 20, -1.74% | 20 (20, 20), -1.69% | -0.05% |
+| fast_hot | 19.30, 19, +0.00% | 19 (20, 18), -0.02% | +0.02% |
+| hot_low | 55.32, 55, -1.80% | 55 (55, 55), -1.68% | -0.12% |
+| cold_high | 18.33, 18, +0.01% | 18 (18, 18), +0.02% | -0.01% |
+
+signoff sim signoff/filter.toml model --corner hot_low --samples 0 gave
+model_fc_balance_error_pct -1.72% (row model_cutoff met) and fc_agree_pct
+from -0.14 to +0.16%.
+
+### 30.4 At the crossings
+
+python3 benches/model.py at each crossing of benches/samples.py, same working
+tree, three at a time, 2026-12-25 from about 17:55. The chip bench's figures
+come from make crossings on the same working tree (build/crossings, finished
+by 18:40 except fs -40 C 1.98 V, for which Sec. 20's figure on commit 4cebd7b,
+before the split input stage, is given in brackets).
+
+The table gives the model's balance, its code and the cut-off there, beside
+the chip bench's code and cut-off.
+
+| Crossing | model: balance, code, cut-off | chip bench: code (a, b), cut-off | difference |
+|---|---|---|---|
+| ss 85 C 1.62 V, high MIM | 39.71, 39, -1.81% | 39 (39, 39), -1.76% | -0.05% |
+| ff -40 C 1.98 V, low MIM | 6.84, 6, -1.24% | 6 (6, 6), -1.34% | +0.10% |
+| ff 85 C 1.62 V, low MIM | 21.12, 21, -2.13% | 21 (21, 21), -2.12% | -0.01% |
+| fs -40 C 1.62 V, typical MIM | 16.32, 16, -1.17% | 16 (16, 16), -1.28% | +0.11% |
+| fs -40 C 1.98 V, typical MIM | 13.99, 13, -1.10% | [13 (13, 13), -0.77%] | [-0.33%] |
+| fs 85 C 1.62 V, typical MIM | 35.83, 35, -1.75% | 36 (36, 36), -0.94% | -0.81% |
+| fs 85 C 1.98 V, typical MIM | 33.26, 33, +1.82% | 33 (33, 33), +1.77% | +0.05% |
+| sf -40 C 1.62 V, typical MIM | 14.27, 14, -1.41% | 14 (14, 14), -1.47% | +0.06% |
+| sf -40 C 1.98 V, typical MIM | 11.94, 11, -1.34% | 11 (11, 11), -1.16% | -0.18% |
+| sf 85 C 1.62 V, typical MIM | 29.12, 29, -2.16% | 29 (29, 29), -2.15% | -0.01% |
+| sf 85 C 1.98 V, typical MIM | 26.66, 26, -0.10% | 27 (27, 27), +1.21% | -1.31% |
+| ss -40 C 1.62 V, low MIM | 8.30, 8, -0.25% | 8 (8, 8), -0.24% | -0.01% |
+| ff 85 C 1.98 V, high MIM | 37.79, 37, +0.70% | 37 (38, 36), +0.70% | +0.00% |
+
+The model's code is the chip's at 11 of the 13 crossings, and the cut-off
+agrees within 0.18% at those run on the working tree. Two crossings end one
+code apart.
+
+- fs 85 C 1.62 V: the chip's hold voltage at the strobe is -0.37 mV at code
+  36 and +1.61 mV at code 37, a crossing near 36.2, where the model puts
+  35.83. The model's balance is 0.36 of a code low there, and the cut-off
+  0.81% low.
+- sf 85 C 1.98 V: the calibrator's core alone (replica, sc_resistor, C_h,
+  no comparator), run as a transient at codes 26 and 27, crosses zero at
+  26.65, as the model does (26.66). The chip's hold voltage at the strobe is
+  +0.85 mV at code 27 in pass A and -0.81 mV in pass B, so the replica is
+  above the switched capacitors there, yet both passes kept code 27. In each
+  pass the comparator repeated its decision of the trial before (code 26)
+  against 0.8 mV of the other sign, which points to the comparator's memory
+  (design review M7) rather than to the balance.
+
+The model bench stops at ff -40 C 1.98 V, low MIM, as in Sec. 18, because
+the transistor AC at code 63 has its cut-off above the 2 MHz that the
+measurement searches. Its row above was fitted by the bench's own decks
+without that AC.
+
+### 30.5 Yield with one DAC a chip (make yield)
+
+python3 benches/cutoff_yield.py --draws 200 --samples 30 (as make yield),
+same working tree, 2026-12-25 at about 18:12, 85 s wall. The OTA bench's 30
+samples give Gm at code 20 a spread of 1.821% with the OTA's own DAC. The
+lone-OTA bench's 30 samples, biased from an ideal current through copies of
+the DAC's output diodes, give 0.930%, so the DAC's unit cells add 1.566%. The
+offset spread is 8.08 mV and a C1-sized capacitor's 0.0087%. Each draw takes
+the DAC's error once, for the replica and the ladder alike, and each OTA's
+local error beside it. The copied diodes draw their own mismatch, so the
+local part is taken a little large.
+
+The table sets the model's draws beside the transistors' 30 seeds.
+
+| Run | draws | within 4% | within 2% | mean / sd / rms / worst (%) | at the reset code: sd (%) | codes |
+|---|---|---|---|---|---|---|
+| model, one DAC a chip | 200 | 100% | 93.0% | +0.12 / 1.05 / 1.05 / +3.92 | 1.94 | 18 to 25 |
+| model, each OTA its own DAC, same spreads | 200 | 96.0% | 72.5% | +0.13 / 1.85 / 1.85 / +5.35 | 1.22 | 19 to 24 |
+| transistors, Sec. 21 (commit 4cebd7b) | 30 | 30 of 30 | 29 of 30 | -0.08 / 0.83 / 0.82 / -2.03 | 1.49 | 19 to 24 |
+
+With the DAC drawn once a chip, the calibration removes its part, the
+calibrated spread falls from 1.85 to 1.05% and the spread at the reset code
+rises from 1.22 to 1.94%, both toward the transistors' 0.83 and 1.49%. The
+model stays the more pessimistic of the two.
