@@ -207,8 +207,8 @@ xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n done cal_fail
 * The load OTA and its bias run from vddload, so that i(vdd) is the chip's
 * current alone. Its well diodes hang on outp, outn and draw from no supply.
 xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vddload 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xlbp lpbias lpbias vddload vddload sky130_fd_pr__pfet_01v8 w=64 l=2

@@ -34,8 +34,8 @@ rsign sign inn 1k
 xcore inp inn outp outn v1p v1n vlp vln v1p v1n vlp vln outp outn
 + vcm pbias nbias vdd vss filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd vss ota
-dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 .ends loadedfilter

@@ -29,8 +29,8 @@ rsign vcm inn 1k
 xcore inp inn outp outn v1p v1n vlp vln v1p v1n vlp vln outp outn
 + vcm pbias nbias vdd 0 filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 
 .csparam vsupply = {vdd}
 

@@ -33,8 +33,8 @@ rinn vcm inn 1k
 xcore inp inn outp outn v1p v1n vlp vln s1p s1n slp sln s3p s3n vcm pbias nbias
 + vdd vss filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd vss ota
-dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 .ends loadedcore
@@ -64,10 +64,10 @@ xrepb vcm rn hp hn srp srn vcm pbias nbias vdd 0 ota
 xbr hp hn srp srn test breaker
 rrp vcm rp 1k
 rrn vcm rn 1k
-dwrap 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwran 0 rp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwrbp 0 rn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwrbn 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dwrap 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwran 0 rp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwrbp 0 rn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwrbn 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 xcha hp hn sky130_fd_pr__cap_mim_m3_1 w=70.36 l=70.36 m=1
 xchb hn hp sky130_fd_pr__cap_mim_m3_1 w=70.36 l=70.36 m=1
 xsc vcm vcm hp hn 0 vdd vdd 0 vdd 0 sc_resistor

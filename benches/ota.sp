@@ -26,8 +26,8 @@ vsigp sigp 0 dc 1.2 ac 0.5
 vsign sign 0 dc 1.2 ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
-dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
 voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0

@@ -1,8 +1,8 @@
 * ota_lone.sp  Drawn OTA alone: Gm against code, large-signal ratio and DC gain
 *
 * The figures and their names are those of ota.sp, but the bias comes from the
-* bench, so that every cell simulated has a layout. A current of Iu (19 + code),
-* with Iu = 10 uA / 21.5, drives copies of the bias DAC's output diodes, which
+* bench, so that every cell simulated has a layout. A current of Iu (24 + code),
+* with Iu = 10 uA / 26, drives copies of the bias DAC's output diodes, which
 * is the current that the DAC sets at that code. The well diodes are sized by
 * the drawn pair wells, because the extraction leaves the well out.
 
@@ -36,21 +36,21 @@ vsigp sigp 0 dc 1.2 ac 0.5
 vsign sign 0 dc 1.2 ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
-dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.50
-dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.50
+dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
 voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0
 
 .control
 option noinit
-let unit_current = 10e-6 / 21.5
+let unit_current = 10e-6 / 26
 let gm = vector(64)
 let code = 0
 
 * Gm at every code
 while code < 64
-  let bias_current = unit_current * (19 + code)
+  let bias_current = unit_current * (24 + code)
   alter inbias dc = $&bias_current
   ac lin 1 1k 1k
   let g = real(i(voutp) - i(voutn)) / 2
@@ -71,7 +71,7 @@ echo "gm_code63_us = $&gm63_us"
 echo "gm_step_min_pct = $&step_min_pct"
 
 * Phase of Gm at 1 MHz and DC gain, code 20
-let bias_current = unit_current * (19 + 20)
+let bias_current = unit_current * (24 + 20)
 alter inbias dc = $&bias_current
 ac lin 1 1meg 1meg
 let g1m = (i(voutp) - i(voutn)) / 2

@@ -266,8 +266,8 @@ said otherwise; doc/runs.md gives the runs behind them.
 The five-corner circuit was run beyond CI from both rails, at other codes
 and with vcm moved, which gave cases M1 to M8. A check of the revised plan by
 hand gave N1 to N5. The table gives the cases that the common-mode loop
-answers, and M5, as they stand in this design. M3 and M6 to M8 and N1 to N3
-belong to later work and stay open. Figures named "schematic sweep" are from
+answers, and M5, as they stand in this design. M3 and M6 to M8 are answered
+in Sec. 5, and N1 to N3 belong to later work and stay open. Figures named "schematic sweep" are from
 benches/cm_recover.sp, benches/cm_static.sp and benches/cmfb.sp on the
 schematic OTA at the five locked corners and the 13 crossings (doc/runs.md,
 Sec. 19).
@@ -340,3 +340,61 @@ Sec. 19).
      - No level-shift loop. The followers keep their two bias units from
        nbias, scaled by the DAC.
      - fc_error at cold_high and hot_low (signoff run).
+
+5. Review of the calibration and the model
+==========================================
+
+The cases of the five-corner review that the common-mode loop left open are
+answered below as they stand in this design, with the split input stage and
+the OTA of Recorded runs, Sec. 31. N1 to N3 belong to the bandwidth mode of
+later work and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M3
+     - make yield drew each OTA's Gm spread with the bias DAC's devices
+       inside, independently for every OTA, while one DAC feeds them all.
+     - major
+     - Each OTA's local spread is taken from the lone-OTA bench, which
+       leaves the DAC's unit cells out, and the DAC's own spread is drawn
+       once a chip for the ladder and the replica alike.
+     - make yield beside make mismatch SAMPLES=30 in one table (Recorded
+       runs, Secs. 30 and 33).
+   * - M6
+     - The datasheet gave ibias and vcm as typical values only.
+     - minor
+     - Chip runs with ibias and vcm moved at the corners that bind them
+       give the ranges over which every locked row holds.
+     - the datasheet's operating conditions, from the runs of Recorded
+       runs, Sec. 33.
+   * - M7
+     - The two passes differed by up to 15 codes in CI's ten seeds, so
+       cal_fail was asserted on a part within its limits.
+     - major
+     - benches/cal_offsets.sp measures the comparator's and the replica's
+       offsets apart over 30 seeds. The replica's is the larger (6.6 mV
+       against 3.9 mV rms) and is spread over every device group of the
+       OTA, so it was not reduced. cal_fail's threshold is set from the
+       offsets' spread at 20 codes, while a stuck comparator still rails a
+       pass.
+     - make offsets SAMPLES=30 (Recorded runs, Sec. 29); code_a and code_b
+       of the 30-seed run (Sec. 33); sar_tb's stuck and spread cases.
+   * - M8
+     - The model's own search ended codes away from the chip's where its
+       fixed-code cut-off agreed.
+     - major
+     - The replica balance takes each replica OTA's input common mode, the
+       hold nodes' common mode, the switched capacitors against the ramping
+       hold capacitor and the output conductance on the mean hold voltage,
+       and the ladder takes each OTA's output conductance at its node's
+       common mode.
+     - model_cutoff row at the five corners in CI; the model's and the chip
+       bench's calibrated cut-off at the five corners and the 13 crossings
+       in one table (Recorded runs, Sec. 32).

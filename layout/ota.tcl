@@ -14,25 +14,25 @@
 set devices {
        MF1   nfet_01v8       20    2   4        vdd    inp    g1      vss
        MF2   nfet_01v8       20    2   4        vdd    inn    g2      vss
-       MS1   nfet_01v8       4     2   4        g1     nbias  vss     vss
-       MS2   nfet_01v8       4     2   4        g2     nbias  vss     vss
-       MT    pfet_01v8       128   2   8        tail   pbias  vdd     vdd
-       MP1   pfet_01v8_lvt   20    2   4        d1     g1     tail    inn
-       MP2   pfet_01v8_lvt   20    2   4        d2     g2     tail    inp
+       MS1   nfet_01v8       6     2   4        g1     nbias  vss     vss
+       MS2   nfet_01v8       6     2   4        g2     nbias  vss     vss
+       MT    pfet_01v8       104   2   8        tail   pbias  vdd     vdd
+       MP1   pfet_01v8_lvt   28    2   4        d1     g1     tail    inn
+       MP2   pfet_01v8_lvt   28    2   4        d2     g2     tail    inp
        MD1   nfet_01v8_lvt   48    1   4        d1     d1     r1      vss
        MD2   nfet_01v8_lvt   48    1   4        d2     d2     r2      vss
        MO1   nfet_01v8_lvt   48    1   4        outp   d1     s1      vss
        MO2   nfet_01v8_lvt   48    1   4        outn   d2     s2      vss
-       MR1A  nfet_01v8       3     2.5 2        r1     vcm    vss     vss
-       MR1B  nfet_01v8       3     2.5 2        r1     vcm    vss     vss
-       MR2A  nfet_01v8       3     2.5 2        r2     vcm    vss     vss
-       MR2B  nfet_01v8       3     2.5 2        r2     vcm    vss     vss
-       MC1A  nfet_01v8       3     2.5 2        s1     senp   vss     vss
-       MC1B  nfet_01v8       3     2.5 2        s1     senn   vss     vss
-       MC2A  nfet_01v8       3     2.5 2        s2     senp   vss     vss
-       MC2B  nfet_01v8       3     2.5 2        s2     senn   vss     vss
-       ML1   pfet_01v8       80    2   4        outp   pbias  vdd     vdd
-       ML2   pfet_01v8       80    2   4        outn   pbias  vdd     vdd
+       MR1A  nfet_01v8       4.2   1.75 2        r1     vcm    vss     vss
+       MR1B  nfet_01v8       4.2   1.75 2        r1     vcm    vss     vss
+       MR2A  nfet_01v8       4.2   1.75 2        r2     vcm    vss     vss
+       MR2B  nfet_01v8       4.2   1.75 2        r2     vcm    vss     vss
+       MC1A  nfet_01v8       4.2   1.75 2        s1     senp   vss     vss
+       MC1B  nfet_01v8       4.2   1.75 2        s1     senn   vss     vss
+       MC2A  nfet_01v8       4.2   1.75 2        s2     senp   vss     vss
+       MC2B  nfet_01v8       4.2   1.75 2        s2     senn   vss     vss
+       ML1   pfet_01v8       65    2   4        outp   pbias  vdd     vdd
+       ML2   pfet_01v8       65    2   4        outn   pbias  vdd     vdd
        MK1   nfet_01v8       2     1   2        outp   z      vss     vss
        MK2   nfet_01v8       2     1   2        outn   z      vss     vss
        MQ    nfet_01v8       0.6   16  1        pq     vcm    vss     vss
@@ -385,7 +385,15 @@ proc row {tokens top options} {
             $below_items $level_below $rail_below] {
         foreach net $items {
             if {$net eq $rail_net} {
-                track $net [dict get $levels $net] $x_min $x_max $tap
+                # a row narrower than its rail's columns stretches the rail to them
+                set left $x_min
+                set right $x_max
+                if {[dict exists $reach $net]} {
+                    set xs [lsort -real [dict get $reach $net]]
+                    set left [expr {min($left, [lindex $xs 0] - 0.35)}]
+                    set right [expr {max($right, [lindex $xs end] + 0.35)}]
+                }
+                track $net [dict get $levels $net] $left $right $tap
             } else {
                 set xs [lsort -real [dict get $reach $net]]
                 track $net [dict get $levels $net] [expr {[lindex $xs 0] - 0.35}] \

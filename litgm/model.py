@@ -27,13 +27,13 @@ CAPACITOR_SIDES_UM = {"c1": 45.96, "c_l": 36.38, "c_l_ground": 20.15, "c2": 24.6
 HOLD_SIDE_UM      = 70.36      # each half of C_h in spice/calibrator.spice
 HOLD_WIRE_F       = 30e-15     # estimated wire load a side of the hold nodes
 
-WELL_AREA_UM2     = 93.21      # drawn pair well, one ps2nw diode each
-WELL_PERIMETER_UM = 45.5
+WELL_AREA_UM2     = 127.99     # drawn pair well, one ps2nw diode each
+WELL_PERIMETER_UM = 49.5
 WIRE_F            = 20e-15     # estimated wire load a side of each node
 LOAD_F            = 0.5e-12    # bench load a side, beside a load OTA and its wells
 SOURCE_OHMS       = 1e3        # signal source a side
 
-DAC_BASE_UNITS  = 19           # bias current is (base + code) units
+DAC_BASE_UNITS  = 24           # bias current is (base + code) units
 RESET_CODE      = 20
 TOP_CODE        = 63
 CLOCK_HZ        = 4e6

@@ -24,10 +24,10 @@ xchforce frefp frefn fp fn chop chopb vdd vss chopper
 * the large-signal term of the balance falls to a quarter of one OTA at 250 mV.
 xrepa rp vcm hp hn hp hn vcm pbias nbias vdd vss ota
 xrepb vcm rn hp hn hp hn vcm pbias nbias vdd vss ota
-dwrap vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwran vss rp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwrbp vss rn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dwrbn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+dwrap vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwran vss rp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwrbp vss rn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dwrbn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor resistor and hold capacitor

@@ -70,24 +70,24 @@ xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.68 l=24.68 m=1
 * ------------------------------------------------------------------------------
 * Well diodes
 * ------------------------------------------------------------------------------
-* One per driven pair well, sized from the drawn well (area 93.21 um2,
-* perimeter 45.50 um). Each OTA's wells sit on its two inputs.
-dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
-dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=93.21 pj=45.5
+* One per driven pair well, sized from the drawn well (area 127.99 um2,
+* perimeter 49.50 um). Each OTA's wells sit on its two inputs.
+dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -34,18 +34,18 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l6 lab=pref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {1:1 copy, 10 uA into the reference} 140 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref W=1 L=4 nf=1 mult=43 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref W=1 L=4 nf=1 mult=52 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l9 lab=pref}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=pref}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l12 lab=vdd}
-T {43 half units, so I_u = 10 uA / 21.5: code 20 gives 18 uA a side at typical} 120 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mfixed W=1 L=4 nf=1 mult=38 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {52 half units, so I_u = 10 uA / 26: code 20 gives 16.9 uA a side at typical, and code 63 leaves 10% of Gm over the need at fs, 85 C} 120 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mfixed W=1 L=4 nf=1 mult=48 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l13 lab=pref}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l15 lab=ufixed}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l16 lab=vdd}
-T {19 units always on} 360 -140 0 0 0.2 0.2 {}
+T {24 units always on: the step stays within 1.5% at each corner's code} 360 -140 0 0 0.2 0.2 {}
 T {half unit 1/4 at 0.23 uA: 4 um2 for matching, saturated above 0.3 V} 380 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=Mbit0 W=1 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l17 lab=pref}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l145 lab=nbias}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l146 lab=nbias}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l148 lab=vss}
-T {four OTA mirror units, 4.5 uA each at code 20} 1740 50 0 0 0.2 0.2 {}
+T {four OTA mirror units, 4.2 uA each at code 20} 1740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mpcopy W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l149 lab=nbias}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l150 lab=pbias}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1980 -200 0 0 {name=l153 lab=pbias}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l155 lab=pbias}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l156 lab=vdd}
-T {four OTA source units, 4.5 uA each at code 20, L=2 as the tail and loads} 1940 -320 0 0 0.2 0.2 {}
+T {four OTA source units, 4.2 uA each at code 20, L=2 as the tail and loads} 1940 -320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 640 0 0 {name=Cwire_pref value=20f m=1}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l157 lab=pref}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l158 lab=vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota.sch  Gate-and-bulk-driven PMOS OTA with triode CMFB} 0 -460 0 0 0.4 0.4 {}
-T {Sizes are for 18 uA a side at code 20. Bias units: pfet_01v8 W=8 L=1 and nfet_01v8 W=2 L=2 at 4.5 uA.} 0 -420 0 0 0.25 0.25 {}
+T {Sizes are for 16.9 uA a side at code 20. Bias units: pfet_01v8 W=8 L=1 and nfet_01v8 W=2 L=2 at 4.2 uA.} 0 -420 0 0 0.25 0.25 {}
 T {Each pair device has its own n-well, tied to the opposite input (bulks crossed).} 0 -395 0 0 0.25 0.25 {}
 T {The CM loop: triode detector, error node z, sinks on the outputs, Miller capacitors from the outputs to z.} 0 -370 0 0 0.25 0.25 {}
 
@@ -26,15 +26,15 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {matches MF1} 140 40 0 0 0.2 0.2 {}
 
 T {follower sinks} 0 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS1 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS1 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l10 lab=g1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {two bias units, 9 uA} -60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MS2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {three bias units, 12.7 uA: more Vgs lowers the pair's sources and their junctions} -60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MS2 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l14 lab=g2}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l15 lab=vss}
@@ -42,24 +42,24 @@ C {devices/lab_pin.sym} 220 200 0 1 {name=l16 lab=vss}
 T {matches MS1} 140 240 0 0 0.2 0.2 {}
 
 T {tail} 400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MT W=128 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MT W=104 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=30.16 as=30.16 pd=208.58 ps=208.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l20 lab=vdd}
-T {eight bias units, 36 uA; Vdsat 0.13 V fits 0.32 V at slow-cold; 256 um2 for Gm match} 440 -260 0 0 0.2 0.2 {}
+T {6.5 bias units, 27.5 uA; Vdsat fits 0.32 V at slow-cold; 208 um2 for Gm match} 440 -260 0 0 0.2 0.2 {}
 
 T {input pair, bulks crossed} 400 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MP1 W=28 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l21 lab=g1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 lab=d1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 lab=inn}
-T {40 um2 for replica offset; Vov near 0.25 V for THD} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {56 um2 for replica offset; wider than the tail needs, so the tail and the junctions sit lower} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2 W=28 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l25 lab=g2}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l27 lab=d2}
@@ -83,27 +83,27 @@ C {devices/lab_pin.sym} 620 200 0 1 {name=l36 lab=vss}
 T {matches MD1} 640 260 0 0 0.2 0.2 {}
 
 T {CMFB reference triodes} 400 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1A W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l37 lab=vcm}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l38 lab=r1}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l40 lab=vss}
-T {W/L 1.2 a device: 55 mV drop, degenerates the lvt mirror for output resistance and its Vds error} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR1B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {W/L 2.4 a device at the area of 3/2.5: half the drop, which leaves the pair 50 mV in saturation to code 63 at fs, 85 C; degenerates the lvt mirror} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MR1B W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l41 lab=vcm}
 C {devices/lab_pin.sym} 420 490 0 1 {name=l42 lab=r1}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR2A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MR2A W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l46 lab=r2}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MR2B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MR2B W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l50 lab=r2}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l51 lab=vss}
@@ -126,42 +126,42 @@ C {devices/lab_pin.sym} 1020 200 0 1 {name=l60 lab=vss}
 T {1:1 with MD2} 1040 240 0 0 0.2 0.2 {}
 
 T {CMFB sense triodes} 800 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MC1A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MC1A W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l61 lab=senp}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l62 lab=s1}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l64 lab=vss}
 T {match MR1A and MR1B} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MC1B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MC1B W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l65 lab=senn}
 C {devices/lab_pin.sym} 820 490 0 1 {name=l66 lab=s1}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 820 520 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MC2A W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MC2A W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l69 lab=senp}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l70 lab=s2}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=MC2B W=3 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=MC2B W=4.2 L=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 520 0 0 {name=l73 lab=senn}
 C {devices/lab_pin.sym} 1020 490 0 1 {name=l74 lab=s2}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l76 lab=vss}
 
 T {output loads} 800 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=80 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=ML1 W=65 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=18.85 as=18.85 pd=130.58 ps=130.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l77 lab=pbias}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l79 lab=outp}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l80 lab=vdd}
-T {5 bias units, 25% over the mirror: the CM sink always has current to take} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=80 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {4.06 bias units, 25% over the mirror: the CM sink always has current to take} 840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=ML2 W=65 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=18.85 as=18.85 pd=130.58 ps=130.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l81 lab=pbias}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l83 lab=outn}

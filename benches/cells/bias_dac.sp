@@ -58,7 +58,7 @@ set noaskquit
 dc vcode 0 63 1
 let ip = i(vtestp)
 let in = -i(vtestn)
-let ideal = 5u * (19 + v(code)) / 39
+let ideal = 5u * (24 + v(code)) / 44
 let errp = 100 * (ip / ideal - 1)
 let errn = 100 * (in / ideal - 1)
 let im = -i(vtestm)

@@ -39,14 +39,14 @@ where the finger size is marked as such, and "dummy" for one dummy finger.
 
 | Row | Order | Finger W x L (um) | Tracks above | Tracks below |
 |---|---|---|---|---|
-| Loads and tail, vdd n-well | dummy ML1 ML2 MT MT MT MT ML2 ML1 dummy | ML 20 x 2, MT 16 x 2 | tail outn outp, vdd tap | pbias, vdd tap |
-| Input pair, left n-well | dummy MP1 MP1 dummy | 5 x 2 | tail | d1 g1 inn |
-| Input pair, right n-well | dummy MP2 MP2 dummy | 5 x 2 | tail | d2 g2 inp |
+| Loads and tail, vdd n-well | dummy ML1 ML2 MT MT MT MT ML2 ML1 dummy | ML 16.25 x 2, MT 13 x 2 | tail outn outp, vdd tap | pbias, vdd tap |
+| Input pair, left n-well | dummy MP1 MP1 dummy | 7 x 2 | tail | d1 g1 inn |
+| Input pair, right n-well | dummy MP2 MP2 dummy | 7 x 2 | tail | d2 g2 inp |
 | Level-shift followers | dummy MF1 MF2 MF2 MF1 dummy | 5 x 2 | inp inn | vdd g1 g2, vss tap |
-| Follower sinks | dummy MS1 MS2 MS2 MS1 dummy | 1 x 2 | nbias | g1 g2, vss tap |
+| Follower sinks | dummy MS1 MS2 MS2 MS1 dummy | 1.5 x 2 | nbias | g1 g2, vss tap |
 | Mirrors | dummy MO1 MD1 MD2 MO2 MO2 MD2 MD1 MO1 dummy | 12 x 1 | d1 d2 outp outn | r1 r2 s1 s2, vss tap |
-| CMFB references | dummy MR1A MR2B MR2A MR1B dummy | 1.5 x 2.5 | vcm | r1 r2, vss tap |
-| CMFB sense | dummy MC1A MC2B MC2A MC1B dummy | 1.5 x 2.5 | senp senn | s1 s2, vss tap |
+| CMFB references | dummy MR1A MR2B MR2A MR1B dummy | 2.1 x 1.75 | vcm | r1 r2, vss tap |
+| CMFB sense | dummy MC1A MC2B MC2A MC1B dummy | 2.1 x 1.75 | senp senn | s1 s2, vss tap |
 | CM sinks and detector source | dummy MK1 MQ MK2 dummy | MK 1 x 1, MQ 0.6 x 16 one finger | z vcm | outp outn pq, vss tap |
 | Detector triodes, first row | dummy TA1 TB1 dummy | 1 x 16 one finger | senp vcm | ta tb, vss tap |
 | Detector triodes, second row | dummy TB2 TA2 dummy | 1 x 16 one finger | vcm senn | ta tb, vss tap |
@@ -166,7 +166,7 @@ layout, with the extraction of `make pex` and the schematic netlist of
 |---|---|
 | drc | pass, no violation in the kit's KLayout deck or Magic's full rules |
 | lvs | pass, 35 devices and 11 ports match, in the schematic's port order |
-| pex | pass, 489.1 fF of wiring capacitance in the project's extraction |
+| pex | pass, 480.6 fF of wiring capacitance in the project's extraction |
 | spec, gm_monotonic | pass at all five corners |
 | faults, well_tap_via | caught by lvs (each pair well left on a net of its own) |
 
@@ -176,7 +176,7 @@ capacitors.
 
 The spec row holds the smallest step of Gm from one DAC code to the next at 0 %
 or above. Its testbench, benches/ota_lone.sp, biases the extracted OTA from a
-bench current of Iu (19 + code), with Iu = 10 uA / 21.5, into copies of the bias
+bench current of Iu (24 + code), with Iu = 10 uA / 26, into copies of the bias
 DAC's output diodes (four nfet_01v8 of W = 2 um and L = 2 um for nbias, and four
 such copies mirrored into four pfet_01v8 of W = 8 um and L = 1 um for pbias). Every
 cell that it simulates therefore has a layout. The same run printed the figures
@@ -184,14 +184,15 @@ below.
 
 | Corner | gm_step_min_pct (%) | gm_code0_us (uS) | gm_code63_us (uS) | gm_phase_1mhz_deg | dc_gain_db | gm_large_ratio |
 |---|---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 C) | 0.814 | 20.21 | 52.97 | -1.81 | 29.73 | 0.936 |
-| slow_cold (ss, 1.62 V, -40 C) | 0.804 | 23.21 | 60.84 | -1.64 | 29.34 | 0.908 |
-| fast_hot (ff, 1.98 V, 85 C) | 0.766 | 18.57 | 47.43 | -1.93 | 29.77 | 0.950 |
-| hot_low (fs, 1.62 V, 85 C) | 0.513 | 17.45 | 42.24 | -2.07 | 29.12 | 0.949 |
-| cold_high (sf, 1.98 V, -40 C) | 0.799 | 24.65 | 63.22 | -1.53 | 29.19 | 0.914 |
+| typical (tt, 1.8 V, 27 C) | 0.667 | 27.75 | 59.91 | -1.65 | 29.37 | 0.913 |
+| slow_cold (ss, 1.62 V, -40 C) | 0.654 | 32.00 | 68.76 | -1.48 | 28.96 | 0.878 |
+| fast_hot (ff, 1.98 V, 85 C) | 0.652 | 25.44 | 54.23 | -1.79 | 29.52 | 0.931 |
+| hot_low (fs, 1.62 V, 85 C) | 0.578 | 24.50 | 51.13 | -1.86 | 28.94 | 0.931 |
+| cold_high (sf, 1.98 V, -40 C) | 0.658 | 32.79 | 70.16 | -1.44 | 28.83 | 0.883 |
 
 The bench bias is compared with the bias DAC below, at typical on the schematic
-OTA, from `scripts/run_deck.sh benches/ota.sp tt 27 1.8` and the same command on
+OTA as it stood before the resizing of Recorded runs, Sec. 31 (commit 25ba695,
+with the DAC's 43 half units and base of 19, not rerun since), from `scripts/run_deck.sh benches/ota.sp tt 27 1.8` and the same command on
 benches/ota_lone.sp. The bias DAC's pbias diodes are now pfet_01v8 of W = 16 um
 and L = 2 um, which the bench does not copy, and the bench gives 13 % to 20 %
 less Gm. A copy of the bench with those diodes, run once in the build folder, agreed
@@ -222,11 +223,12 @@ instance of a pair well must be sized by the drawn well below.
 
 | Quantity | inn well | inp well |
 |---|---|---|
-| Drawn size (um) | 17.39 x 5.36 | 17.39 x 5.36 |
-| Area (um2) | 93.21 | 93.21 |
-| Perimeter (um) | 45.50 | 45.50 |
+| Drawn size (um) | 17.39 x 7.36 | 17.39 x 7.36 |
+| Area (um2) | 127.99 | 127.99 |
+| Perimeter (um) | 49.50 | 49.50 |
 
-The project's extraction was compared with Magic's extraction under the kit's
+On the layout before the resizing of Recorded runs, Sec. 31 (commit 25ba695, not
+rerun since), the project's extraction was compared with Magic's extraction under the kit's
 own technology file, written by `signoff extract` from a copy of the sign-off
 configuration without its `extracted` key. The netlist of `make pex` lacks
 11.19 fF from each of inn and inp to vss and 249.17 fF from vdd to vss, and is

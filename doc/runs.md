@@ -1288,3 +1288,279 @@ With the DAC drawn once a chip, the calibration removes its part, the
 calibrated spread falls from 1.85 to 1.05% and the spread at the reset code
 rises from 1.22 to 1.94%, both toward the transistors' 0.83 and 1.49%. The
 model stays the more pessimistic of the two.
+
+## 31. Junction, pair margin, top Gm and DAC step on the split input stage
+
+Rows replica_junction, junction_020, ota_pair_margin, ota_top_margin and
+dac_lsb were tried again on the working tree on top of b84cfbc (input stage
+split into xa1a and xa1b), schematic OTA. Each attempt changed copies of
+xschem/ota.sch and xschem/bias_dac.sch made outside the repository, with the
+ad, as, pd and ps of every changed device set for its new width. The OTA
+bench is benches/ota.sp and benches/ota_margin.sp through scripts/run_deck.sh,
+each with a print of its per-code vectors added (copies in build/, not
+committed), at the five locked corners and at ff, -40 C, 1.98 V. The chip
+bench is `python3 benches/chip.py` with make sim's settings for each corner,
+with build/pex removed so that the OTA is its schematic, and the kept OTA was
+run the same way on an unchanged copy. Every run was made on 2026-12-25
+between 17:23 and 18:45.
+
+### 31.1 Where the pair's headroom goes
+
+At hot_low, code 63, inputs at vcm, the pair's drain sits at 0.687 V, made of
+0.549 V on the mirror diode (MD1) and 0.138 V across its two vcm-gated
+triodes (MR1A, MR1B). The pair runs in strong inversion there (|Vth|
+0.226 V, Vdsat 0.407 V), so its Vdsat follows its overdrive, and its margin
+is about its gate voltage plus |Vth| less the drain voltage, whatever the
+pair's width. A
+wider pair lowers the tail and so the junction but leaves the margin as it
+was. The triodes are the lever for the margin. Their resistance was halved
+at the same gate area (W/L 3/2.5 to 4.2/1.75) on MR and MC alike, so that the
+mirror stays balanced and the sense nodes carry the same gate capacitance.
+
+### 31.2 Attempts on the OTA bench
+
+Each attempt changed the sizes listed below. The reference mirror (Mref) and
+the DAC's base (Mfixed) are counted in half units, as in Sec. 7.
+
+| Attempt | change from the kept OTA and DAC |
+|---|---|
+| 1 | MR, MC 6/2.5 (twice the gate area) |
+| 2 | MR, MC 4.2/1.75 |
+| 3 | 2, pair 28/2 |
+| 4 | 2, pair 40/2 |
+| 5 | 2, follower sinks 6/2 |
+| 6 | MR, MC 5.2/1.45, follower sinks 6/2 |
+| 7 | 2, pair 40/2, tail 84/2, loads 52.5/2 |
+| 8 | 2, pair 28/2, tail 104/2, loads 65/2 |
+| 9 | 8, follower sinks 6/2 |
+| 10 | 7, Mref 51 |
+| 11 | 9, Mref 51 |
+| 12 | 9, Mref 51, Mfixed 46 (base 23 units) |
+| 13 | 9, Mref 52, Mfixed 48 (base 24 units) |
+| 14 | 13, mirrors MD, MO 72/1.5 |
+| 15 | 13, mirrors MD, MO 56/1.17 |
+
+The OTA bench gave the figures below. The forward bias is the pair's tail
+over its lower well at cold_high, at code 32 and the largest over codes 0 to
+63. The margin is the least Vsd - Vdsat of the pair at hot_low with 0 and
+±125 mV of input, followed by the highest code up to which every code keeps
+50 mV. The large-signal ratio is Gm at 250 mV over small-signal Gm at code 20.
+
+| Attempt | forward bias, cold_high, code 32 / largest (mV) | margin, hot_low, code 55 / 60 (mV); 50 mV up to code | Gm at code 63, hot_low (uS) | Gm at code 0 / 20 / 63, typical (uS) | large-signal ratio, typical / ff -40 C 1.98 V | DC gain, typical (dB) | least Gm step, six corners (%) |
+|---|---|---|---|---|---|---|---|
+| kept | 248 / 284 | -20 / -38; 37 | 46.9 | 25.6 / 39.5 / 61.2 | 0.945 / 0.931 | 30.6 | 0.13 |
+| 1 | 248 / 283 | 75 / 63; 63 | 53.1 | 26.6 / 40.6 / 62.7 | 0.945 / 0.931 | 28.5 | 0.62 |
+| 2 | 248 / 283 | 72 / 60; 63 | 53.0 | 26.5 / 40.6 / 62.6 | 0.945 / 0.931 | 28.6 | 0.61 |
+| 3 | 217 / 245 | 68 / 56; 62 | 60.0 | 29.6 / 45.9 / 71.3 | 0.928 / 0.909 | 29.6 | 0.59 |
+| 4 | 188 / 210 | 64 / 52; 60 | 68.6 | 32.8 / 52.1 / 81.7 | 0.903 / 0.877 | 30.7 | 0.58 |
+| 5 | 231 / 264 | 48 / 36; 54 | 52.2 | 26.7 / 40.8 / 62.7 | 0.945 / 0.930 | 28.6 | 0.55 |
+| 6 | 231 / 264 | 76 / 65; 63 | 53.7 | 27.2 / 41.4 / 63.5 | 0.945 / 0.930 | 27.8 | 0.61 |
+| 7 | 158 / 175 | 114 / 104; 63 | 54.7 | 24.8 / 40.2 / 63.7 | 0.867 / 0.830 | 30.3 | 0.67 |
+| 8 | 199 / 224 | 95 / 84; 63 | 53.8 | 26.0 / 40.7 / 63.2 | 0.914 / 0.892 | 29.4 | 0.63 |
+| 9 | 182 / 205 | 71 / 59; 63 | 53.2 | 26.1 / 40.9 / 63.4 | 0.913 / 0.890 | 29.5 | 0.57 |
+| 10 | 153 / 169 | 139 / 130; 63 | 49.8 | 22.0 / 36.0 / 57.5 | 0.851 / 0.809 | 30.1 | 0.70 |
+| 11 | 176 / 196 | 98 / 88; 63 | 49.0 | 23.4 / 36.9 / 57.4 | 0.901 / 0.874 | 29.3 | 0.63 |
+| 12 | 179 / 198 | 90 / 80; 63 | 50.2 | 26.5 / 39.2 / 59.1 | 0.908 / 0.884 | 29.4 | 0.59 |
+| 13 | 179 / 198 | 91 / 81; 63 | 50.0 | 26.9 / 39.3 / 58.8 | 0.909 / 0.884 | 29.4 | 0.59 |
+| 14 | 179 / 198 | 109 / 99; 63 | 50.3 | 26.7 / 39.1 / 58.7 | 0.908 / 0.884 | 30.2 | 0.61 |
+| 15 | 179 / 198 | 99 / 89; 63 | 50.1 | 26.8 / 39.2 / 58.8 | 0.908 / 0.884 | 29.7 | 0.60 |
+
+Attempts 1 and 2 meet the pair margin (50 mV up to code 63) and the top Gm
+(53.0 uS, 20% over 44.0 uS), and leave the junction, the large-signal ratio
+and the DAC step as they were. Their DC gain falls by 2 dB, because the
+output device's degeneration is halved with its mirror's. The follower sinks
+(attempt 5) take 17 mV off the junction and about as much off the margin, as
+in Sec. 11, and attempt 6 wins that margin back with shorter triodes at a
+further 0.8 dB of DC gain. A wider pair at the same current (attempts 3
+and 4) lowers the junction but raises Gm by 16 and 28%, which would move
+every corner's calibrated code down and raise the DAC step there. Attempts 7 to 9 hold Gm
+near its kept value with a smaller tail and loads. The loads stay at 0.625
+of the tail, so that the common-mode sinks carry the same share.
+
+### 31.3 DAC step
+
+With the top Gm freed by the triodes, the whole DAC current can come down, so
+that every corner calibrates at a higher current in units and a smaller
+relative step. Attempts 10 to 13 raise the reference mirror to do so, and
+attempts 12 and 13 also raise the base, which keeps the top current and with
+it the top Gm at hot_low. The estimate below takes as each corner's code the
+one at which the attempt's Gm reaches the kept OTA's Gm at the kept OTA's
+calibrated code on the chip bench (Sec. 31.4), and gives the step there. At
+the crossing it gives the spare, which is Gm at that code over Gm at code 0.
+
+| Attempt | typical | slow_cold | fast_hot | hot_low | cold_high | ff -40 C 1.98 V, spare |
+|---|---|---|---|---|---|---|
+| 10 | code 25.9, 1.46% | code 25.6, 1.48% | code 23.3, 1.50% | code 50.2, 0.85% | code 23.2, 1.54% | code 10.0, 33% |
+| 11 | code 24.5, 1.40% | code 24.1, 1.41% | code 22.2, 1.45% | code 51.3, 0.77% | code 21.6, 1.50% | code 8.7, 27% |
+| 12 | code 20.5, 1.40% | code 20.1, 1.41% | code 18.2, 1.45% | code 47.3, 0.77% | code 17.6, 1.50% | code 4.7, 12% |
+| 13 | code 20.4, 1.37% | code 19.9, 1.41% | code 18.0, 1.41% | code 47.6, 0.76% | code 17.4, 1.47% | code 4.3, 11% |
+| 15 | code 20.5, 1.37% | code 20.1, 1.38% | code 18.2, 1.42% | code 47.5, 0.77% | code 17.6, 1.47% | code 4.4, 11% |
+
+Attempt 10 misses the step at cold_high. Attempts 10 and 11 lower the top Gm
+at hot_low to 49.8 and 49.0 uS, or about 48.8 and 48.0 uS once the
+extraction takes its 2% (45.9 against 46.9 uS on the kept OTA), against
+48.4 uS. Attempts 12 and 13 keep 50.2 and 50.0 uS (about 49.0 uS extracted)
+and a spare of 11 to 12% at the crossing, against about 10% asked in Sec. 7.
+
+### 31.4 Attempts 13 to 15 on the chip bench
+
+Attempt 13 meets the four rows on the OTA bench and was run through the chip
+bench at the five corners and the crossing ff, -40 C, 1.98 V, low MIM. It
+moved the calibrated cut-off down by 1.0 to 1.8% at three corners, with the
+OTA's lower DC gain (29.4 against 30.6 dB at typical). Attempt 14 lengthened the mirrors to win the gain back, but
+its Gm phase at 1 MHz grew from -1.48 to -2.29 degrees at typical and the
+cut-off rose to +2.78% at hot_low and +4.66% at slow_cold, outside the locked
+4%, so only those two corners were run. Attempt 15 takes about a third of
+that step (phase -1.71 degrees) and was run at all six.
+
+The figures of the rows in question are given below. The step is read from
+the OTA bench at the code the chip bench calibrated at.
+
+| Figure | OTA | typical | slow_cold | fast_hot | hot_low | cold_high | ff -40 C 1.98 V |
+|---|---|---|---|---|---|---|---|
+| code | kept | 20 | 20 | 18 | 50 | 18 | 6 |
+| code | 13 | 21 | 21 | 18 | 47 | 18 | 5 |
+| code | 15 | 22 | 21 | 19 | 46 | 18 | 5 |
+| DAC step at that code (%) | kept | 1.52 | 1.50 | 1.58 | 0.47 | 1.57 | 2.32 |
+| DAC step at that code (%) | 13 | 1.34 | 1.34 | 1.41 | 0.76 | 1.43 | 2.08 |
+| DAC step at that code (%) | 15 | 1.31 | 1.34 | 1.38 | 0.78 | 1.44 | 2.09 |
+| replica junction (V) | kept | 0.103 | 0.189 | 0.018 | -0.005 | 0.265 | 0.098 |
+| replica junction (V) | 13 | 0.018 | 0.120 | -0.079 | -0.131 | 0.195 | 0.022 |
+| replica junction (V) | 15 | 0.018 | 0.120 | -0.079 | -0.132 | 0.195 | 0.022 |
+| ladder junction (V) | kept | 0.046 | 0.138 | -0.048 | -0.062 | 0.211 | 0.018 |
+| ladder junction (V) | 13 | -0.027 | 0.077 | -0.131 | -0.179 | 0.151 | -0.038 |
+| ladder junction (V) | 15 | -0.026 | 0.077 | -0.130 | -0.180 | 0.151 | -0.038 |
+| THD (dB) | kept | -52.29 | -51.34 | -52.99 | -48.15 | -50.63 | -50.68 |
+| THD (dB) | 13 | -52.01 | -50.49 | -53.05 | -51.36 | -50.06 | -49.38 |
+| THD (dB) | 15 | -52.01 | -50.48 | -53.02 | -51.57 | -50.05 | -49.38 |
+
+The other figures of the same runs follow.
+
+| Figure | OTA | typical | slow_cold | fast_hot | hot_low | cold_high | ff -40 C 1.98 V |
+|---|---|---|---|---|---|---|---|
+| cut-off error (%) | kept | -0.74 | -2.10 | +0.79 | -0.64 | -0.52 | -0.50 |
+| cut-off error (%) | 13 | -1.74 | -2.05 | -0.98 | -2.32 | -1.09 | +0.30 |
+| cut-off error (%) | 15 | +1.33 | -0.21 | +2.11 | -0.94 | +0.61 | +2.02 |
+| ripple (dB) | kept | 0.565 | 0.657 | 0.534 | 0.538 | 0.538 | 0.543 |
+| ripple (dB) | 13 | 0.643 | 0.641 | 0.592 | 0.653 | 0.576 | 0.475 |
+| ripple (dB) | 15 | 0.456 | 0.516 | 0.562 | 0.570 | 0.465 | 0.517 |
+| attenuation (dB) | kept | 39.95 | 39.72 | 40.09 | 39.72 | 39.85 | 39.94 |
+| attenuation (dB) | 13 | 39.88 | 39.69 | 40.00 | 39.66 | 39.79 | 39.93 |
+| attenuation (dB) | 15 | 39.81 | 39.63 | 39.92 | 39.61 | 39.74 | 39.83 |
+| supply current (mA) | kept | 1.13 | 1.06 | 1.12 | 1.85 | 1.11 | 0.79 |
+| supply current (mA) | 13 | 1.06 | 1.00 | 1.02 | 1.54 | 1.02 | 0.74 |
+| supply current (mA) | 15 | 1.08 | 1.00 | 1.04 | 1.52 | 1.02 | 0.74 |
+| noise (uV rms) | kept | 152.1 | 130.1 | 170.8 | 163.7 | 132.4 | 132.4 |
+| noise (uV rms) | 13 | 135.6 | 113.5 | 154.6 | 143.7 | 115.7 | 118.2 |
+| noise (uV rms) | 15 | 136.4 | 114.7 | 155.5 | 145.1 | 117.0 | 119.6 |
+
+Attempts 13 and 15 meet the rows in question at every corner on the
+schematic. The replica's forward bias at cold_high falls from 0.265 to
+0.195 V and the ladder's from 0.211 to 0.151 V, inside the 0.20 V of
+junction_020 at every corner, and every calibrated code has a step of at most
+1.44%. THD moves by 1.3 dB or less from the kept OTA at every corner but
+hot_low, where it improves by 3.2 to 3.4 dB because the pair no longer leaves
+saturation over the tone. It stays at least 9.3 dB inside the locked -40 dB,
+and within the stretch row's -50 dB at the five corners (-50.05 dB at
+cold_high), where the kept OTA misses it at hot_low. The supply current at
+typical falls to 1.06 and 1.08 mA.
+
+The cut-off follows the OTA's gain and phase. Attempt 13 moves it down by 1.0
+to 1.8% at typical, fast_hot and hot_low, and misses the stretch row's 2% at
+hot_low (-2.32%) and slow_cold (-2.05%, where the kept OTA gives -2.10%).
+Attempt 15 moves it by -0.3 to +2.5% against the kept OTA and misses the
+stretch row at fast_hot (+2.11%). The spread over the six runs is 2.62% for
+attempt 13, 3.05% for attempt 15 and 2.89% for the kept OTA, so either would
+fit the 2% of the stretch row after a common shift of the ladder capacitors,
+which was not tried. The locked 4% holds in both.
+
+The common-mode benches (benches/cmfb.sp, cm_static.sp and cm_recover.sp
+through scripts/run_deck.sh) gave the following at the five corners.
+
+| Figure | OTA | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|---|
+| least phase margin (deg) | kept | 74.8 | 75.6 | 72.4 | 81.0 | 71.4 |
+| least phase margin (deg) | 13 | 66.5 | 66.4 | 64.2 | 73.5 | 61.1 |
+| least phase margin (deg) | 15 | 66.2 | 66.1 | 64.0 | 73.3 | 60.9 |
+| static_cm_mv | kept | 2.99 | 3.07 | 2.96 | 4.29 | 3.51 |
+| static_cm_mv | 13 | 3.73 | 3.81 | 4.08 | 3.02 | 4.93 |
+| static_cm_mv | 15 | 3.58 | 3.62 | 3.94 | 2.90 | 4.67 |
+| worst_cm_mv | kept | 2.46 | 2.52 | 2.35 | 3.73 | 2.81 |
+| worst_cm_mv | 13 | 2.94 | 2.87 | 3.31 | 2.22 | 3.95 |
+| worst_cm_mv | 15 | 2.83 | 2.73 | 3.21 | 2.12 | 3.77 |
+| recover_mv | kept | 0.009 | 0.008 | 0.016 | 0.010 | 0.012 |
+| recover_mv | 13 | 0.005 | 0.003 | 0.012 | 0.008 | 0.009 |
+| recover_mv | 15 | 0.005 | 0.003 | 0.011 | 0.007 | 0.006 |
+
+Attempts 13 and 15 lower the least phase margin by 7.5 to 10.5 degrees, to
+61.1 and 60.9 degrees at cold_high, and raise the static common mode by at
+most 1.4 mV. Every common-mode row holds.
+
+### 31.5 Layout
+
+Adopting attempt 15 changes these devices of layout/ota.tcl, with the finger
+counts kept:
+
+| Device | kept w / l (um) | attempt 15 w / l (um) | finger width (um) |
+|---|---|---|---|
+| MT | 128 / 2 | 104 / 2 | 13 |
+| ML1, ML2 | 80 / 2 | 65 / 2 | 16.25 |
+| MP1, MP2 | 20 / 2 | 28 / 2 | 7 |
+| MS1, MS2 | 4 / 2 | 6 / 2 | 1.5 |
+| MD1, MD2, MO1, MO2 | 48 / 1 | 56 / 1.17 | 14 |
+| MR1A to MR2B, MC1A to MC2B | 3 / 2.5 | 4.2 / 1.75 | 2.1 |
+
+The DAC has no layout of its own. Its schematic takes Mref at 52 and Mfixed
+at 48 half units (43 and 38 kept). The rows of the load and tail, the pair,
+the sinks, the mirrors and both triode rows are redrawn. The extraction then
+has to be run through the chip bench again, because the cut-off follows the
+OTA's gain and phase (Sec. 31.4).
+
+### 31.6 Not run
+
+Nothing here was run on the extracted OTA, so the codes there may differ by
+a few (the extracted runs of the same tree calibrate hot_low at code 55
+against 50 on the schematic). Not run on attempts 13 to 15: the mismatch
+seeds of fc_error_mismatch and cm_static_mismatch, the other 12 crossings,
+benches/cal_offsets.sp, the model bench and sign-off. The shorter triodes
+(1.75 against 2.5 um at nearly the same area) and mirrors may change the
+mirror's mismatch, which only the mismatch run can tell.
+
+### 31.5 Attempt 13 kept, on the extraction
+
+Attempt 13 was kept, because it meets the four rows with the fewest changed
+devices and keeps the mirrors' phase. layout/ota.tcl was redrawn with its
+sizes, which made the pair wells 17.39 x 7.36 um (127.99 um2, 49.50 um), and
+every ps2nw instance of a pair well and the model's well follow. The MR and
+MC rows became narrower than the vss columns at x = 10.5 um, so their rails
+no longer reached them and the rows' sources met vss only through the
+substrate. Sign-off's LVS caught it, the chip bench's operating point was
+singular on the floating rail stub, and the row procedure now stretches a
+rail to its columns (doc/notes/rail_short_of_column.md). `signoff run
+signoff/ota.toml` then ended SIGNOFF PASS ota, with the layout fault still
+caught.
+
+The chip bench ran at the five corners on the extraction (make sim's
+settings, 2026-12-25 from 18:49, five at once), and the common-mode decks
+through `signoff sim signoff/filter.toml BENCH --corner X --samples 0`.
+
+| Figure | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|
+| code (a / b) | 20 (20 / 20) | 20 (20 / 20) | 16 (15 / 17) | 44 (44 / 44) | 17 (17 / 17) |
+| cut-off error (%) | -0.47 | -0.60 | -1.20 | -2.09 | +0.02 |
+| cut-off error at code 20 (%) | -0.47 | -0.60 | +4.55 | -23.18 | +4.30 |
+| THD (dB) | -52.25 | -50.74 | -53.31 | -51.74 | -50.27 |
+| ladder / replica junction (V) | -0.020 / 0.028 | 0.087 / 0.134 | -0.127 / -0.073 | -0.173 / -0.121 | 0.158 / 0.204 |
+| ripple (dB) | 0.54 | 0.54 | 0.69 | 0.65 | 0.50 |
+| attenuation, 3 to 30 MHz (dB) | 39.89 | 39.69 | 40.03 | 39.68 | 39.80 |
+| noise, .noise (uV rms) | 134.3 | 113.0 | 153.5 | 142.6 | 114.6 |
+| supply current (mA) | 1.01 | 0.94 | 0.98 | 1.45 | 0.98 |
+| CPU time, user + system (s) | 260 | 251 | 267 | 258 | 349 |
+| CMFB phase margin, least (deg) | 69.0 | 69.5 | 66.8 | 76.1 | 64.0 |
+| cm_recover, worst from vcm / from static (mV) | 3.46 / 0.008 | 3.21 / 0.010 | 4.02 / 0.009 | 2.74 / 0.005 | 4.56 / 0.010 |
+
+Every locked row holds at the five corners, and THD meets the stretch row's
+-50 dB at all five. The replica's junction at cold_high is 0.204 V, inside
+the project's 0.25 V and 4 mV over the 0.20 V aimed. The cut-off at hot_low,
+-2.09%, misses the stretch row's 2%. The supply current at typical fell to
+1.01 mA and the noise by 12%.
