@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from samples import ROOT, SampleError, last_line, print_table, read_figures, shown  # noqa: E402
+from samples import ROOT, SampleError, print_table, read_figures, read_samples, shown  # noqa: E402
 
 FIGURES = ["comparator_offset_mv", "comparator_memory_mv", "replica_offset_mv", "hold_offset_mv",
            "comparator_offset_codes", "replica_offset_codes", "hold_offset_codes",
@@ -63,22 +63,7 @@ def summary(args):
     if args.samples == 0:
         return single(folder, args.corner)
 
-    present = sorted(int(p.name.rsplit("_", 1)[1]) for p in folder.glob(f"{args.corner}_sample_*")
-                     if p.name.rsplit("_", 1)[1].isdigit())
-    problems = []
-    if present != list(range(1, args.samples + 1)):
-        problems.append(f"{shown(folder)} holds samples {present or 'none'}, not 1 to {args.samples}")
-    values = {}
-    for sample in range(1, args.samples + 1):
-        log = folder / f"{args.corner}_sample_{sample}" / "run.log"
-        if not log.exists():
-            problems.append(f"sample {sample}: no {shown(log)}")
-            continue
-        text = log.read_text()
-        try:
-            values[sample] = read_figures(text, FIGURES)
-        except SampleError as error:
-            problems.append(f"sample {sample}: {error}; last line: {last_line(text)}")
+    values, problems = read_samples(folder, args.corner, args.samples, "run.log", FIGURES)
 
     # Samples
     print(f"cal_offsets at {args.corner}, {len(values)} of {args.samples} samples with values, "

@@ -240,27 +240,35 @@ def values_csv_check(folder, corner, values):
     return problems
 
 
-def mismatch(args):
-    folder = pathlib.Path(args.folder)
-    if not folder.is_absolute():
-        folder = ROOT / folder
-    present = sorted(int(p.name.rsplit("_", 1)[1]) for p in folder.glob(f"{args.corner}_sample_*")
+def read_samples(folder, corner, samples, log_name, names):
+    """Figures of each sample folder CORNER_sample_K/LOG_NAME of a signoff sim
+    run, and the problems met: a missing or extra sample, log or figure."""
+    present = sorted(int(p.name.rsplit("_", 1)[1]) for p in folder.glob(f"{corner}_sample_*")
                      if p.name.rsplit("_", 1)[1].isdigit())
     problems = []
-    if present != list(range(1, args.samples + 1)):
+    if present != list(range(1, samples + 1)):
         problems.append(f"{shown(folder)} holds samples {present or 'none'}, "
-                        f"not 1 to {args.samples}")
+                        f"not 1 to {samples}")
     values = {}
-    for sample in range(1, args.samples + 1):
-        log = folder / f"{args.corner}_sample_{sample}" / "command.log"
+    for sample in range(1, samples + 1):
+        log = folder / f"{corner}_sample_{sample}" / log_name
         if not log.exists():
             problems.append(f"sample {sample}: no {shown(log)}")
             continue
         text = log.read_text()
         try:
-            values[sample] = read_figures(text, SAMPLE_FIGURES)
+            values[sample] = read_figures(text, names)
         except SampleError as error:
             problems.append(f"sample {sample}: {error}; last line: {last_line(text)}")
+    return values, problems
+
+
+def mismatch(args):
+    folder = pathlib.Path(args.folder)
+    if not folder.is_absolute():
+        folder = ROOT / folder
+    values, problems = read_samples(folder, args.corner, args.samples, "command.log",
+                                    SAMPLE_FIGURES)
     problems += values_csv_check(folder, args.corner, values)
 
     print(f"mismatch at {args.corner}, {len(values)} of {args.samples} samples with values, "

@@ -42,98 +42,80 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit c3c1582 on
-2026-12-25 (.ci/run with an empty HOME, started at 16:23 and done in 28
-minutes 58 seconds on this 8-core machine with nothing else running, 12136 s
-user and 98 s system, 203.9 CPU-minutes in all; the spec group of
-`signoff run signoff/filter.toml` took 1518 s). The same simulations took 13
-minutes 44 seconds and 90.1 CPU-minutes in the clean-clone run of commit
-0159cd1 on the machine of an earlier session, so a CPU-second on this one
-does less than half the work. It ended SIGNOFF PASS ota and SIGNOFF OPEN
-filter: every row of the specification passed at the five locked corners, the
-project's replica-junction row failed at cold_high and the model's
-calibrated cut-off at hot_low, and all that failed is listed in
-signoff/pending. The faults check caught three of the four planted faults (a
-DAC bit at half weight, a well tap left out of the layout, pass B's decision
-left uninverted in the logic). The fourth, half of the switched capacitor
-drawn with three squares instead of four, breaks the model's cut-off row,
-which already fails at hot_low, so it stands in signoff/pending until that
-row is met. The chip bench simulates the whole circuit, logic included, with
-the OTA extracted from its Magic layout and every other cell from its
-schematic; the layout check (DRC, LVS, extraction) covers the OTA alone.
-doc/datasheet.md, generated from this run by `make datasheet`, gives every
-row at every corner.
+Every figure below is from the clean-clone CI run of commit 0fffcb4 on
+2026-12-25 (.ci/run with an empty HOME, started at 19:44 and done in 16
+minutes 3 seconds on this 8-core machine with nothing else running, 6245 s
+user and 87 s system, 105.5 CPU-minutes in all; the spec group of
+`signoff run signoff/filter.toml` took 787 s). It ended SIGNOFF PASS ota and
+SIGNOFF PASS filter: every row of the specification and every project row
+passed at the five locked corners and at the ten mismatch seeds. The faults
+check caught all four planted faults (a DAC bit at half weight, a well tap
+left out of the layout, pass B's decision left uninverted in the logic, half
+of the switched capacitor drawn with three squares instead of four). The chip
+bench simulates the whole circuit, logic included, with the OTA extracted
+from its Magic layout and every other cell from its schematic; the layout
+check (DRC, LVS, extraction) covers the OTA alone. doc/datasheet.md,
+generated from this run by `make datasheet`, gives every row at every corner.
 
 | Figure (chip bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
 |---|---|---|---|---|---|
 | process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
-| calibrated code | 21 | 20 | 18 | 55 | 18 |
-| cut-off error, calibrated (%) | +0.13 | -1.27 | -1.27 | -1.32 | +0.32 |
-| cut-off error at code 20 (%) | -1.46 | -1.27 | +2.03 | -26.47 | +3.61 |
-| gain at 100 kHz (dB) | -6.65 | -6.83 | -6.58 | -6.86 | -6.71 |
-| pass-band ripple (dB) | 0.50 | 0.61 | 0.72 | 0.58 | 0.48 |
-| attenuation from 2.71 MHz (dB) | 39.9 | 39.7 | 40.0 | 39.7 | 39.8 |
-| notch (MHz) | 3.15 | 3.15 | 3.10 | 3.23 | 3.18 |
-| THD (dB) | -45.3 | -42.8 | -46.7 | -44.3 | -42.7 |
-| output noise (uV rms, clock stopped) | 144 | 124 | 162 | 159 | 124 |
-| supply current (mA) | 1.05 | 0.94 | 1.03 | 1.77 | 1.01 |
-| start-up (us) | 1.43 | 1.17 | 1.40 | 2.03 | 0.97 |
+| calibrated code | 20 | 20 | 17 | 44 | 17 |
+| cut-off error, calibrated (%) | -0.47 | -0.55 | +0.18 | -2.09 | +0.02 |
+| cut-off error at code 20 (%) | -0.47 | -0.55 | +4.46 | -23.18 | +4.30 |
+| gain at 100 kHz (dB) | -6.73 | -6.86 | -6.67 | -6.85 | -6.74 |
+| pass-band ripple (dB) | 0.54 | 0.54 | 0.54 | 0.65 | 0.50 |
+| attenuation, 3 to 30 MHz (dB) | 39.9 | 39.7 | 40.0 | 39.7 | 39.8 |
+| notch (MHz) | 3.18 | 3.22 | 3.18 | 3.19 | 3.22 |
+| THD, 300 mVpp (dB) | -52.2 | -50.8 | -53.3 | -51.7 | -50.3 |
+| output noise (uV rms, clock stopped) | 134 | 113 | 153 | 143 | 115 |
+| supply current (mA) | 1.01 | 0.94 | 1.00 | 1.45 | 0.98 |
+| start-up (us) | 1.16 | 1.60 | 1.29 | 1.93 | 1.58 |
 | search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
-| ladder junction, forward (V) | 0.081 | 0.165 | -0.013 | -0.003 | 0.235 |
-| replica junction, forward (V) | 0.109 | 0.190 | 0.027 | 0.025 | 0.262 |
+| ladder junction, forward (V) | -0.020 | 0.087 | -0.126 | -0.173 | 0.158 |
+| replica junction, forward (V) | 0.028 | 0.134 | -0.073 | -0.121 | 0.204 |
 
 Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
-the calibrated cut-off error has a mean of +0.01%, a standard deviation of
-0.90% and its worst at -1.93%, and cal_fail is asserted at none. The two
-passes of the search still lie up to 10 codes apart (seed 1: 17 and 27), the
-comparator's and the replica's offsets of later work. The CMFB loops keep at
-least 74.1 degrees of phase margin (cold_high). The node common mode comes
-back to within 3.8 mV of vcm 10 us after every integrating node starts at
-either rail, at codes 0, 20 and 63 (cm_recover), and the static common mode
-lies within 4.5 mV of vcm at every code with vcm at 1.15, 1.2 and 1.25 V
-(cm_static). The OTA bench, on the extracted OTA, gives Gm at code 63 from
-45.9 uS (hot_low) to 72.3 uS, and a least Gm step between codes of 0.15%
-(hot_low).
+the calibrated cut-off error has a mean of -0.67%, a standard deviation of
+1.65% and its worst at +3.06% (seed 7), and cal_fail is asserted at none.
+The two passes of the search lie up to 13 codes apart, inside the threshold
+of 20 codes that the comparator's and the replica's offsets set (doc/runs.md,
+Sec. 29). The CMFB loops keep at least 64.0 degrees of phase margin
+(cold_high). The node common mode comes back to within 4.6 mV of vcm 10 us
+after every integrating node starts at either rail, at codes 0, 20 and 63
+(cm_recover), and the static common mode lies within 5.8 mV of vcm at every
+code with vcm at 1.15, 1.2 and 1.25 V (cm_static). The OTA bench, on the
+extracted OTA, gives Gm at code 63 from 51.0 uS (hot_low, 16% over the need)
+to 70.2 uS, and a least Gm step between codes of 0.58% (hot_low). The
+error-and-noise model (litgm/model.py), fitted at each corner by the model
+bench, agrees with a transistor AC of the filter within 0.21% at every code
+compared, and its own search puts the cut-off at its replica's balance
+between -2.16% (hot_low) and +0.65%. The search logic went through the stock
+OpenROAD flow with no route violation, 19.98 ns of setup slack (set by the
+reset input's 20 ns bound) and 0.155 ns of hold slack at the slow and fast
+corners with a 5% derate.
 
-The error-and-noise model (litgm/model.py), fitted at each corner by the
-model bench, agrees with a transistor AC of the filter within 1.78% (hot_low)
-at codes 0, 20, 63 and its own code, against the specification's 2%. Its own
-search puts the cut-off within 0.5% of zero at four corners but at -4.85% at
-hot_low, where the comparator reads the hold voltage at the strobe and the
-model takes its mean (doc/runs.md, Sec. 24). The search logic went through
-the stock OpenROAD flow with no route violation, 19.98 ns of setup slack (set
-by the reset input's 20 ns bound) and 0.120 ns of hold slack at the slow and
-fast corners with a 5% derate.
-
-Outside CI, on the circuit of commit 4cebd7b (doc/runs.md, Secs. 20 to 23):
+Outside CI, on the circuit of commit 2a5f45b (doc/runs.md, Secs. 31 to 33):
 all 13 crossings start from either rail and meet every locked row, with the
-cut-off from -1.78 to +2.07% and THD at -41.09 dB at worst; the static node
-common mode stays within 5.0 mV of vcm there. The 30-seed mismatch run at
-typical gave figures at every seed, all within 4% after calibration (mean
--0.08%, sd 0.83%, 0.82% rms, worst -2.03%), with no cal_fail and the two
-passes up to 10 codes apart. Over the same 30 seeds the static common mode
-lies within 10 mV of vcm at code 20 in 26 of them (worst 16.2 mV), the
-detector's branch matching. The chip starts and calibrates from supply ramps
-of 2 and 100 us at the five corners, and with vcm at 1.15 and 1.25 V at
-cold_high and at 1.25 V at hot_low; with vcm at 1.15 V at hot_low the search
-runs to code 63 and asserts cal_fail (cut-off -15.3%), because the pair
-leaves saturation at a lower code with its gates 50 mV lower. One chip run at
-typical took 271 CPU-seconds there on the machine of that session (doc/runs.md,
-Sec. 12 has the earlier 697 s). The model's yield over 200 draws (make yield)
-on commit 4cebd7b puts 95.5% of parts within 4% and 72% within 2%, worst
-+5.59% (doc/recorded.csv).
+cut-off from -3.00 to +0.76% and THD at -49.50 dB at worst. The 30-seed
+mismatch run at typical put every seed within 4% (mean -0.94%, sd 1.15%,
+worst +3.06%) with no cal_fail, the two passes up to 13 codes apart (sd 5.32
+codes). The model's calibrated cut-off lies within 1% of the chip bench's at
+the five corners and 11 of the 13 crossings. Every locked row holds with
+ibias from 9 to 11 uA and vcm from 1.15 to 1.25 V at the corners that bind
+them. THD reaches -40 dB at 741 mVpp at typical and about 632 mVpp at
+cold_high, a dynamic range of 58.9 dB over the noise of .noise and a figure
+of merit P / (N fc DR) of 0.79 fJ at typical. The model's yield over 200
+draws with one DAC a chip (make yield) puts 100% of parts within 4% and 88.5%
+within 2%, worst -4.00%. One chip run at typical takes about 260 CPU-seconds.
 
-Missed, as signoff/pending lists them with their attempts: the replica's
-junction row at cold_high (0.262 V against 0.25 V), the model's calibrated
-cut-off at hot_low (-4.85%) and the planted fault that it guards, the
-stretch rows (the cut-off within 2%, missed only at the crossing fs 85 C
-1.98 V with +2.07%; THD below -50 dB, missed at every corner; Gm at code 63
-10% over need, 45.9 uS against 48.4 uS at hot_low), the DAC step at the
-calibrated code (up to 1.62% against 1.5%), the pair's saturation margin at
-hot_low, the 0.20 V junction target of the five-corner plan, the static
-common mode over 30 seeds (26 of 30 within 10 mV), vcm at 1.15 V at hot_low,
-the model's agreement at code 63 of the crossing sf -40 C 1.62 V, and CI's
-CPU time (203.9 CPU-minutes on this machine against 200).
+Missed, as signoff/pending lists them with their attempts: the 0.20 V
+junction target of the five-corner plan (the replica reaches 0.204 V at
+cold_high), the cut-off within 2% of the stretch row at hot_low (-2.09%) and
+at three slow-hot crossings (down to -3.00%), the static common mode over 30
+seeds (26 of 30 within 10 mV on an earlier OTA, not rerun on this one at the
+time of the CI run), and the model's calibrated cut-off at the two ff 85 C
+crossings (-1.35% and +1.98% from the chip's).
 
 ## 3. Using it
 
@@ -146,7 +128,7 @@ cosimulation build, the layout and its extraction).
 | `make sim CORNER=ss TEMP=-40` | chip bench outside sign-off at any kit corner (VDD=1.62 and RESCAP=high set the supply and the MIM corner); uses the extracted OTA once `make pex` has run |
 | `make layout && make pex` | draws the OTA in Magic (build/layout) and extracts it, capacitance only, without Magic's linear n-well term (build/pex) |
 | `make model CORNER=ss` | fits the error-and-noise model at one corner and prints its parameters, their residuals, the calibration's trials, THD against tone amplitude and the model's figures beside a transistor AC of the filter |
-| `make yield DRAWS=200` | draws per-OTA Gm, capacitor and offset errors with the spreads of a 30-sample transistor mismatch run of the OTA bench, calibrates each draw through the model at typical, and prints the share within 4% and 2% |
+| `make yield DRAWS=200` | draws each OTA's local Gm error, the bias DAC's error once a chip, capacitor and offset errors with the spreads of 30-sample transistor mismatch runs of the two OTA benches, calibrates each draw through the model at typical, and prints the share within 4% and 2% |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from the last `signoff run signoff/filter.toml` in build/signoff and the recorded runs in doc/recorded.csv |
 
 Other targets:
@@ -156,12 +138,14 @@ Other targets:
 | `make test` | pytest, the logic's benches, and `signoff run` on signoff/ota.toml and signoff/filter.toml, whole |
 | `make sar-flow` | the search logic through the stock OpenROAD flow (flow/, output in build/flow) at the slow and fast Liberty corners with a 5% derate |
 | `make margin` | the pair's saturation margin against code at the five locked corners (schematic, device probes) |
-| `make crossings` | the chip bench once at each of 13 crossing corners, one run at a time, and one table |
-| `make mismatch SAMPLES=30` | the chip bench over fixed mismatch seeds at typical, with the spread of the calibrated and uncalibrated cut-off |
+| `make crossings` | the chip bench, cm_recover and cm_static once at each of 13 crossing corners, one run at a time, and one table |
+| `make mismatch SAMPLES=30` | the chip bench over fixed mismatch seeds at typical, each seed's codes and cal_fail, and the spread of the calibrated and uncalibrated cut-off and of the two passes |
 | `make -j3 r1` | the chip bench at typical with the force pins driven through 10, 100 and 300 ohm |
+| `make offsets SAMPLES=30` | the comparator's and the replica's input-referred offsets apart, over fixed mismatch seeds at typical, and the cal_fail threshold they give |
 
 `make cmfb`, `make steps` (hold-voltage settling and clock duty) and
-`make pending` complete the list.
+`make pending` complete the list. `benches/chip.py` also takes `--tone-mvpp`,
+`--ibias-ua`, `--vcm` and `--ramp-us` for runs beyond the corners.
 
 ## 4. Required tools
 

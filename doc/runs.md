@@ -1558,9 +1558,209 @@ through `signoff sim signoff/filter.toml BENCH --corner X --samples 0`.
 | CPU time, user + system (s) | 260 | 251 | 267 | 258 | 349 |
 | CMFB phase margin, least (deg) | 69.0 | 69.5 | 66.8 | 76.1 | 64.0 |
 | cm_recover, worst from vcm / from static (mV) | 3.46 / 0.008 | 3.21 / 0.010 | 4.02 / 0.009 | 2.74 / 0.005 | 4.56 / 0.010 |
+| cm_static, worst (mV) | 4.34 | 4.32 | 4.86 | 3.62 | 5.81 |
 
 Every locked row holds at the five corners, and THD meets the stretch row's
 -50 dB at all five. The replica's junction at cold_high is 0.204 V, inside
 the project's 0.25 V and 4 mV over the 0.20 V aimed. The cut-off at hot_low,
 -2.09%, misses the stretch row's 2%. The supply current at typical fell to
 1.01 mA and the noise by 12%.
+
+## 32. The model's calibrated cut-off against the chip bench's
+
+The model bench (python3 benches/model.py at each corner's and crossing's
+settings, 2026-12-25 from 18:52, three at once) and the chip bench ran on
+commit 2a5f45b with the extracted OTA. The chip's figures at the five corners
+are those of Sec. 31.5 and at the crossings those of Sec. 33. Each side's
+code is the one its own search reaches, and the model's cut-off is its
+ladder's at that code.
+
+| Conditions | chip code | chip cut-off (%) | model code | model cut-off (%) | model - chip (%) |
+|---|---|---|---|---|---|
+| typical | 20 | -0.47 | 20 | -0.54 | -0.07 |
+| slow_cold | 20 | -0.60 | 20 | -0.66 | -0.06 |
+| fast_hot | 16 | -1.20 | 16 | -1.16 | +0.05 |
+| hot_low | 44 | -2.09 | 43 | -2.89 | -0.79 |
+| cold_high | 17 | +0.02 | 17 | +0.03 | +0.02 |
+| ss_85c_1v62_capHigh | 39 | -3.00 | 39 | -3.02 | -0.02 |
+| ff_m40c_1v98_capLow | 3 | +0.12 | 3 | +0.32 | +0.20 |
+| ff_85c_1v62_capLow | 19 | -1.45 | 18 | -2.79 | -1.35 |
+| fs_m40c_1v62_capTypical | 13 | -1.04 | 13 | -1.06 | -0.02 |
+| fs_m40c_1v98_capTypical | 11 | +0.76 | 11 | +0.64 | -0.12 |
+| fs_85c_1v62_capTypical | 31 | -2.10 | 31 | -2.14 | -0.04 |
+| fs_85c_1v98_capTypical | 28 | -0.56 | 28 | -0.57 | -0.01 |
+| sf_m40c_1v62_capTypical | 13 | -0.18 | 13 | -0.14 | +0.04 |
+| sf_m40c_1v98_capTypical | 10 | +0.36 | 10 | +0.22 | -0.14 |
+| sf_85c_1v62_capTypical | 28 | -2.77 | 28 | -2.79 | -0.02 |
+| sf_85c_1v98_capTypical | 26 | -0.09 | 26 | -0.07 | +0.02 |
+| ss_m40c_1v62_capLow | 6 | +0.06 | 6 | +0.24 | +0.17 |
+| ff_85c_1v98_capHigh | 35 | -1.89 | 37 | +0.09 | +1.98 |
+
+The model's calibrated cut-off lies within 1% of the chip bench's at the five
+corners and at 11 of the 13 crossings, and within 0.25% at 14 of the 18. It
+misses at the two ff 85 C crossings: at 1.62 V with low MIM the model ends one
+code below the chip (-1.35%) and at 1.98 V with high MIM two codes above it
+(+1.98%). At hot_low the model ends one code low (-0.79%). The model's
+fixed-code cut-off agrees with a transistor AC of the filter within 0.29% at
+every code compared, at every one of the 18 conditions, the sf -40 C 1.62 V
+crossing at code 63 included (model_agreement_crossing). The remaining
+misses lie in the search, not the ladder. Their cause was not run down; on
+the circuit before Sec. 31 the one crossing that ended a code apart was traced
+to the comparator repeating its previous decision (Sec. 30), which the model
+does not hold.
+
+## 33. The final circuit: crossings, 30 seeds, ranges, linearity and yield
+
+Every run below is on commit 2a5f45b with the extracted OTA, 2026-12-25
+from 18:56, with the crossings (four at once), the 30 seeds (eight at a time)
+and the other chip runs (two at a time) sharing the machine.
+
+### 33.1 Crossings (make crossings)
+
+`benches/samples.py crossings`, run as four `--only` groups at once, took
+the chip bench, cm_recover and cm_static at each crossing.
+
+| Crossing | code (a / b) | cut-off error (%) | ripple (dB) | attenuation (dB) | THD (dB) | ladder / replica junction (V) | noise (uV rms) | cm_recover from vcm / from static (mV) | cm_static (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_85c_1v62_capHigh | 39 (39 / 39) | -3.00 | 0.75 | 39.70 | -53.65 | -0.001 / 0.045 | 144.8 | 2.77 / 0.004 | 3.66 |
+| ff_m40c_1v98_capLow | 3 (3 / 3) | +0.12 | 0.54 | 39.93 | -49.53 | -0.033 / 0.030 | 117.8 | 4.36 / 0.014 | 5.65 |
+| ff_85c_1v62_capLow | 19 (18 / 19) | -1.45 | 0.63 | 39.92 | -52.82 | -0.128 / -0.078 | 150.2 | 4.37 / 0.006 | 5.30 |
+| fs_m40c_1v62_capTypical | 13 (13 / 13) | -1.04 | 0.59 | 39.73 | -50.71 | -0.101 / -0.049 | 113.0 | 3.17 / 0.008 | 4.35 |
+| fs_m40c_1v98_capTypical | 11 (11 / 11) | +0.76 | 0.44 | 39.78 | -51.07 | -0.098 / -0.043 | 113.9 | 2.78 / 0.009 | 3.78 |
+| fs_85c_1v62_capTypical | 31 (31 / 31) | -2.10 | 0.68 | 39.77 | -52.58 | -0.187 / -0.136 | 146.2 | 2.74 / 0.005 | 3.62 |
+| fs_85c_1v98_capTypical | 28 (28 / 28) | -0.56 | 0.56 | 39.91 | -53.17 | -0.185 / -0.135 | 149.3 | 2.45 / 0.008 | 3.25 |
+| sf_m40c_1v62_capTypical | 13 (12 / 13) | -0.18 | 0.51 | 39.85 | -49.50 | 0.150 / 0.197 | 116.3 | 4.96 / 0.011 | 6.38 |
+| sf_m40c_1v98_capTypical | 10 (10 / 10) | +0.36 | 0.47 | 39.89 | -49.84 | 0.152 / 0.203 | 117.4 | 4.56 / 0.012 | 5.81 |
+| sf_85c_1v62_capTypical | 28 (28 / 28) | -2.77 | 0.75 | 39.85 | -52.94 | 0.057 / 0.103 | 149.4 | 4.48 / 0.005 | 5.40 |
+| sf_85c_1v98_capTypical | 26 (26 / 25) | -0.09 | 0.51 | 39.98 | -53.52 | 0.060 / 0.106 | 151.2 | 4.18 / 0.011 | 5.05 |
+| ss_m40c_1v62_capLow | 6 (6 / 6) | +0.06 | 0.53 | 39.88 | -49.54 | 0.074 / 0.129 | 119.4 | 3.26 / 0.013 | 4.38 |
+| ff_85c_1v98_capHigh | 35 (35 / 35) | -1.89 | 0.67 | 39.89 | -53.14 | -0.105 / -0.058 | 145.6 | 4.03 / 0.009 | 4.86 |
+
+All 13 crossings calibrate and meet every locked row. The cut-off lies from
+-3.00 to +0.76%, THD at -49.50 dB or below, the ladder's junction within
+0.152 V and the replica's within 0.203 V. From either rail the common mode
+comes back within 4.96 mV of vcm and 0.014 mV of its static value, and the
+static common mode lies within 6.38 mV of vcm. The DAC step at the ff -40 C
+1.98 V crossing's code 3 is about 2% (Sec. 7).
+
+### 33.2 Mismatch over 30 seeds (make mismatch SAMPLES=30)
+
+`make mismatch SAMPLES=30` ran signoff's seeds 1 to 30 at typical in 2663 s
+wall and 12227 + 92 s of CPU time. All 30 calibrate within 4%.
+
+| Figure | value |
+|---|---|
+| calibrated cut-off error, mean / sd / worst (%) | -0.94 / 1.15 / +3.06 (seed 7) |
+| uncalibrated (code 20) cut-off error, mean / sd / worst (%) | -0.48 / 1.65 / -4.16 (seed 17) |
+| the same circuit without mismatch, calibrated (%) | -0.47 |
+| code_a - code_b, mean / sd / largest (codes) | +0.60 / 5.32 / 13 (seeds 4 and 7) |
+| cal_fail asserted | at no seed |
+| code range | 18 to 23 |
+
+The seeds' code_a and code_b are, in seed order from 1 to 30: 20/15, 22/13,
+19/21, 28/15, 17/19, 20/19, 27/14, 19/21, 19/19, 20/22, 17/19, 18/23, 19/19,
+19/21, 19/18, 20/20, 19/26, 17/23, 18/19, 17/18, 16/21, 18/20, 21/17, 20/19,
+16/21, 19/19, 22/17, 20/19, 26/14 and 19/22. The passes lie up to 13 codes
+apart against the threshold of 20 (Sec. 29), so no seed within its limits is
+flagged. Their sd, 5.32 codes, is above the 3.93 that the offsets bench gave
+on the OTA before Sec. 31, whose offset was 8.1 mV rms against 11.0 mV now
+(make yield below), so the threshold of 20 stands at 3.6 sd of this run. The
+calibrated mean sits 0.47% below the run without mismatch, and the seeds with
+the passes furthest apart (4, 7) calibrate high.
+
+### 33.3 Operating ranges of ibias and vcm
+
+The chip bench ran with ibias or vcm moved at the corners that bind each
+(`--ibias-ua`, `--vcm`).
+
+| Run | code (a / b) | cal_fail | cut-off error (%) | THD (dB) | ladder / replica junction (V) | ripple (dB) | supply current (mA) |
+|---|---|---|---|---|---|---|---|
+| ibias 9 uA, hot_low | 51 (51 / 51) | 0 | -2.41 | -51.77 | -0.173 / -0.122 | 0.68 | 1.44 |
+| ibias 11 uA, fast_hot | 13 (13 / 12) | 0 | -0.28 | -53.31 | -0.126 / -0.067 | 0.59 | 1.00 |
+| ibias 11 uA, cold_high | 13 (13 / 13) | 0 | -0.48 | -50.25 | 0.158 / 0.207 | 0.54 | 0.98 |
+| vcm 1.15 V, hot_low | 48 (48 / 48) | 0 | -1.39 | -49.93 | -0.159 / -0.110 | 0.60 | 1.52 |
+| vcm 1.25 V, hot_low | 41 (41 / 41) | 0 | -3.82 | -52.35 | -0.184 / -0.132 | 0.78 | 1.40 |
+| vcm 1.15 V, cold_high | 18 (18 / 18) | 0 | -0.30 | -50.25 | 0.166 / 0.212 | 0.52 | 1.00 |
+| vcm 1.25 V, cold_high | 16 (16 / 16) | 0 | +0.31 | -50.26 | 0.151 / 0.197 | 0.48 | 0.97 |
+
+Every locked row holds with ibias from 9 to 11 uA and vcm from 1.15 to
+1.25 V, where the circuit of Sec. 28 held only 9.5 to 11 uA and 1.2 to 1.25 V.
+The freed pair margin and top Gm of Sec. 31 carry hot_low's low ends. vcm at
+1.25 V at hot_low calibrates at -3.82%, the nearest of these to the locked 4%,
+because the replica's Gm follows vcm more than the ladder's.
+
+### 33.4 Linearity and dynamic range
+
+The chip bench took 600 mVpp tones at typical and cold_high and an 850 mVpp
+tone at typical (`--tone-mvpp`), as Sec. 27 on the circuit before.
+
+| Figure | typical | cold_high |
+|---|---|---|
+| THD at 300 / 600 mVpp (dB) | -52.25 / -42.90 | -50.27 / -40.71 |
+| THD at 850 mVpp (dB) | -38.12 | not run |
+| ladder junction at 600 mVpp (V) | 0.019 | 0.196 |
+| swing at THD -40 dB (mVpp at the source) | 741 | 632 |
+| output at THD -40 dB (mV rms) | 118.0 | 100.8 |
+| output noise, .noise, 10 kHz to 1 MHz (uV rms) | 134.3 | 114.6 |
+| dynamic range (dB) | 58.9 | 58.9 |
+| power (mW) | 1.83 | 1.94 |
+| figure of merit P / (N fc DR) (fJ) | 0.79 | 0.84 |
+
+THD rises by about 9.5 dB for each doubling, against 8.2 dB on the circuit
+of Sec. 27, because the wider pair's large-signal ratio is lower (0.913
+against 0.945 at typical, Sec. 31.2). The swing at THD -40 dB is
+interpolated at typical and extrapolated at cold_high. The lower noise holds
+the dynamic range within 0.7 dB of Sec. 27.
+
+### 33.5 Yield through the model with one DAC a chip (make yield)
+
+`make yield` (200 draws, spreads from 30 samples of each OTA bench at
+typical, model fitted at typical) ran once, in 78 s. The transistors' figures
+are those of Sec. 33.2.
+
+| Figure | model, make yield | transistors, 30 seeds |
+|---|---|---|
+| draws or seeds within 4% | 100% (200 of 200) | 30 of 30 |
+| within 2% | 88.5% | 25 of 30 |
+| mean / sd of the calibrated cut-off error (%) | -0.15 / 1.26 | -0.94 / 1.15 |
+| worst (%) | -4.00 | +3.06 |
+| sd at code 20 (%) | 1.84 | 1.65 |
+| codes | 17 to 24 | 18 to 23 |
+| Gm spread a side: all / local / DAC (%) | 1.77 / 1.09 / 1.40 | – |
+| input offset, 1 sigma (mV) | 11.0 | – |
+
+The model's worst draw lands on -4.00%, at the row's edge, and its mean sits
+0.8% above the transistors'. The two spreads agree within 0.11% in sd.
+
+## 34. Clean-clone CI of the resized OTA
+
+.ci/run on a clean clone of commit 0fffcb4 with an empty HOME, started at
+19:44 on 2026-12-25 with nothing else running, under /usr/bin/time. It exited
+0 with SIGNOFF PASS ota and SIGNOFF PASS filter: every row passed at the five
+corners and the ten mismatch seeds, and all three planted faults of the
+filter and the layout fault of the OTA were caught.
+
+| Figure | value |
+|---|---|
+| wall time | 963 s (16 min 3 s) |
+| CPU time, user + system | 6245 + 87 s = 105.5 CPU-minutes |
+| spec group / faults group of signoff/filter.toml | 787 s / 157 s |
+| ten seeds: mean / sd / worst calibrated cut-off (%) | -0.67 / 1.65 / +3.06 (seed 7) |
+| ten seeds: passes apart, worst; cal_fail | 13 codes (seed 4, 28 and 15; seed 7, 27 and 14); none |
+| cut-off at the five corners (%) | -2.09 (hot_low) to +0.18 (fast_hot) |
+| THD, worst (dB) | -50.27 (cold_high) |
+| replica junction, worst (V) | 0.204 (cold_high) |
+| CMFB phase margin, least (deg) | 64.0 (cold_high) |
+| cm_recover, worst from vcm / from static (mV) | 4.56 / 0.010 |
+| cm_static, worst (mV) | 5.81 (cold_high) |
+| Gm at code 63, least (uS) | 50.99 (hot_low) |
+| model_cutoff, the model's balance (%) | -2.16 (hot_low) to +0.65 |
+
+The CI's chip run at fast_hot ends one code above the run of make sim's
+settings in Sec. 31.5 (code 17 against 16, +0.18% against -1.20%), and the
+one at slow_cold 0.06% from it, because sign-off writes its own corner
+header. Both
+CPU limits of the issue are met on this machine: 105.5 CPU-minutes against
+200, and about 260 CPU-seconds a chip run at typical against 360. The
+pending list that the run printed still held the ci_time row, which was
+removed after it.
