@@ -379,13 +379,13 @@ later work and stay open.
        cal_fail was asserted on a part within its limits.
      - major
      - benches/cal_offsets.sp measures the comparator's and the replica's
-       offsets apart over 30 seeds. The replica's is the larger (6.6 mV
-       against 3.9 mV rms) and is spread over every device group of the
-       OTA, so it was not reduced. cal_fail's threshold is set from the
-       offsets' spread at 20 codes, while a stuck comparator still rails a
-       pass.
-     - make offsets SAMPLES=30 (Recorded runs, Sec. 29); code_a and code_b
-       of the 30-seed run (Sec. 33); sar_tb's stuck and spread cases.
+       offsets apart over 30 seeds. The replica's is the larger (7.6 mV
+       against 3.9 mV rms on the final OTA) and is spread over every device
+       group of the OTA, so it was not reduced. cal_fail's threshold is set
+       from the offsets' spread at 25 codes, while a stuck comparator still
+       rails a pass.
+     - make offsets SAMPLES=30 (Recorded runs, Secs. 29 and 35); code_a and
+       code_b of the 30-seed run (Sec. 33); sar_tb's stuck and spread cases.
    * - M8
      - The model's own search ended codes away from the chip's where its
        fixed-code cut-off agreed.

@@ -23,9 +23,9 @@ module sar #(
   localparam logic [5:0] FIRST_TRIAL = 6'b100000;
   // MAX_SPREAD is |mean| + 4.5 sd of code_a - code_b from the comparator's and
   // the replica's offsets over 30 seeds at typical (make offsets), plus one code
-  // for the passes' quantisation, rounded up (Recorded runs, Sec. 29). A stuck
+  // for the passes' quantisation, rounded up (Recorded runs, Secs. 29 and 35). A stuck
   // comparator rails a pass and is flagged by railed.
-  localparam int         MAX_SPREAD  = 20;
+  localparam int         MAX_SPREAD  = 25;
   localparam int         COUNT_BITS  = (CYCLES_PER_BIT > 2) ? $clog2(CYCLES_PER_BIT) : 1;
 
   localparam logic [COUNT_BITS-1:0] LAST_CYCLE   = COUNT_BITS'(CYCLES_PER_BIT - 1);

@@ -220,8 +220,8 @@ module sar_tb #(
     run_case("above_48",               MODEL,      48.7,    3.9,    48,   0,   200.0);
     run_case("below_16",               MODEL,      15.7,    0.4,    16,   0,   249.0);
     run_case("reset_code_target",      MODEL,      20.0,    0.0,    20,   0,    33.0);
-    run_case("spread_at_limit",        MODEL,      30.6,   10.0,    30,   0,    77.0);
-    run_case("spread_over_limit",      MODEL,      30.4,  -10.5,    30,   1,    77.0);
+    run_case("spread_at_limit",        MODEL,      30.6,   12.5,    31,   0,    77.0);
+    run_case("spread_over_limit",      MODEL,      30.4,  -13.0,    30,   1,    77.0);
     run_case("large_negative_offset",  MODEL,      40.2,   -7.3,    40,   0,   150.0);
     run_case("near_zero",              MODEL,       0.4,    0.2,     0,   1,    90.0);
     run_case("near_full_scale",        MODEL,      63.5,    0.0,    63,   1,    90.0);

@@ -79,8 +79,8 @@ Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
 the calibrated cut-off error has a mean of -0.67%, a standard deviation of
 1.65% and its worst at +3.06% (seed 7), and cal_fail is asserted at none.
 The two passes of the search lie up to 13 codes apart, inside the threshold
-of 20 codes that the comparator's and the replica's offsets set (doc/runs.md,
-Sec. 29). The CMFB loops keep at least 64.0 degrees of phase margin
+of 20 codes that the comparator's and the replica's offsets set then; the
+offsets rerun on this OTA raised it to 25 (doc/runs.md, Secs. 29 and 35). The CMFB loops keep at least 64.0 degrees of phase margin
 (cold_high). The node common mode comes back to within 4.6 mV of vcm 10 us
 after every integrating node starts at either rail, at codes 0, 20 and 63
 (cm_recover), and the static common mode lies within 5.8 mV of vcm at every
@@ -113,8 +113,8 @@ Missed, as signoff/pending lists them with their attempts: the 0.20 V
 junction target of the five-corner plan (the replica reaches 0.204 V at
 cold_high), the cut-off within 2% of the stretch row at hot_low (-2.09%) and
 at three slow-hot crossings (down to -3.00%), the static common mode over 30
-seeds (26 of 30 within 10 mV on an earlier OTA, not rerun on this one at the
-time of the CI run), and the model's calibrated cut-off at the two ff 85 C
+seeds (23 of 30 within 10 mV at code 20, worst 13.9 mV, doc/runs.md,
+Sec. 35), and the model's calibrated cut-off at the two ff 85 C
 crossings (-1.35% and +1.98% from the chip's).
 
 ## 3. Using it

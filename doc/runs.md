@@ -1664,7 +1664,8 @@ The seeds' code_a and code_b are, in seed order from 1 to 30: 20/15, 22/13,
 apart against the threshold of 20 (Sec. 29), so no seed within its limits is
 flagged. Their sd, 5.32 codes, is above the 3.93 that the offsets bench gave
 on the OTA before Sec. 31, whose offset was 8.1 mV rms against 11.0 mV now
-(make yield below), so the threshold of 20 stands at 3.6 sd of this run. The
+(make yield below), so the threshold of 20 stood at 3.6 sd of this run; it
+is 25 since Sec. 35. The
 calibrated mean sits 0.47% below the run without mismatch, and the seeds with
 the passes furthest apart (4, 7) calibrate high.
 
@@ -1764,3 +1765,49 @@ CPU limits of the issue are met on this machine: 105.5 CPU-minutes against
 200, and about 260 CPU-seconds a chip run at typical against 360. The
 pending list that the run printed still held the ci_time row, which was
 removed after it.
+
+## 35. Offsets and static common mode over 30 seeds on the resized OTA
+
+`make offsets SAMPLES=30` and `signoff sim signoff/filter.toml cm_static
+--corner typical --samples 30` ran one after the other on commit bb532d9
+(circuit of 2a5f45b, extracted OTA), 2026-12-25 from 20:12, with nothing else
+running: 426 s wall and 3128 s user, then 281 s wall and 2129 s user.
+
+| Figure (30 seeds) | mean | sd | worst (seed) |
+|---|---|---|---|
+| comparator offset (mV) | +0.09 | 3.85 | -11.37 (22) |
+| replica offset at DC (mV) | -2.09 | 7.59 | -19.34 (18) |
+| replica offset on the hold node, switched (mV) | -1.93 | 7.08 | -18.27 (18) |
+| comparator / replica offset (codes) | +0.03 / -0.59 | 1.19 / 2.17 | |
+| code_a - code_b (codes) | +1.23 | 4.98 | +14.04 (18) |
+| hold-voltage LSB (mV) | 3.25 | 0.09 | |
+| DAC step at code 20 (%) | 1.40 | 0.03 | 1.47 (8) |
+
+The replica's offset grew from 6.6 to 7.6 mV rms with the OTA of Sec. 31, and
+the hold-voltage LSB fell with the smaller DAC step, so the spread of the
+passes rose from 3.3 to 5.0 codes sd, as the chip's 30 seeds showed (5.32,
+Sec. 33.2). The rule of Sec. 29 then gives 1.23 + 4.5 x 4.98 + 1 = 24.6, so
+MAX_SPREAD is 25. sar_tb's spread_at_limit now has a spread of 25 (not
+flagged) and spread_over_limit one of 26 (flagged); make sar-tb and make
+sar-reset give failures = 0 and unknown_outputs = 0, and the planted
+sar_pass_b_uninverted fault still gives 260 failures in a patched copy.
+
+The static node common mode over the same 30 seeds, from each sample's
+printed errors (the worst of the three nodes a sample):
+
+| vcm (V) | code | worst (mV) | rms (mV) | samples over 10 mV |
+|---|---|---|---|---|
+| 1.15 | 0 | 15.2 | 9.9 | 14 |
+| 1.15 | 20 | 13.1 | 8.0 | 6 |
+| 1.15 | 63 | 10.4 | 6.9 | 1 |
+| 1.2 | 0 | 16.2 | 10.8 | 16 |
+| 1.2 | 20 | 13.9 | 8.7 | 7 |
+| 1.2 | 63 | 11.1 | 7.0 | 2 |
+| 1.25 | 0 | 17.3 | 11.7 | 18 |
+| 1.25 | 20 | 14.8 | 9.4 | 12 |
+| 1.25 | 63 | 11.9 | 7.2 | 4 |
+
+At code 20 and vcm 1.2 V, near the calibrated codes of Sec. 33.2 (18 to 23),
+23 of 30 lie within 10 mV, against 26 of 30 on the OTA of Sec. 23; the worst
+there falls from 16.2 to 13.9 mV, and over every code and vcm from 20.0 to
+17.3 mV (seed 13). Without mismatch the figure is 4.34 mV at typical.
