@@ -42,11 +42,11 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 0fffcb4 on
-2026-12-25 (.ci/run with an empty HOME, started at 19:44 and done in 16
-minutes 3 seconds on this 8-core machine with nothing else running, 6245 s
-user and 87 s system, 105.5 CPU-minutes in all; the spec group of
-`signoff run signoff/filter.toml` took 787 s). It ended SIGNOFF PASS ota and
+Every figure below is from the clean-clone CI run of commit 905ffd8 on
+2026-12-25 (.ci/run with an empty HOME, started at 20:25 and done in 14
+minutes 59 seconds on this 8-core machine with nothing else running, 5802 s
+user and 88 s system, 98.2 CPU-minutes in all; the spec group of
+`signoff run signoff/filter.toml` took 732 s). It ended SIGNOFF PASS ota and
 SIGNOFF PASS filter: every row of the specification and every project row
 passed at the five locked corners and at the ten mismatch seeds. The faults
 check caught all four planted faults (a DAC bit at half weight, a well tap
@@ -79,8 +79,8 @@ Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
 the calibrated cut-off error has a mean of -0.67%, a standard deviation of
 1.65% and its worst at +3.06% (seed 7), and cal_fail is asserted at none.
 The two passes of the search lie up to 13 codes apart, inside the threshold
-of 20 codes that the comparator's and the replica's offsets set then; the
-offsets rerun on this OTA raised it to 25 (doc/runs.md, Secs. 29 and 35). The CMFB loops keep at least 64.0 degrees of phase margin
+of 25 codes that the comparator's and the replica's offsets set (doc/runs.md,
+Secs. 29 and 35). The CMFB loops keep at least 64.0 degrees of phase margin
 (cold_high). The node common mode comes back to within 4.6 mV of vcm 10 us
 after every integrating node starts at either rail, at codes 0, 20 and 63
 (cm_recover), and the static common mode lies within 5.8 mV of vcm at every
@@ -92,7 +92,7 @@ bench, agrees with a transistor AC of the filter within 0.21% at every code
 compared, and its own search puts the cut-off at its replica's balance
 between -2.16% (hot_low) and +0.65%. The search logic went through the stock
 OpenROAD flow with no route violation, 19.98 ns of setup slack (set by the
-reset input's 20 ns bound) and 0.155 ns of hold slack at the slow and fast
+reset input's 20 ns bound) and 0.146 ns of hold slack at the slow and fast
 corners with a 5% derate.
 
 Outside CI, on the circuit of commit 2a5f45b (doc/runs.md, Secs. 31 to 33):

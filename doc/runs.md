@@ -1811,3 +1811,15 @@ At code 20 and vcm 1.2 V, near the calibrated codes of Sec. 33.2 (18 to 23),
 23 of 30 lie within 10 mV, against 26 of 30 on the OTA of Sec. 23; the worst
 there falls from 16.2 to 13.9 mV, and over every code and vcm from 20.0 to
 17.3 mV (seed 13). Without mismatch the figure is 4.34 mV at typical.
+
+## 36. Clean-clone CI of the final commit
+
+.ci/run on a clean clone of commit 905ffd8 (the circuit of Sec. 34 with
+cal_fail's threshold at 25), empty HOME, started at 20:25 on 2026-12-25 with
+nothing else running. It exited 0 with SIGNOFF PASS ota and SIGNOFF PASS
+filter in 899 s wall (14 min 59 s) and 5802 + 88 s of CPU time, 98.2
+CPU-minutes; the spec group took 732 s and the faults group 150 s. Its
+values.csv differs from that of Sec. 34 only in the logic's flow (setup slack
+19.979 against 19.977 ns, hold slack 0.146 against 0.155 ns, from the new
+constant) and in slow_cold's start-up (1.60119 against 1.60121 us). The
+datasheet and the README's results are made from this run.
