@@ -52,8 +52,9 @@ cmfb: netlist
 model: netlist
 	$(PYTHON) benches/model.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)$(if $(RESCAP), --rescap $(RESCAP))
 
-# Cut-off yield after calibration through the model at typical, with the
-# spreads of the OTA bench's transistor mismatch run
+# Cut-off yield after calibration through the model at typical, with each
+# OTA's local spread and the bias DAC's, drawn once a chip, from mismatch runs
+# of the two OTA benches
 DRAWS ?= 200
 yield: netlist
 	$(PYTHON) benches/cutoff_yield.py --draws $(DRAWS) --samples $(SAMPLES)
