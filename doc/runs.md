@@ -1566,6 +1566,9 @@ the project's 0.25 V and 4 mV over the 0.20 V aimed. The cut-off at hot_low,
 -2.09%, misses the stretch row's 2%. The supply current at typical fell to
 1.01 mA and the noise by 12%.
 
+The sizes in the table of Sec. 11 no longer match the schematic they were
+taken from: before this section the loads were 80/2, not 68.6/2.
+
 ## 32. The model's calibrated cut-off against the chip bench's
 
 The model bench (python3 benches/model.py at each corner's and crossing's
