@@ -20,7 +20,6 @@ local spread is taken a little large and the DAC's a little small. The model is 
 import argparse
 import math
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -31,6 +30,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as bench  # noqa: E402
+from samples import read_samples as sample_figures  # noqa: E402
 from litgm import measure, model  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -71,19 +71,13 @@ def mismatch_run(bench_name, samples):
 
 
 def read_samples(bench_name, samples):
+    """Each figure of the bench's samples 1 to N, as one array a figure."""
     figures = MISMATCH_RUNS[bench_name][1]
-    values = {name: [] for name in figures}
-    for k in range(1, samples + 1):
-        log = sample_folder(bench_name) / f"typical_sample_{k}" / "run.log"
-        if not log.exists():
-            raise YieldError(f"{log} is missing")
-        text = log.read_text()
-        for name in figures:
-            found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-            if len(found) != 1:
-                raise YieldError(f"{log}: {len(found)} lines of {name}, one expected")
-            values[name].append(float(found[0]))
-    return {name: np.array(v) for name, v in values.items()}
+    values, problems = sample_figures(sample_folder(bench_name), "typical", samples, "run.log",
+                                      figures)
+    if problems:
+        raise YieldError(f"{bench_name} mismatch run: " + "; ".join(problems))
+    return {name: np.array([values[k][name] for k in sorted(values)]) for name in figures}
 
 
 def relative_spread(values):

@@ -310,6 +310,21 @@ end
 # ------------------------------------------------------------------------------
 # Switched-capacitor deck
 # ------------------------------------------------------------------------------
+def switched_capacitors(vdd, strobe, plus, minus):
+    """Supply, clock phases and reference, through the force pins' source
+    resistance, into the switched capacitors, whose far side is plus, minus."""
+    period = 1 / model.CLOCK_HZ
+    return f"""vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
+vstrobe strobe_en 0 {strobe}
+xphases clk strobe_en phi1 phi1b phi2 phi2b strobe vdd 0 clock_phases
+vrefp refp 0 {VCM + model.REFERENCE_V / 2}
+vrefn refn 0 {VCM - model.REFERENCE_V / 2}
+rforcep refp ap {chip.FORCE_OHMS}
+rforcen refn an {chip.FORCE_OHMS}
+xsc ap an {plus} {minus} phi1 phi1b phi2 phi2b vdd 0 sc_resistor"""
+
+
 def sc_deck(header, netlist, vdd):
     """The switched capacitors between the reference, through the force pins'
     source resistance, and hold nodes held at vcm, clocked at 4 MHz."""
@@ -319,15 +334,7 @@ def sc_deck(header, netlist, vdd):
 .include {header}
 .include {netlist}
 
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
-vstrobe strobe_en 0 0
-xphases clk strobe_en phi1 phi1b phi2 phi2b strobe vdd 0 clock_phases
-vrefp refp 0 {VCM + model.REFERENCE_V / 2}
-vrefn refn 0 {VCM - model.REFERENCE_V / 2}
-rforcep refp ap {chip.FORCE_OHMS}
-rforcen refn an {chip.FORCE_OHMS}
-xsc ap an bp bn phi1 phi1b phi2 phi2b vdd 0 sc_resistor
+{switched_capacitors(vdd, 0, "bp", "bn")}
 vbp bp 0 {VCM}
 vbn bn 0 {VCM}
 
@@ -355,16 +362,8 @@ def hold_deck(header, netlist, vdd, current):
 .include {header}
 .include {netlist}
 
-vdd vdd 0 {vdd}
 vcm vcm 0 {VCM}
-vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
-vstrobe strobe_en 0 {vdd}
-xphases clk strobe_en phi1 phi1b phi2 phi2b strobe vdd 0 clock_phases
-vrefp refp 0 {VCM + model.REFERENCE_V / 2}
-vrefn refn 0 {VCM - model.REFERENCE_V / 2}
-rforcep refp ap {chip.FORCE_OHMS}
-rforcen refn an {chip.FORCE_OHMS}
-xsc ap an hp hn phi1 phi1b phi2 phi2b vdd 0 sc_resistor
+{switched_capacitors(vdd, vdd, "hp", "hn")}
 
 * Hold capacitor, its wire load and a DC path for the operating point
 xcha hp hn sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
