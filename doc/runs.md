@@ -1826,3 +1826,11 @@ values.csv differs from that of Sec. 34 only in the logic's flow (setup slack
 19.979 against 19.977 ns, hold slack 0.146 against 0.155 ns, from the new
 constant) and in slow_cold's start-up (1.60119 against 1.60121 us). The
 datasheet and the README's results are made from this run.
+
+The model bench's two switched-capacitor decks were then given one shared
+source block and make yield its sample reading through benches/samples.py
+(same decks, same yield: worst -4.00%, mean -0.15%, sd 1.26%). The
+clean-clone CI of that commit, d640921 (`CI=true HOME=$(mktemp -d) bash
+.ci/run`, started at 21:05), exited 0 with SIGNOFF PASS ota and SIGNOFF PASS
+filter in 1006 s wall (16 min 46 s) and 6610 + 96 s of CPU time, 111.8
+CPU-minutes, and printed signoff/pending.
