@@ -4,6 +4,7 @@ cal_offsets: input-referred offsets of the calibration's comparator and replica
 * ==============================================================================
 
 .include spice/calibrator.spice
+.include spice/ota.spice
 
 * ------------------------------------------------------------------------------
 * Bias from the DAC at code 20
@@ -33,7 +34,8 @@ rsensn refsn  refn   1k
 rforcp refsp  frefp  100
 rforcn refsn  frefn  100
 vstren strobe_en 0 0
-xcal   refp refn frefp frefn clk chop strobe_en cmp vcm pbias nbias vdd 0 calibrator
+vfull  full   0  {vdd}
+xcal   refp refn frefp frefn clk chop strobe_en cmp vcm pbias nbias full vdd 0 calibrator
 
 * The clock runs only while calon is high, so that the comparator's
 * transients stay short.

@@ -53,14 +53,16 @@ def code_sources(vdd):
     return "\n".join(lines), edges, time
 
 
-def deck(header, cells, vdd, high_fraction):
+def deck(header, cells, vdd, high_fraction, bw=False):
     sources, edges, stop = code_sources(vdd)
     high = high_fraction * PERIOD
     return f"""* calibrator code steps
 .include {header}
 .include {cells}
 .include {ROOT / 'spice' / 'calibrator.spice'}
-xcal refp refn frefp frefn clk 0 strobe_en cmp vcm pbias nbias vdd 0 calibrator
+.include {ROOT / 'spice' / 'ota.spice'}
+vfull full 0 {0 if bw else vdd}
+xcal refp refn frefp frefn clk 0 strobe_en cmp vcm pbias nbias full vdd 0 calibrator
 xdac ibias code0 code1 code2 code3 code4 code5 pbias nbias vdd 0 bias_dac
 vdd vdd 0 dc {vdd} pwl(0 0 {RAMP_S} {vdd})
 ibias vdd ibias dc 10u pwl(0 0 {RAMP_S} 10u)
@@ -104,13 +106,15 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--bw", action="store_true",
+                        help="the 500 kHz mode: one half of the replica, C_sc and C_h")
     args = parser.parse_args()
-    run = ROOT / "build" / "steps" / f"{args.corner}_{args.temp}_{args.vdd}"
+    run = ROOT / "build" / "steps" / f"{args.corner}_{args.temp}_{args.vdd}{'_bw' if args.bw else ''}"
     header, cells = write_models(run, args.corner, args.temp, args.vdd)
 
     figures = {}
     for label, fraction in (("duty50", 0.5), ("duty60", 0.6)):
-        text, edges, high = deck(header, cells, float(args.vdd), fraction)
+        text, edges, high = deck(header, cells, float(args.vdd), fraction, args.bw)
         (run / f"{label}.sp").write_text(text)
         with open(run / f"{label}.log", "w") as log:
             subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=run, stdout=log,

@@ -33,8 +33,8 @@ IBIAS_UA = 10.0           # bias DAC input
 CLOCK_HZ = 4e6
 RAMP_S = 2e-6
 RELEASE_S = 12e-6         # reset release, 10 us after the ramp
-STOP_S = 76e-6
-WINDOW_S = 56e-6          # tone measured over two periods from here
+STOP_S = 66e-6            # main() sets it from the mode
+WINDOW_S = 56e-6          # tone measured over one period from here
 RESET_CODE = 20
 CYCLES_PER_BIT = 12      # as the search logic
 CM_BAND_V = 0.020
@@ -48,9 +48,19 @@ HELD_NODES = "run2_op_nodes.txt"   # node voltages at the held code, for run 3
 SAME_STATE_DB = 1.0               # AC, tone and noise gains that agree this well
                                   # come from one operating point
 
-HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice",
+# The 500 kHz mode (--bw) halves every frequency of the bench and its figures.
+# The tone is measured over one period in either mode, which keeps run 1 short.
+MODES = {
+    False: {"cutoff_hz": 1e6, "tone_hz": 100e3, "tone_periods": 1, "pass_hz": (1e3, 1e6),
+            "stop_hz": (3e6, 30e6), "noise_hz": (1e4, 1e6), "ac_hz": (1e3, 30e6)},
+    True:  {"cutoff_hz": 500e3, "tone_hz": 50e3, "tone_periods": 1, "pass_hz": (1e3, 500e3),
+            "stop_hz": (1.5e6, 30e6), "noise_hz": (1e4, 500e3), "ac_hz": (1e3, 30e6)},
+}
+BW = False
+
+HIER_LEVELS = ["chip.spice", "filter.spice", "filter_core.spice", "ota.spice",
                "calibrator.spice", "sar_logic.spice"]
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_2"]
 KIT_CELL_FILE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CORE = "xchip.xfilter"
@@ -99,6 +109,15 @@ def kit_cells_spice():
     return "\n".join(out) + "\n"
 
 
+def mode():
+    return MODES[BW]
+
+
+def halves():
+    """OTA halves whose tails carry current: the second is off in the 500 kHz mode."""
+    return ["xh1"] if BW else ["xh1", "xh2"]
+
+
 def check_replica():
     """The replica instances that replica_fwd_v reads must be in the calibrator."""
     lines = [line.split() for line in
@@ -123,12 +142,12 @@ def write_models(run, corner, temp, vdd, rescap=None):
 
     # The drawn OTA's extraction stands in for its schematic once make pex
     # has made it, as under sign-off.
-    extracted = ROOT / "build" / "pex" / "ota.spice"
+    extracted = ROOT / "build" / "pex" / "ota_half.spice"
     if extracted.exists():
-        cells = [extracted if c.name == "ota.spice" else c for c in cells]
-        print(f"note: the OTA is the extraction {extracted.relative_to(ROOT)}")
+        cells = [extracted if c.name == "ota_half.spice" else c for c in cells]
+        print(f"note: the OTA's half is the extraction {extracted.relative_to(ROOT)}")
     else:
-        print("note: the OTA is its schematic, because build/pex/ota.spice is missing")
+        print("note: the OTA's half is its schematic, because build/pex/ota_half.spice is missing")
     netlist = run / "cells.spice"
     netlist.write_text("".join(c.read_text() for c in cells) + kit_cells_spice())
     return header, netlist
@@ -139,7 +158,8 @@ def local_setup(args):
     rescap = args.rescap or DEFAULT_RESCAP.get(args.corner, "typical")
     run = (ROOT / "build" / "sim"
            / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}_{args.force_ohms:g}ohm"
-             f"_vcm{args.vcm:g}_ramp{args.ramp_us:g}us_tone{args.tone_mvpp:g}mvpp_ibias{args.ibias_ua:g}ua")
+             f"_vcm{args.vcm:g}_ramp{args.ramp_us:g}us_tone{args.tone_mvpp:g}mvpp_ibias{args.ibias_ua:g}ua"
+             f"{'_bw' if args.bw else ''}")
     header, netlist = write_models(run, args.corner, args.temp, args.vdd, rescap)
     return header, netlist, run, float(args.vdd)
 
@@ -170,11 +190,12 @@ def link_logic(run):
 # several analyses met Icarus already finished inside d_cosim, and once that
 # left ngspice waiting forever (doc/notes/cosim_hang.md), so they take this
 # stand-in, whose outputs sit low as the logic's do at reset.
-HELD_LOGIC = """.subckt sar_logic clk rst_n cmp code0 code1 code2 code3 code4 code5
-+ chop strobe_en done cal_fail
+# Its mode output follows the bw pin, which these runs hold.
+HELD_LOGIC = """.subckt sar_logic clk rst_n bw cmp code0 code1 code2 code3 code4 code5
++ chop strobe_en done cal_fail bw_q
 """ + "".join(f"r{pin} {pin} 0 1meg\n" for pin in
               ["code0", "code1", "code2", "code3", "code4", "code5", "chop", "strobe_en", "done",
-               "cal_fail"]) + ".ends sar_logic\n"
+               "cal_fail"]) + "rbw_q bw bw_q 1k\n.ends sar_logic\n"
 
 
 def deck_head(title, header, netlist, vdd, ramped=False, logic=True):
@@ -201,14 +222,14 @@ def deck_head(title, header, netlist, vdd, ramped=False, logic=True):
 * ------------------------------------------------------------------------------
 * Device under test and its load
 * ------------------------------------------------------------------------------
-xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n done cal_fail
+xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n bw done cal_fail
 + code0 code1 code2 code3 code4 code5 vdd 0 chip
 
 * The load OTA and its bias run from vddload, so that i(vdd) is the chip's
 * current alone. Its well diodes hang on outp, outn and draw from no supply.
-xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vddload 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
+xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vddload vddload 0 ota
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xlbp lpbias lpbias vddload vddload sky130_fd_pr__pfet_01v8 w=64 l=2
@@ -235,6 +256,7 @@ rforcen refsn frefn {FORCE_OHMS}
 * ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
+vbw bw 0 {ramp(vdd) if BW else "dc 0"}
 vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
 vrst rst_n 0 pwl(0 0 {RELEASE_S} 0 {RELEASE_S + 1e-9} {vdd})
 """
@@ -253,9 +275,9 @@ def run1_saves():
     saves += [f"v(code{bit})" for bit in range(6)]
     saves += [f"v({node})" for pair in NODES.values() for node in pair]
     for ota in LADDER_INPUTS:
-        saves.append(f"v({CORE}.xcore.{ota}.tail)")
+        saves += [f"v({CORE}.xcore.{ota}.{half}.tail)" for half in halves()]
     for ota, inputs in REPLICA_INPUTS.items():
-        saves.append(f"v({CAL}.{ota}.tail)")
+        saves += [f"v({CAL}.{ota}.{half}.tail)" for half in halves()]
         saves += [f"v({replica_node(node)})" for node in inputs]
     saves += [f"v({CORE}.{n})" for n in ("v1p", "v1n", "vlp", "vln")]
     saves += ["v(inp)", "v(inn)"]
@@ -288,7 +310,9 @@ rsign sign inn 1k
 
 * XSPICE lowers trtol to 1 for the whole circuit. The logic changes only at
 * clock edges, so the analog default of 7 is kept, which halves the run time.
-.option xtrtol=7
+* With the OTA in halves KLU takes a fifth less time than the default solver
+* (doc/notes/klu_solver.md).
+.option xtrtol=7 klu
 
 .control
 * Twelve digits, because a step squeezed at a clock edge can fall below the
@@ -535,28 +559,31 @@ def run1_figures(run, vdd):
     # tone
     out = column(data, "v(outp)") - column(data, "v(outn)")
     source = column(data, "v(sigp)") - column(data, "v(sign)")
-    gain = (measure.fundamental_amplitude(t, out, TONE_HZ, WINDOW_S)
-            / measure.fundamental_amplitude(t, source, TONE_HZ, WINDOW_S))
+    periods = mode()["tone_periods"]
+    gain = (measure.fundamental_amplitude(t, out, TONE_HZ, WINDOW_S, periods)
+            / measure.fundamental_amplitude(t, source, TONE_HZ, WINDOW_S, periods))
     figures["gain_db"] = measure.db(gain)
-    figures["thd_db"] = measure.thd_db(t, out, TONE_HZ, WINDOW_S)
+    figures["thd_db"] = measure.thd_db(t, out, TONE_HZ, WINDOW_S, periods)
 
     # forward bias of the bulk-driven junctions over the tone
-    window = (t >= WINDOW_S) & (t <= WINDOW_S + 2 / TONE_HZ)
+    window = (t >= WINDOW_S) & (t <= WINDOW_S + periods / TONE_HZ)
     worst = -np.inf
     for ota, wells in LADDER_INPUTS.items():
-        tail = column(data, f"v({CORE}.xcore.{ota}.tail)")
-        for well in wells:
-            name = well if well in ("inp", "inn", "outp", "outn", "vcm") else f"{CORE}.{well}"
-            worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
+        for half in halves():
+            tail = column(data, f"v({CORE}.xcore.{ota}.{half}.tail)")
+            for well in wells:
+                name = well if well in ("inp", "inn", "outp", "outn", "vcm") else f"{CORE}.{well}"
+                worst = max(worst, np.max((tail - column(data, f"v({name})"))[window]))
     figures["junction_fwd_v"] = worst
 
     # forward bias of the replica's pair junctions from reset release on
-    span = (t >= RELEASE_S) & (t <= WINDOW_S + 2 / TONE_HZ)
+    span = (t >= RELEASE_S) & (t <= WINDOW_S + periods / TONE_HZ)
     worst = -np.inf
     for ota, wells in REPLICA_INPUTS.items():
-        tail = column(data, f"v({CAL}.{ota}.tail)")
-        for well in wells:
-            worst = max(worst, np.max((tail - column(data, f"v({replica_node(well)})"))[span]))
+        for half in halves():
+            tail = column(data, f"v({CAL}.{ota}.{half}.tail)")
+            for well in wells:
+                worst = max(worst, np.max((tail - column(data, f"v({replica_node(well)})"))[span]))
     figures["replica_fwd_v"] = worst
 
     current = -column(data, "i(vdd)")
@@ -572,13 +599,14 @@ def run2_figures(run, tone_gain_db):
     code = measure.read_wrdata(run / "ac_code.dat")
     reset = measure.read_wrdata(run / "ac_reset.dat")
     f, gain = code.scale, code.vectors[0]
-    figures["fc_error_pct"] = measure.fc_error_pct(f, gain)
-    figures["fc_uncal_error_pct"] = measure.fc_error_pct(reset.scale, reset.vectors[0])
-    figures["ripple_db"] = measure.ripple_db(f, gain)
-    figures["atten_db"] = measure.atten_db(f, gain)
-    figures["notch_mhz"] = measure.notch_hz(f, gain) / 1e6
+    nominal = mode()["cutoff_hz"]
+    figures["fc_error_pct"] = measure.fc_error_pct(f, gain, nominal)
+    figures["fc_uncal_error_pct"] = measure.fc_error_pct(reset.scale, reset.vectors[0], nominal)
+    figures["ripple_db"] = measure.ripple_db(f, gain, *mode()["pass_hz"])
+    figures["atten_db"] = measure.atten_db(f, gain, *mode()["stop_hz"])
+    figures["notch_mhz"] = measure.notch_hz(f, gain, nominal) / 1e6
     noise = measure.read_wrdata(run / "noise_code.dat", kinds="rr")
-    figures["noise_uvrms"] = measure.noise_uvrms(noise.scale, noise.vectors[0])
+    figures["noise_uvrms"] = measure.noise_uvrms(noise.scale, noise.vectors[0], *mode()["noise_hz"])
 
     # The AC at the held code must be about the state that run 1's tone went
     # through, and the noise about the AC's: a run in the second DC state
@@ -599,7 +627,7 @@ def run2_figures(run, tone_gain_db):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    global FORCE_OHMS, VCM, TONE_VPP, IBIAS_UA, RAMP_S, RELEASE_S, STOP_S, WINDOW_S
+    global FORCE_OHMS, VCM, TONE_VPP, IBIAS_UA, RAMP_S, RELEASE_S, STOP_S, WINDOW_S, BW, TONE_HZ
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
@@ -616,7 +644,12 @@ def main():
                         help="differential tone amplitude at the source, mVpp")
     parser.add_argument("--ibias-ua", type=float, default=IBIAS_UA,
                         help="bias current into the ibias pin, uA")
+    parser.add_argument("--bw", action="store_true",
+                        help="bw pin high: the 500 kHz mode, with every frequency of the bench halved")
     args = parser.parse_args()
+    BW = args.bw
+    TONE_HZ = mode()["tone_hz"]
+    STOP_S = WINDOW_S + mode()["tone_periods"] / TONE_HZ
     FORCE_OHMS = args.force_ohms
     IBIAS_UA = args.ibias_ua
     TONE_VPP = args.tone_mvpp * 1e-3

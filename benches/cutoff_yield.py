@@ -3,7 +3,8 @@
 # cutoff_yield.py  Cut-off yield after calibration, through the model
 # ==============================================================================
 """Draws Gm, capacitor and offset errors, calibrates each draw through the
-model fitted at typical, and prints the share of draws within 4% and 2%.
+model fitted at typical, and prints the share of draws within 4% and 2%, in
+the 1 MHz mode and then in the 500 kHz mode (figures ending in _bw).
 
 One bias DAC feeds every OTA of the chip, so its error is drawn once a chip
 and applied to the replica and the ladder alike, and each OTA draws its own
@@ -14,7 +15,8 @@ The lone-OTA bench (signoff/ota.toml, ota_lone) biases it from an ideal
 current through copies of the DAC's output diodes, which leaves the DAC's
 unit cells out. The DAC's part is what the first spread holds beyond the
 second. The copied diodes draw their own mismatch in every sample, so the
-local spread is taken a little large and the DAC's a little small. The model is fitted from the model bench's decks at typical, run here.
+local spread is taken a little large and the DAC's a little small. The model
+is fitted in each mode from the model bench's decks at typical, run here.
 """
 
 import argparse
@@ -42,8 +44,9 @@ MISMATCH_RUNS  = {          # bench: configuration, figures read from each sampl
     "ota":      ("signoff/filter.toml", ("gm_code20_us", "offset_mv", "cap_c1_pf")),
     "ota_lone": ("signoff/ota.toml", ("gm_code20_us",)),
 }
-SC_SQUARES     = 8          # switched-capacitor squares, 24.66 um a side
+SC_SQUARES     = 8          # switched-capacitor squares, 24.66 um a side, half A first
 SC_SIDE_UM     = 24.66
+MODES          = {False: "", True: "_bw"}   # figure suffix of each mode
 
 
 class YieldError(Exception):
@@ -58,14 +61,15 @@ def sample_folder(bench_name):
     return ROOT / "build" / "signoff" / f"{config}.sim.{bench_name}" / "spec" / bench_name
 
 
-def mismatch_run(bench_name, samples):
+def mismatch_run(bench_name, samples, jobs):
     """Runs a bench's mismatch samples at typical. The folder is emptied
     first, because a run that signoff refuses leaves the last run's samples
     in place."""
     config = MISMATCH_RUNS[bench_name][0]
     subprocess.run(["rm", "-rf", str(sample_folder(bench_name).parent.parent)], check=True)
+    cores = ["-j", str(jobs)] if jobs else []
     result = subprocess.run(["signoff", "sim", config, bench_name, "--corner", "typical",
-                             "--samples", str(samples)], cwd=ROOT)
+                             "--samples", str(samples)] + cores, cwd=ROOT)
     if result.returncode != 0:
         raise YieldError(f"signoff sim of the {bench_name} bench exited {result.returncode}")
 
@@ -110,37 +114,74 @@ class Spreads:
 # ------------------------------------------------------------------------------
 # Draws
 # ------------------------------------------------------------------------------
+def halves(rng, sigma, count):
+    """Errors of count OTAs in each mode, from their two halves.
+
+    The samples' spread is that of a whole OTA, whose error is the mean of
+    its two halves'. Each half is drawn with sqrt(2) times that spread, as
+    half the devices give, and the 500 kHz mode keeps the first half alone,
+    so that one chip carries the same devices into both modes."""
+    first, second = rng.normal(0.0, math.sqrt(2) * sigma, (2, count))
+    return {False: (first + second) / 2, True: first}
+
+
 def draw(fitted, spreads, rng):
-    """One draw: the calibrated code and cut-off error, and the cut-off error
-    at the reset code."""
+    """One chip, calibrated in each mode: for each the code and the cut-off
+    error, and the cut-off error at the reset code."""
     sides = model.CAPACITOR_SIDES_UM
     dac_error = rng.normal(0.0, spreads.dac)
-    gm_errors = (1 + dac_error) * (1 + rng.normal(0.0, spreads.local, len(model.OTAS))) - 1
-    replica_errors = (1 + dac_error) * (1 + rng.normal(0.0, spreads.local, model.REPLICA_OTAS)) - 1
-    offsets = rng.normal(0.0, spreads.offset, model.REPLICA_OTAS)
+    gm_local = halves(rng, spreads.local, len(model.OTAS))
+    replica_local = halves(rng, spreads.local, model.REPLICA_OTAS)
+    offsets = halves(rng, spreads.offset, model.REPLICA_OTAS)
 
     def pair(side):
         return 1.0 + np.mean(rng.normal(0.0, spreads.capacitor(side), 2))
 
     scale = {name: pair(side) for name, side in sides.items()}
-    sc_scale = 1.0 + np.mean(rng.normal(0.0, spreads.capacitor(SC_SIDE_UM), SC_SQUARES))
+    squares = rng.normal(0.0, spreads.capacitor(SC_SIDE_UM), SC_SQUARES)
+    sc_scale = {False: 1.0 + np.mean(squares), True: 1.0 + np.mean(squares[:SC_SQUARES // 2])}
 
-    def current(code, chop):
-        return fitted.replica_current(code, replica_errors, offsets, chop)
+    results = {}
+    for bw, fit in fitted.items():
+        gm_errors = (1 + dac_error) * (1 + gm_local[bw]) - 1
+        replica_errors = (1 + dac_error) * (1 + replica_local[bw]) - 1
 
-    code, _, _ = model.search(current, fitted.hold.g_sc * sc_scale)
+        def current(code, chop):
+            return fit.replica_current(code, replica_errors, offsets[bw], chop)
 
-    def ladder(at):
-        nominal = fitted.ladder(at)
-        otas = tuple(p._replace(gm=p.gm * (1 + e)) for p, e in zip(nominal.otas, gm_errors))
-        p = nominal.passives
-        passives = p._replace(c1=p.c1 * scale["c1"], c_l=p.c_l * scale["c_l"],
-                              c_lg=p.c_lg * scale["c_l_ground"], c2=p.c2 * scale["c2"], c3=p.c3 * scale["c3"])
-        return nominal._replace(otas=otas, passives=passives)
+        code, _, _ = model.search(current, fit.hold.g_sc * sc_scale[bw])
 
-    error = 100 * (model.cutoff_hz(ladder(code)) / 1e6 - 1)
-    uncalibrated = 100 * (model.cutoff_hz(ladder(model.RESET_CODE)) / 1e6 - 1)
-    return code, error, uncalibrated
+        def ladder(at):
+            nominal = fit.ladder(at)
+            otas = tuple(p._replace(gm=p.gm * (1 + e)) for p, e in zip(nominal.otas, gm_errors))
+            p = nominal.passives
+            passives = p._replace(c1=p.c1 * scale["c1"], c_l=p.c_l * scale["c_l"],
+                                  c_lg=p.c_lg * scale["c_l_ground"], c2=p.c2 * scale["c2"],
+                                  c3=p.c3 * scale["c3"])
+            return nominal._replace(otas=otas, passives=passives)
+
+        nominal_hz = fit.mode["cutoff_hz"]
+        error = 100 * (model.cutoff_hz(ladder(code)) / nominal_hz - 1)
+        uncalibrated = 100 * (model.cutoff_hz(ladder(model.RESET_CODE)) / nominal_hz - 1)
+        results[bw] = (code, error, uncalibrated)
+    return results
+
+
+def mode_figures(results, suffix):
+    codes, errors, uncalibrated = np.array(results).T
+    worst = errors[np.argmax(np.abs(errors))]
+    figures = [
+        ("within_4pct", float(np.mean(np.abs(errors) <= 4) * 100)),
+        ("within_2pct", float(np.mean(np.abs(errors) <= 2) * 100)),
+        ("worst_pct", float(worst)),
+        ("mean_pct", float(np.mean(errors))),
+        ("sd_pct", float(np.std(errors, ddof=1))),
+        ("rms_pct", float(math.sqrt(np.mean(errors ** 2)))),
+        ("uncal_sd_pct", float(np.std(uncalibrated, ddof=1))),
+        ("code_min", int(codes.min())),
+        ("code_max", int(codes.max())),
+    ]
+    return [(name + suffix, value) for name, value in figures]
 
 
 def main():
@@ -148,40 +189,39 @@ def main():
     parser.add_argument("--draws", type=int, default=200)
     parser.add_argument("--samples", type=int, default=SAMPLES,
                         help="transistor mismatch samples of the OTA bench")
+    parser.add_argument("--jobs", type=int, default=0,
+                        help="cores for the mismatch runs; 0 leaves it to signoff")
     args = parser.parse_args()
 
     for bench_name in MISMATCH_RUNS:
-        mismatch_run(bench_name, args.samples)
+        mismatch_run(bench_name, args.samples, args.jobs)
     spreads = Spreads(*(read_samples(name, args.samples) for name in MISMATCH_RUNS))
     print(f"note: spreads from {spreads.count} samples of each bench at typical: Gm "
           f"{spreads.gm * 100:.3f}% with the OTA's own DAC, {spreads.local * 100:.3f}% without its "
           f"unit cells, so {spreads.dac * 100:.3f}% from the DAC, drawn once a chip; offset "
-          f"{spreads.offset * 1e3:.3f} mV, C1 {spreads.c1 * 100:.4f}%")
+          f"{spreads.offset * 1e3:.3f} mV, C1 {spreads.c1 * 100:.4f}%; each OTA half at sqrt(2) "
+          "times the local spread and offset")
 
     setup = argparse.Namespace(corner="tt", temp="27", vdd="1.8", rescap="typical")
-    fitted = bench.fit(*bench.local_setup(setup))
-    print(f"note: model fitted at typical, nominal code {fitted.code}")
+    fitted = {}
+    for bw in MODES:
+        bench.BW = bw
+        fitted[bw] = bench.fit(*bench.local_setup(setup))
+        print(f"note: model fitted at typical in the {'500 kHz' if bw else '1 MHz'} mode, "
+              f"nominal code {fitted[bw].code}")
 
     rng = np.random.default_rng(DRAW_SEED)
-    results = np.array([draw(fitted, spreads, rng) for _ in range(args.draws)])
-    codes, errors, uncalibrated = results.T
-    worst = errors[np.argmax(np.abs(errors))]
+    chips = [draw(fitted, spreads, rng) for _ in range(args.draws)]
     figures = [
         ("draws", args.draws),
-        ("within_4pct", float(np.mean(np.abs(errors) <= 4) * 100)),
-        ("within_2pct", float(np.mean(np.abs(errors) <= 2) * 100)),
-        ("worst_pct", float(worst)),
-        ("mean_pct", float(np.mean(errors))),
-        ("sd_pct", float(np.std(errors, ddof=1))),
-        ("rms_pct", float(math.sqrt(np.mean(errors ** 2)))),
         ("gm_sd_pct", spreads.gm * 100),
         ("gm_local_sd_pct", spreads.local * 100),
         ("gm_dac_sd_pct", spreads.dac * 100),
-        ("uncal_sd_pct", float(np.std(uncalibrated, ddof=1))),
-        ("code_min", int(codes.min())),
-        ("code_max", int(codes.max())),
     ]
-    print("note: every figure is from the model at typical; the share of draws is in percent")
+    for bw, suffix in MODES.items():
+        figures += mode_figures([results[bw] for results in chips], suffix)
+    print("note: every figure is from the model at typical; the share of draws is in percent, "
+          "and each chip is drawn once and calibrated in both modes")
     measure.print_figures(figures)
 
 

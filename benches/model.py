@@ -5,7 +5,8 @@
 """Characterises the OTA, replica and ladder parts at one corner, fits the
 error-and-noise model of litgm/model.py, and compares its cut-off with a
 transistor AC of the filter at the model's calibrated code and at codes 0, 20
-and 63.
+and 63. With --bw every deck runs in the 500 kHz mode (full low) and the
+figures are taken against its nominal cut-off.
 
 Under signoff the header, cell netlist and run folder come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR. Outside signoff (make model) they are made
@@ -43,7 +44,17 @@ HOLD_CYCLES       = 24                                   # hold-capacitor transi
 HOLD_LEAK_OHMS    = 1e9                                  # DC path of the hold nodes to vcm
 NGSPICE_TIMEOUT_S = 1800
 
-CELL_LEVELS = ["filter.spice", "filter_core.spice"]
+CELL_LEVELS = ["filter.spice", "filter_core.spice", "ota.spice"]
+OTA_LEVEL   = ROOT / "spice" / "ota.spice"
+
+# The 500 kHz mode (--bw): every OTA runs on its first half, the switched
+# capacitors on their half A and C_h on two of its quarters, and the ladder's
+# gneg cells switch as litgm/model.py counts them.
+BW = False
+
+
+def mode():
+    return chip.MODES[BW]
 
 
 class BenchError(Exception):
@@ -56,7 +67,7 @@ class BenchError(Exception):
 def local_setup(args):
     """Header and netlist for make model, in build/model/CORNER_TEMP_VDD_RESCAP."""
     rescap = args.rescap or chip.DEFAULT_RESCAP.get(args.corner, "typical")
-    run = ROOT / "build" / "model" / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}"
+    run = ROOT / "build" / "model" / f"{args.corner}_{args.temp}_{args.vdd}_{rescap}{'_bw' if BW else ''}"
     header, netlist = chip.write_models(run, args.corner, args.temp, args.vdd, rescap)
     return header, netlist, run, float(args.vdd), float(args.temp)
 
@@ -95,9 +106,14 @@ def code_alters(indent="  "):
     return "\n".join(lines)
 
 
+def full_v(vdd):
+    return 0 if BW else vdd
+
+
 def bias_lines(vdd):
     sources = "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(6))
     return f"""vdd vdd 0 {vdd}
+vfull full 0 {full_v(vdd)}
 ibias vdd ibias 10u
 vcm vcm 0 {VCM}
 xdac ibias code0 code1 code2 code3 code4 code5 pbias nbias vdd 0 bias_dac
@@ -148,8 +164,8 @@ def g_out_steps():
 
 def cells_deck(header, netlist, vdd):
     """The OTA with inputs and outputs held by sources, and beside it the other
-    parts of the ladder, each held by its own source: a gneg cell, a well diode
-    and one capacitor of each ladder size."""
+    parts of the ladder, each held by its own source: a gneg cell on and one
+    off, a well diode and one capacitor of each ladder size."""
     capacitors = "\n".join(
         f"xcap{i} cap{i} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1\n"
         f"vcap{i} cap{i} 0 dc {VCM} ac 1"
@@ -159,6 +175,7 @@ def cells_deck(header, netlist, vdd):
     sweep = " ".join(f"{v:g}" for v in SWEEP_V)
     return f"""* model bench: OTA, gneg, well diode and capacitors
 .include {header}
+.include {OTA_LEVEL}
 .include {netlist}
 
 * ------------------------------------------------------------------------------
@@ -169,7 +186,7 @@ def cells_deck(header, netlist, vdd):
 * ------------------------------------------------------------------------------
 * OTA held at its ports
 * ------------------------------------------------------------------------------
-xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
+xdut inp inn outp outn outp outn vcm pbias nbias full vdd 0 ota
 vinp inp 0 dc {VCM} ac 0
 vinn inn 0 dc {VCM} ac 0
 voutp outp 0 dc {VCM} ac 0
@@ -185,6 +202,9 @@ hsense sense sensea voutn -0.5
 xneg negp negn nbias 0 gneg
 vnegp negp 0 dc {VCM} ac 0.5
 vnegn negn 0 dc {VCM} ac -0.5
+xnegoff negoffp negoffn 0 0 gneg
+vnegoffp negoffp 0 dc {VCM} ac 0.5
+vnegoffn negoffn 0 dc {VCM} ac -0.5
 dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
 vwell well 0 dc {VCM} ac 1
 {capacitors}
@@ -201,9 +221,9 @@ let code = 0
 while code < 64
 {code_alters()}
   op
-  let tail = v(xdut.tail)
-  let drain1 = v(xdut.d1)
-  let drain2 = v(xdut.d2)
+  let tail = v(xdut.xh1.tail)
+  let drain1 = v(xdut.xh1.d1)
+  let drain2 = v(xdut.xh1.d2)
   echo "op_row $&code $&tail $&drain1 $&drain2"
 {drive("in", 0.5)}
   ac lin 1 1k 1k
@@ -229,7 +249,7 @@ foreach point {codes}
 {code_alters()}
 {drive("in", 0.5)}
   ac dec 20 1k 10meg
-  wrdata ac_in_code$point i(vinp) i(vinn) i(voutp) i(voutn) i(vnegp) i(vnegn) i(vwell) {probes}
+  wrdata ac_in_code$point i(vinp) i(vinn) i(voutp) i(voutn) i(vnegp) i(vnegn) i(vnegoffp) i(vnegoffn) i(vwell) {probes}
 {drive("in", 0)}
 {drive("out", 0.5)}
   ac dec 20 1k 10meg
@@ -250,8 +270,8 @@ foreach point {codes}
     alter vinn dc = $&vneg
     op
     let iout = (i(voutp) - i(voutn)) / 2
-    let fwdp = v(xdut.tail) - v(inp)
-    let fwdn = v(xdut.tail) - v(inn)
+    let fwdp = v(xdut.xh1.tail) - v(inp)
+    let fwdn = v(xdut.xh1.tail) - v(inn)
     echo "sweep_row $point $vd $&iout $&fwdp $&fwdn"
   end
   alter vinp dc = {VCM}
@@ -266,9 +286,33 @@ end
 # ------------------------------------------------------------------------------
 # Node common-mode deck
 # ------------------------------------------------------------------------------
+NODE_REPLICAS = ("term", "gyr", "hold")
+
+
+def node_replicas():
+    """OTAs whose crossed inputs come from their own outputs set the common
+    mode of a node at its operating point, with gneg cells in the node's ratio
+    of OTAs to cells on. A terminated node (V1, V3) has one to one and VL
+    none in the 1 MHz mode, and every ladder node two to one in the 500 kHz
+    mode. The hold nodes carry the replica's two OTAs alone, and no wells."""
+    otas = {"term": 2 if BW else 1, "gyr": 2 if BW else 1, "hold": 1}
+    cells = {"term": 1, "gyr": 1 if BW else 0, "hold": 0}
+    lines = []
+    for node in NODE_REPLICAS:
+        p, n = f"{node}p", f"{node}n"
+        lines += [f"x{node}{k} {n} {p} {p} {n} {p} {n} vcm pbias nbias full vdd 0 ota"
+                  for k in range(otas[node])]
+        lines += [f"x{node}neg{k} {p} {n} nbias 0 gneg" for k in range(cells[node])]
+        if node != "hold":
+            lines += [f"d{node}{side} 0 {node}{side} sky130_fd_pr__model__parasitic__diode_ps2nw "
+                      f"area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}" for side in "pn"]
+    return "\n".join(lines)
+
+
 def node_deck(header, netlist, vdd):
     return f"""* model bench: common mode of the ladder's nodes
 .include {header}
+.include {OTA_LEVEL}
 .include {netlist}
 
 {bias_lines(vdd)}
@@ -276,20 +320,11 @@ def node_deck(header, netlist, vdd):
 * ------------------------------------------------------------------------------
 * Node common mode
 * ------------------------------------------------------------------------------
-* An OTA whose crossed inputs come from its own outputs sets the common mode of
-* a ladder node at its operating point: with one gneg cell for a terminated
-* node (V1, V3), alone for VL.
-xterm termn termp termp termn termp termn vcm pbias nbias vdd 0 ota
-xtermneg termp termn nbias 0 gneg
-dtermp 0 termp sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
-dtermn 0 termn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
-xgyr gyrn gyrp gyrp gyrn gyrp gyrn vcm pbias nbias vdd 0 ota
-dgyrp 0 gyrp sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
-dgyrn 0 gyrn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
+{node_replicas()}
 
 * Every operating point starts at vcm. From the last code's, the solver found
 * a second state with the nodes some 0.3 V above vcm at slow_cold.
-.nodeset v(termp)={VCM} v(termn)={VCM} v(gyrp)={VCM} v(gyrn)={VCM}
+.nodeset {" ".join(f"v({node}{side})={VCM}" for node in NODE_REPLICAS for side in "pn")}
 
 .control
 option noinit
@@ -299,7 +334,8 @@ while code < 64
   op
   let cm_term = (v(termp) + v(termn)) / 2
   let cm_gyr = (v(gyrp) + v(gyrn)) / 2
-  echo "node_row $&code $&cm_term $&cm_gyr"
+  let cm_hold = (v(holdp) + v(holdn)) / 2
+  echo "node_row $&code $&cm_term $&cm_gyr $&cm_hold"
   let code = code + 1
 end
 .endc
@@ -312,8 +348,10 @@ end
 # ------------------------------------------------------------------------------
 def switched_capacitors(vdd, strobe, plus, minus):
     """Supply, clock phases and reference, through the force pins' source
-    resistance, into the switched capacitors, whose far side is plus, minus."""
+    resistance, into the switched capacitors, whose far side is plus, minus.
+    Half B runs on the same phases, or is held off in the 500 kHz mode."""
     period = 1 / model.CLOCK_HZ
+    half_b = "0 vdd 0 vdd" if BW else "phi1 phi1b phi2 phi2b"
     return f"""vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1e-9} {period})
 vstrobe strobe_en 0 {strobe}
@@ -322,7 +360,7 @@ vrefp refp 0 {VCM + model.REFERENCE_V / 2}
 vrefn refn 0 {VCM - model.REFERENCE_V / 2}
 rforcep refp ap {chip.FORCE_OHMS}
 rforcen refn an {chip.FORCE_OHMS}
-xsc ap an {plus} {minus} phi1 phi1b phi2 phi2b vdd 0 sc_resistor"""
+xsc ap an {plus} {minus} phi1 phi1b phi2 phi2b {half_b} vdd 0 sc_resistor"""
 
 
 def sc_deck(header, netlist, vdd):
@@ -365,9 +403,22 @@ def hold_deck(header, netlist, vdd, current):
 vcm vcm 0 {VCM}
 {switched_capacitors(vdd, vdd, "hp", "hn")}
 
-* Hold capacitor, its wire load and a DC path for the operating point
+* Hold capacitor, its wire load and a DC path for the operating point. The
+* second pair of quarters is switched as in the calibrator.
 xcha hp hn sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
 xchb hn hp sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
+xchc hp tc sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
+xchd hn td sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m=1
+vfull full 0 {full_v(vdd)}
+vfullb fullb 0 {vdd - full_v(vdd)}
+xswcn tc full hn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswcp tc fullb hn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswdn td full hp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswdp td fullb hp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwhp hp 0 {model.HOLD_WIRE_F:g}
 cwhn hn 0 {model.HOLD_WIRE_F:g}
 rleakp hp vcm {HOLD_LEAK_OHMS:g}
@@ -406,10 +457,12 @@ vsigp sigp 0 dc {VCM} ac 0.5
 vsign sign 0 dc {VCM} ac -0.5
 rsigp sigp inp {model.SOURCE_OHMS:g}
 rsign sign inn {model.SOURCE_OHMS:g}
-xfilter inp inn outp outn vcm pbias nbias vdd 0 filter
+xfilter inp inn outp outn vcm pbias nbias full vdd 0 filter
 
-* next stage
-xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd 0 ota
+* Next stage. It runs in the filter's mode, so that it is the OTA that the cell
+* deck measured. The chip bench's load keeps both halves on, some 20 fF more a
+* side in the 500 kHz mode, which moves the cut-off by -0.05% at typical.
+xload outp outn loadp loadn loadp loadn vcm pbias nbias full vdd 0 ota
 vloadp loadp 0 {VCM}
 vloadn loadn 0 {VCM}
 dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area={model.WELL_AREA_UM2} pj={model.WELL_PERIMETER_UM}
@@ -467,11 +520,12 @@ class Characterised:
         self.tail = ops[:, 1]
         self.drain = np.maximum(ops[:, 2], ops[:, 3])
         self.v_fwd = self.tail - VCM
-        nodes = rows(node_output, "node_row", 3)
+        nodes = rows(node_output, "node_row", 4)
         if nodes.shape[0] != model.TOP_CODE + 1 or np.any(nodes[:, 0] != np.arange(64)):
             raise BenchError(f"node_row: {nodes.shape[0]} lines where codes 0 to 63 were expected")
         self.cm_term = nodes[:, 1] - VCM
         self.cm_gyrator = nodes[:, 2] - VCM
+        self.cm_hold = nodes[:, 3] - VCM
 
         sweeps = rows(output, "sweep_row", 5)
         steps = rows(output, "cm_row", 4)
@@ -502,24 +556,26 @@ class Characterised:
             self.odds[code] = model.fit_odd(v, current)
             self.junctions[code] = model.fit_junction(v, np.maximum(inside[:, 3], inside[:, 4]))
 
-            drive_in = measure.read_wrdata(run / f"ac_in_code{code}", "c" * (7 + len(model.CAPACITOR_SIDES_UM)))
+            drive_in = measure.read_wrdata(run / f"ac_in_code{code}", "c" * (9 + len(model.CAPACITOR_SIDES_UM)))
             drive_out = measure.read_wrdata(run / f"ac_out_code{code}", "cccc")
             f = drive_in.scale
-            ip, in_, op, on, negp, negn, well, *caps = drive_in.vectors
+            ip, in_, op, on, negp, negn, offp, offn, well, *caps = drive_in.vectors
             h11 = -(ip - in_) / 2
             h21 = (op - on) / 2
             ip2, in2, op2, on2 = drive_out.vectors
             h12 = -(ip2 - in2) / 2
             h22 = (op2 - on2) / 2
             self.f = f
-            self.ports[code] = model.fit_two_port(f, h11, h12, h21, h22)
-            at = int(np.argmin(np.abs(np.log(f / 1e6))))
+            self.ports[code] = model.fit_two_port(f, h11, h12, h21, h22, mode()["cutoff_hz"])
+            at = int(np.argmin(np.abs(np.log(f / mode()["cutoff_hz"]))))
             w = 2 * np.pi * f[at]
             y_neg = -(negp - negn) / 2
+            y_off = -(offp - offn) / 2
             c = [-(cap[at]).imag / w for cap in caps]
             self.passives[code] = model.Passives(
                 c1=c[0], c_l=c[1], c_lg=c[2], c2=c[3], c3=c[4], c_well=-well[at].imag / w,
-                g_neg=float(y_neg[0].real), c_neg=float(y_neg[at].imag / w))
+                g_neg=float(y_neg[0].real), c_neg=float(y_neg[at].imag / w),
+                g_neg_off=float(y_off[0].real), c_neg_off=float(y_off[at].imag / w))
             noise = measure.read_wrdata(run / f"noise_code{code}", "r")
             if not np.allclose(noise.scale, f):
                 raise BenchError(f"noise_code{code}: frequencies differ from the AC's")
@@ -562,10 +618,12 @@ def parse_hold(output):
 
 
 class Fitted:
-    """The model at one corner, with its parameters from the cell deck."""
+    """The model at one corner, with its parameters from the cell deck. It
+    keeps the mode it was fitted in, because the yield fits both."""
 
     def __init__(self, cells, g_sc, hold, temp):
         self.cells, self.g_sc, self.temp = cells, g_sc, temp
+        self.full, self.mode = not BW, mode()
         self.source_to_drain = cells.tail - cells.drain
         self.law = model.fit_gain_law(cells.codes, cells.gm, cells.v_fwd, self.source_to_drain)
         self.gm_law = np.asarray(model.gm_law(self.law, cells.codes, cells.v_fwd, self.source_to_drain))
@@ -600,9 +658,8 @@ class Fitted:
 
     def hold_cm(self, code):
         """The hold nodes sit where the replica's two OTAs, sensing them, put
-        their common mode: that of the node VL, whose OTA also senses its own
-        outputs with no gneg cell."""
-        return float(self.cells.cm_gyrator[int(code)])
+        their common mode."""
+        return float(self.cells.cm_hold[int(code)])
 
     def node_shift(self, code):
         return {model.INPUT: 0.0, model.V1: self.cells.cm_term[code],
@@ -613,7 +670,7 @@ class Fitted:
         sensitivity = self.cells.blend(self.cells.sensitivity, code)
         otas = model.ladder_otas(port, sensitivity, self.node_shift(code))
         passives = self.cells.blend(self.cells.passives, code)
-        return model.Ladder(otas, port, passives)
+        return model.Ladder(otas, port, passives, full=self.full)
 
     def balance_cutoff_hz(self):
         """Cut-off at the balance itself, between the two codes that bracket
@@ -628,14 +685,14 @@ class Fitted:
         f = self.cells.f
         density = self.cells.blend(self.cells.noise, code)
         out = model.output_noise_density(self.ladder(code), f, density, self.temp)
-        return measure.noise_uvrms(f, out)
+        return measure.noise_uvrms(f, out, *self.mode["noise_hz"])
 
     def thd_db(self, code, amplitude):
         odds = (self.odd(code),) * len(model.OTAS)
-        return model.thd_db(self.ladder(code), odds, chip.TONE_HZ, amplitude)
+        return model.thd_db(self.ladder(code), odds, self.mode["tone_hz"], amplitude)
 
     def junction_fwd_v(self, code, amplitude):
-        swing = model.largest_input_amplitude(self.ladder(code), chip.TONE_HZ, amplitude)
+        swing = model.largest_input_amplitude(self.ladder(code), self.mode["tone_hz"], amplitude)
         return float(model.junction_forward(self.cells.blend(self.cells.junctions, code), swing))
 
 
@@ -663,7 +720,7 @@ def report(fitted):
           f"worst {fitted.replica_error_pct[worst]:+.3f}% at code {worst}")
     print("note: code  Gm_uS  k3_per_V2  tau_ns  A0_dB  Cin_fF  Cout_fF  v_fwd0_mV  "
           "junction_a1  cm_out_per_V  cm_in_per_V  cm_in_per_V2  gout_cm_per_V  gout_cm_per_V2  "
-          "node_cm_mV  vl_cm_mV")
+          "node_cm_mV  vl_cm_mV  hold_cm_mV")
     for code in CHARACTERISED:
         odd, port, junction = cells.odds[code], cells.ports[code], cells.junctions[code]
         print(f"note: {code:4d}  {cells.gm[code] * 1e6:5.2f}  {odd.g3 / odd.g1:9.4f}  "
@@ -672,10 +729,12 @@ def report(fitted):
               f"{cells.sensitivity[code].output:12.3f}  {cells.sensitivity[code].input:11.3f}  "
               f"{cells.sensitivity[code].input_bend:12.3f}  {cells.sensitivity[code].conductance:13.2f}  "
               f"{cells.sensitivity[code].conductance_bend:14.0f}  "
-              f"{cells.cm_term[code] * 1e3:10.1f}  {cells.cm_gyrator[code] * 1e3:8.1f}")
+              f"{cells.cm_term[code] * 1e3:10.1f}  {cells.cm_gyrator[code] * 1e3:8.1f}  "
+              f"{cells.cm_hold[code] * 1e3:10.1f}")
     p = cells.passives[model.RESET_CODE if model.RESET_CODE in cells.passives else CHARACTERISED[0]]
     print(f"note: C1 half {p.c1 * 1e12:.3f} pF, C_L half {p.c_l * 1e12:.3f} pF, C_L ground "
           f"{p.c_lg * 1e12:.3f} pF, C2 {p.c2 * 1e12:.3f} pF, well {p.c_well * 1e15:.1f} fF, "
+          f"gneg {p.g_neg * 1e6:.3f} uS on, {p.g_neg_off * 1e9:.3f} nS and {p.c_neg_off * 1e15:.2f} fF off, "
           f"G_sc {fitted.g_sc * 1e6:.3f} uS (C_sc {fitted.g_sc / model.CLOCK_HZ * 1e12:.3f} pF)")
     print(f"note: against the hold capacitor G_sc is {fitted.hold.g_sc * 1e6:.3f} uS "
           f"({100 * (fitted.hold.g_sc / fitted.g_sc - 1):+.3f}%), and the hold voltage's mean lies "
@@ -704,21 +763,24 @@ def records(fitted):
         print(f"note: {trial:5d}  {(excess + reference) * 1e6:10.4f}  {reference * 1e6:13.4f}  "
               f"{'yes' if kept else 'no'}")
     print("note: tone_mVpp  thd_dB  largest_OTA_input_mV  junction_fwd_mV  (model, code "
-          f"{fitted.code}, 100 kHz)")
+          f"{fitted.code}, {fitted.mode['tone_hz'] / 1e3:g} kHz)")
     for vpp in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6):
-        swing = model.largest_input_amplitude(fitted.ladder(fitted.code), chip.TONE_HZ, vpp / 2)
+        swing = model.largest_input_amplitude(fitted.ladder(fitted.code), fitted.mode["tone_hz"], vpp / 2)
         print(f"note: {vpp * 1e3:9.0f}  {fitted.thd_db(fitted.code, vpp / 2):6.2f}  "
               f"{swing * 1e3:20.1f}  {fitted.junction_fwd_v(fitted.code, vpp / 2) * 1e3:15.1f}")
 
 
 def main():
+    global BW
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", default="27")
     parser.add_argument("--vdd", default="1.8")
     parser.add_argument("--rescap", choices=["typical", "high", "low"],
                         help="res and cap corner; default as scripts/header.sh")
+    parser.add_argument("--bw", action="store_true", help="the 500 kHz mode, full low")
     args = parser.parse_args()
+    BW = args.bw
     if "SIGNOFF_DIR" in os.environ:
         header, netlist, run, vdd, temp = signoff_setup()
     else:
@@ -741,12 +803,13 @@ def main():
         figures.append(("fc_agree_pct", agree))
 
     tone = chip.TONE_VPP / 2
+    nominal = mode()["cutoff_hz"]
     figures += [
         ("model_code", fitted.code),
         ("model_balance_code", fitted.balance),
-        ("model_fc_error_pct", 100 * (model.cutoff_hz(fitted.ladder(fitted.code)) / 1e6 - 1)),
-        ("model_fc_balance_error_pct", 100 * (fitted.balance_cutoff_hz() / 1e6 - 1)),
-        ("model_fc_uncal_error_pct", 100 * (model.cutoff_hz(fitted.ladder(model.RESET_CODE)) / 1e6 - 1)),
+        ("model_fc_error_pct", 100 * (model.cutoff_hz(fitted.ladder(fitted.code)) / nominal - 1)),
+        ("model_fc_balance_error_pct", 100 * (fitted.balance_cutoff_hz() / nominal - 1)),
+        ("model_fc_uncal_error_pct", 100 * (model.cutoff_hz(fitted.ladder(model.RESET_CODE)) / nominal - 1)),
         ("model_thd_db", fitted.thd_db(fitted.code, tone)),
         ("model_junction_fwd_v", fitted.junction_fwd_v(fitted.code, tone)),
         ("model_noise_uvrms", fitted.noise_uvrms(fitted.code)),

@@ -3,7 +3,10 @@
 * The outputs are held at vcm, so the figures are short-circuit currents. Gm is
 * the current into outp per volt of differential input, (i_p - i_n) / (2 v_id).
 * The inputs come through 1 kohm a side with the well diodes of the driving
-* node, as in the ladder.
+* node, as in the ladder. The figures are for the 1 MHz mode, with both halves
+* on, except the Gm ratios of the 500 kHz mode, which turns one half off.
+
+.include spice/ota.spice
 
 * ------------------------------------------------------------------------------
 * Bias from the DAC at a held code
@@ -26,9 +29,10 @@ vsigp sigp 0 dc 1.2 ac 0.5
 vsign sign 0 dc 1.2 ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
-dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
-dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
-xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
+dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+vfull full 0 {vdd}
+xdut inp inn outp outn outp outn vcm pbias nbias full vdd 0 ota
 voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0
 
@@ -122,5 +126,35 @@ op
 let large = (i(voutp) - i(voutn)) / 2 / 0.25
 let ratio = large / gm[20]
 echo "gm_large_ratio = $&ratio"
+setplot const
+
+* Gm in the 500 kHz mode against the 1 MHz mode, codes 0, 20 and 63
+alter vsigp dc = 1.2
+alter vsign dc = 1.2
+alter vsigp acmag = 0.5
+alter vsign acmag = 0.5
+alter vsign acphase = 180
+alter vcap acmag = 0
+alter vfull dc = 0
+foreach code 0 20 63
+  let c = $code
+  let b0 = vsupply * (c - 2 * floor(c / 2))
+  let b1 = vsupply * (floor(c / 2) - 2 * floor(c / 4))
+  let b2 = vsupply * (floor(c / 4) - 2 * floor(c / 8))
+  let b3 = vsupply * (floor(c / 8) - 2 * floor(c / 16))
+  let b4 = vsupply * (floor(c / 16) - 2 * floor(c / 32))
+  let b5 = vsupply * floor(c / 32)
+  alter vcode0 dc = $&b0
+  alter vcode1 dc = $&b1
+  alter vcode2 dc = $&b2
+  alter vcode3 dc = $&b3
+  alter vcode4 dc = $&b4
+  alter vcode5 dc = $&b5
+  ac lin 1 1k 1k
+  let g = real(i(voutp) - i(voutn)) / 2
+  let ratio_bw = g / const.gm[c]
+  echo "gm_ratio_code$code = $&ratio_bw"
+  setplot const
+end
 .endc
 .end

@@ -3,8 +3,12 @@
 * The figures and their names are those of ota.sp, but the bias comes from the
 * bench, so that every cell simulated has a layout. A current of Iu (24 + code),
 * with Iu = 10 uA / 26, drives copies of the bias DAC's output diodes, which
-* is the current that the DAC sets at that code. The well diodes are sized by
-* the drawn pair wells, because the extraction leaves the well out.
+* is the current that the DAC sets at that code. The OTA runs with both halves
+* on (full at vdd). The extraction leaves the n-well out, so each input's well
+* diode carries the pair wells of two halves, twice the area and perimeter of
+* one drawn pair well.
+
+.include spice/ota.spice
 
 * ------------------------------------------------------------------------------
 * Bias at a held code
@@ -36,9 +40,9 @@ vsigp sigp 0 dc 1.2 ac 0.5
 vsign sign 0 dc 1.2 ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
-dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
-dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=127.99 pj=49.5
-xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
+dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+xdut inp inn outp outn outp outn vcm pbias nbias vdd vdd 0 ota
 voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0
 

@@ -5,7 +5,9 @@
 * Beside it, the largest forward bias of a pair device's source (the tail) over
 * its bulk (the crossed input, its own n-well) at the same points.
 * The device probes need the schematic's device names, so this deck runs
-* outside sign-off (make margin).
+* outside sign-off (make margin). The halves are alike, so the first stands for both.
+
+.include spice/ota.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -19,7 +21,8 @@ vcode4 code4 0 0
 vcode5 code5 0 0
 vinp inp 0 1.2
 vinn inn 0 1.2
-xdut inp inn outp outn outp outn vcm pbias nbias vdd 0 ota
+vfull full 0 {vdd}
+xdut inp inn outp outn outp outn vcm pbias nbias full vdd 0 ota
 voutp outp 0 1.2
 voutn outn 0 1.2
 
@@ -51,10 +54,10 @@ while code < 64
     alter vinp dc = $&vp
     alter vinn dc = $&vn
     op
-    let m1 = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let m2 = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let m1 = abs(@m.xdut.xh1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let m2 = abs(@m.xdut.xh1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let const.worst = min(const.worst, min(m1, m2))
-    let const.fwd = max(const.fwd, v(xdut.tail) - min(v(inp), v(inn)))
+    let const.fwd = max(const.fwd, v(xdut.xh1.tail) - min(v(inp), v(inn)))
     setplot const
   end
   let margin[code] = worst

@@ -45,12 +45,18 @@ CM_DECKS = {"benches/cm_recover.sp": ["worst_cm_mv", "recover_mv"],
             "benches/cm_static.sp": ["static_cm_mv"]}
 CM_FIGURES = [f for figures in CM_DECKS.values() for f in figures]
 
+# The 500 kHz mode (--bw): its own folder, and the decks' figures of that mode
+BW_CROSSING_DIR = ROOT / "build" / "crossings_bw"
+BW_CM_FIGURES = {"worst_cm_mv": "worst_cm_bw_mv", "recover_mv": "recover_bw_mv",
+                 "static_cm_mv": "static_cm_bw_mv"}
+
 # ------------------------------------------------------------------------------
 # Mismatch and margin
 # ------------------------------------------------------------------------------
 MISMATCH_FIGURES = ["fc_error_pct", "fc_uncal_error_pct"]
 SAMPLE_FIGURES   = ["code", "code_a", "code_b", "cal_fail"] + MISMATCH_FIGURES
 MISMATCH_ROW = ("fc_error_mismatch", "fc_error_pct")   # cross-checked in values.csv
+BW_MISMATCH_ROW = ("bw_fc_error", "fc_error_pct")
 FC_LIMIT_PCT = 4.0
 SIGNOFF_CHIP = ROOT / "build" / "signoff" / "filter.sim.chip" / "spec" / "chip"
 
@@ -134,9 +140,9 @@ def crossing_name(process, temp, vdd, rescap):
     return f"{process}_{temp.replace('-', 'm')}c_{vdd.replace('.', 'v')}_cap{rescap.capitalize()}"
 
 
-def crossing_command(process, temp, vdd, rescap):
+def crossing_command(process, temp, vdd, rescap, bw=False):
     return [sys.executable, "benches/chip.py", "--corner", process, "--temp", temp,
-            "--vdd", vdd, "--rescap", rescap]
+            "--vdd", vdd, "--rescap", rescap] + (["--bw"] if bw else [])
 
 
 def crossing_row(name, text, returncode):
@@ -168,6 +174,10 @@ def cm_decks(process, temp, vdd, rescap, stream):
 
 
 def crossings(args):
+    global CROSSING_DIR, CM_FIGURES
+    if args.bw:
+        CROSSING_DIR = BW_CROSSING_DIR
+        CM_FIGURES = [BW_CM_FIGURES[f] for f in CM_FIGURES]
     chosen = [c for c in CROSSINGS if not args.only or crossing_name(*c) in args.only]
     unknown = set(args.only or []) - {crossing_name(*c) for c in CROSSINGS}
     if unknown:
@@ -178,7 +188,7 @@ def crossings(args):
     for number, crossing in enumerate(chosen, 1):
         name = crossing_name(*crossing)
         out = CROSSING_DIR / f"{name}.txt"
-        command = crossing_command(*crossing)
+        command = crossing_command(*crossing, args.bw)
         if args.dry_run:
             print("python3", " ".join(command[1:]), ">", shown(out), "2>&1")
             for deck in CM_DECKS:
@@ -219,12 +229,12 @@ def crossings(args):
 # ------------------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------------------
-def values_csv_check(folder, corner, values):
+def values_csv_check(folder, corner, values, bw=False):
     """The row's values that signoff wrote to values.csv must be those read."""
     csv = folder.parent / "values.csv"
     if not csv.exists():
         return []
-    row, figure = MISMATCH_ROW
+    row, figure = BW_MISMATCH_ROW if bw else MISMATCH_ROW
     problems = []
     for line in csv.read_text().splitlines()[1:]:
         words = line.split(",")
@@ -269,7 +279,7 @@ def mismatch(args):
         folder = ROOT / folder
     values, problems = read_samples(folder, args.corner, args.samples, "command.log",
                                     SAMPLE_FIGURES)
-    problems += values_csv_check(folder, args.corner, values)
+    problems += values_csv_check(folder, args.corner, values, args.bw)
 
     print(f"mismatch at {args.corner}, {len(values)} of {args.samples} samples with values, "
           f"from {shown(folder)}")
@@ -369,11 +379,14 @@ def main():
     cross.add_argument("--only", nargs="+", metavar="NAME", help="these crossings alone")
     cross.add_argument("--table-only", action="store_true",
                        help="table the files of an earlier run, run nothing")
+    cross.add_argument("--bw", action="store_true", help="the 500 kHz mode")
     mis = sub.add_parser("mismatch", help="summary of a signoff sim chip --samples N run")
     mis.add_argument("--samples", type=int, required=True)
     mis.add_argument("--corner", default="typical")
     mis.add_argument("--folder", default=str(SIGNOFF_CHIP),
                      help="bench folder of the signoff sim run, holding CORNER_sample_K")
+    mis.add_argument("--bw", action="store_true",
+                     help="samples of the chip_bw bench: check its row in values.csv")
     mar = sub.add_parser("margin", help="ota_margin.sp at each locked corner, then a table")
     mar.add_argument("--dry-run", action="store_true", help="print the runs only")
     args = parser.parse_args()

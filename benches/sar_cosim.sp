@@ -16,11 +16,14 @@ sar_logic cosimulation against a behavioural comparator
 vclk  clk   0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 vrst  rst_n 0 pwl(0 0 2.1u 0 2.101u {vdd})
 
+* bw is high at the release and falls in pass A, which bw_q must ignore.
+vbw   bw    0 pwl(0 0 1u 0 1.001u {vdd} 10u {vdd} 10.001u 0)
+
 * ------------------------------------------------------------------------------
 * Search logic
 * ------------------------------------------------------------------------------
-xsar  clk rst_n cmp code0 code1 code2 code3 code4 code5 chop strobe_en done cal_fail
-+     sar_logic
+xsar  clk rst_n bw cmp code0 code1 code2 code3 code4 code5 chop strobe_en done
++     cal_fail bw_q sar_logic
 
 * ------------------------------------------------------------------------------
 * Comparator model
@@ -50,21 +53,27 @@ aout      [latched] [cmp] cmp_out
 
 .control
 set noaskquit
-tran 5n 30u
-meas tran reset_low  min  v(codev) from=0 to=2.2u
-meas tran reset_high max  v(codev) from=0 to=2.2u
-meas tran final_code find v(codev) at=29.9u
-meas tran done_v     find v(done)  at=29.9u
-meas tran fail_v     find v(cal_fail) at=29.9u
+tran 5n 45u
+meas tran reset_low  min  v(codev)    from=0 to=2.2u
+meas tran reset_high max  v(codev)    from=0 to=2.2u
+meas tran bw_reset   max  v(bw_q)     from=0 to=2.2u
+meas tran bw_search  min  v(bw_q)     from=3u to=44.9u
+meas tran final_code find v(codev)    at=44.9u
+meas tran done_v     find v(done)     at=44.9u
+meas tran fail_v     find v(cal_fail) at=44.9u
 meas tran done_at    when v(done)=0.9 rise=1
-let code_out  = floor(final_code + 0.5)
-let low_out   = floor(reset_low + 0.5)
-let high_out  = floor(reset_high + 0.5)
-let done_out  = done_v gt 0.9
-let fail_out  = fail_v gt 0.9
-let done_us   = (done_at - 2.1u) * 1e6
+let code_out      = floor(final_code + 0.5)
+let low_out       = floor(reset_low + 0.5)
+let high_out      = floor(reset_high + 0.5)
+let bw_reset_out  = bw_reset gt 0.9
+let bw_search_out = bw_search gt 0.9
+let done_out      = done_v gt 0.9
+let fail_out      = fail_v gt 0.9
+let done_us       = (done_at - 2.1u) * 1e6
 echo "reset_code_min = $&low_out"
 echo "reset_code_max = $&high_out"
+echo "bw_q_in_reset = $&bw_reset_out"
+echo "bw_q_held = $&bw_search_out"
 echo "code = $&code_out"
 echo "done = $&done_out"
 echo "cal_fail = $&fail_out"

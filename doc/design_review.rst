@@ -267,7 +267,7 @@ The five-corner circuit was run beyond CI from both rails, at other codes
 and with vcm moved, which gave cases M1 to M8. A check of the revised plan by
 hand gave N1 to N5. The table gives the cases that the common-mode loop
 answers, and M5, as they stand in this design. M3 and M6 to M8 are answered
-in Sec. 5, and N1 to N3 belong to later work and stay open. Figures named "schematic sweep" are from
+in Sec. 5, and N1 to N3 in Sec. 6. Figures named "schematic sweep" are from
 benches/cm_recover.sp, benches/cm_static.sp and benches/cmfb.sp on the
 schematic OTA at the five locked corners and the 13 crossings (doc/runs.md,
 Sec. 19).
@@ -346,8 +346,7 @@ Sec. 19).
 
 The cases of the five-corner review that the common-mode loop left open are
 answered below as they stand in this design, with the split input stage and
-the OTA of Recorded runs, Sec. 31. N1 to N3 belong to the bandwidth mode of
-later work and stay open.
+the OTA of Recorded runs, Sec. 31. N1 to N3 are answered in Sec. 6.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +397,57 @@ later work and stay open.
      - model_cutoff row at the five corners in CI; the model's and the chip
        bench's calibrated cut-off at the five corners and the 13 crossings
        in one table (Recorded runs, Sec. 32).
+
+6. The 500 kHz mode
+===================
+
+N1 to N3 came from the check by hand of the plan's section on the second
+cut-off. The table gives each as it stands in the design with the bw pin,
+where every OTA is two identical halves and the replica balances against
+half of C_sc on half of C_h. Runs are on the extracted halves and are listed
+in doc/runs.md, Sec. 37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Scaling the DAC's unit current by 0.5 to 0.6 halves Gm only at about
+       a quarter of the current, because the pair is near strong inversion;
+       the search would run to code 0 at cold, low-MIM crossings and the
+       replica's large-signal term would triple.
+     - blocking
+     - Each OTA is two ota_half cells; with bw high the second half's tail,
+       loads, followers, mirrors and common-mode loop are off. The halves
+       share the error node z so that the common-mode loop keeps its phase
+       margin (doc/notes/bw_cm_loop_margin.md). Gm in the 500 kHz mode is
+       0.500 of Gm at 1 MHz at codes 0, 20 and 63 (OTA bench, no mismatch),
+       and both modes calibrate to code 20 at typical.
+     - ota_gm_ratio rows and the bw_* rows of chip_bw at the five corners in
+       CI; make crossings BW=1 and make mismatch BW=1 SAMPLES=30 (doc/runs.md,
+       Sec. 37); the bw_half_left_on fault.
+   * - N2
+     - With C_sc's halves in antiphase, keeping one half would leave an
+       uncancelled ramp at the strobe, about -11% of Gm.
+     - wrong for the design as built
+     - Both halves charge in phi1 and dump in phi2. Half B's phases pass
+       through a NAND gate with full, so in the 500 kHz mode half A alone
+       switches, on the same phases as at 1 MHz.
+     - bw_fc_error at typical in CI (chip_bw); the model bench in the
+       500 kHz mode (bw_model_agreement, bw_model_cutoff).
+   * - N3
+     - With half of C_sc and all of C_h each dump moves the hold voltage 0.80
+       of the way instead of 0.67, and 12 cycles leave about 7% of the
+       previous trial's voltage at the strobe, up to 3 codes of error.
+     - major
+     - C_h is four 5 pF quarters, and the second pair hangs on transmission
+       gates that open with full low, so C_h halves with C_sc and each dump
+       moves the hold voltage as at 1 MHz.
+     - chip_bw at slow_cold and cold_high in CI (code_a against code_b,
+       wrong_decisions); make steps BW=1 (doc/runs.md, Sec. 37).
+

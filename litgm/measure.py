@@ -267,15 +267,18 @@ def db(value):
 # Distortion
 # ------------------------------------------------------------------------------
 
-def harmonics(t, v, f0, t_start, count=THD_HARMONICS[-1]):
-    """Peak amplitudes of harmonics 1 to count of f0 over two periods from t_start."""
+def harmonics(t, v, f0, t_start, count=THD_HARMONICS[-1], periods=THD_PERIODS):
+    """Peak amplitudes of harmonics 1 to count of f0 over whole periods from t_start."""
     t, v = _curve(t, v, "transient")
     if np.iscomplexobj(v):
         raise MeasurementError("transient: signal must be real")
     if f0 <= 0:
         raise MeasurementError(f"transient: tone frequency {f0} must be positive")
     period = 1.0 / f0
-    t_stop = t_start + THD_PERIODS * period
+    if periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"transient: {periods} periods, a whole number of at least 1 needed")
+    periods = int(periods)
+    t_stop = t_start + periods * period
     _require_span(t, t_start, t_stop, "transient", unit="s")
 
     # step size inside the window, counting the steps across its edges
@@ -288,21 +291,21 @@ def harmonics(t, v, f0, t_start, count=THD_HARMONICS[-1]):
             f"{period / THD_MIN_STEPS_PER_PERIOD:.3g} s allowed for THD")
 
     # uniform resampling and DFT
-    points = THD_PERIODS * THD_POINTS_PER_PERIOD
-    uniform = t_start + np.arange(points) * (THD_PERIODS * period / points)
+    points = periods * THD_POINTS_PER_PERIOD
+    uniform = t_start + np.arange(points) * (periods * period / points)
     spectrum = np.fft.rfft(np.interp(uniform, t, v)) * (2.0 / points)
 
-    return np.abs(spectrum[THD_PERIODS:THD_PERIODS * (count + 1):THD_PERIODS])
+    return np.abs(spectrum[periods:periods * (count + 1):periods])
 
 
-def fundamental_amplitude(t, v, f0, t_start):
-    """Peak amplitude of f0 over two periods from t_start."""
-    return float(harmonics(t, v, f0, t_start, count=1)[0])
+def fundamental_amplitude(t, v, f0, t_start, periods=THD_PERIODS):
+    """Peak amplitude of f0 over whole periods from t_start."""
+    return float(harmonics(t, v, f0, t_start, count=1, periods=periods)[0])
 
 
-def thd_db(t, v, f0, t_start):
-    """THD in dB from harmonics 2 to 9 of two periods of f0 from t_start."""
-    amplitudes = harmonics(t, v, f0, t_start)
+def thd_db(t, v, f0, t_start, periods=THD_PERIODS):
+    """THD in dB from harmonics 2 to 9 of f0 over whole periods from t_start."""
+    amplitudes = harmonics(t, v, f0, t_start, periods=periods)
     fundamental = amplitudes[0]
     if fundamental == 0:
         raise MeasurementError("transient: no fundamental in the window")

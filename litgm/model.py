@@ -21,14 +21,14 @@ from litgm import ladder, measure
 # ------------------------------------------------------------------------------
 # Capacitor squares of spice/filter_core.spice (cap_mim_m3_1, side in um). The
 # floating capacitors are two halves with opposite bottom plates.
-CAPACITOR_SIDES_UM = {"c1": 45.96, "c_l": 36.38, "c_l_ground": 20.15, "c2": 24.68,
-                      "c3": 46.41}
+CAPACITOR_SIDES_UM = {"c1": 45.26, "c_l": 35.83, "c_l_ground": 19.84, "c2": 24.30,
+                      "c3": 45.71}
 
-HOLD_SIDE_UM      = 70.36      # each half of C_h in spice/calibrator.spice
+HOLD_SIDE_UM      = 49.71      # each quarter of C_h in spice/calibrator.spice
 HOLD_WIRE_F       = 30e-15     # estimated wire load a side of the hold nodes
 
-WELL_AREA_UM2     = 127.99     # drawn pair well, one ps2nw diode each
-WELL_PERIMETER_UM = 49.5
+WELL_AREA_UM2     = 134.25     # two halves' drawn pair wells on one input, one ps2nw diode
+WELL_PERIMETER_UM = 85.0
 WIRE_F            = 20e-15     # estimated wire load a side of each node
 LOAD_F            = 0.5e-12    # bench load a side, beside a load OTA and its wells
 SOURCE_OHMS       = 1e3        # signal source a side
@@ -61,7 +61,17 @@ OTAS = (
     (VL,    +1,  V3),  # VL to V3
     (V3,    -1,  V3),  # V3 termination
 )
-GNEG_CELLS = {V1: 4, V3: 2}    # one for each OTA output on the terminated nodes
+# gneg cells of each node, and those on in the 1 MHz mode: one for each OTA
+# output on the terminated nodes.
+GNEG_CELLS   = {V1: 4, VL: 1, V3: 2}
+GNEG_ON_FULL = {V1: 4, VL: 0, V3: 2}
+
+# The 500 kHz mode (full low) runs one half of every OTA, which halves Gm and
+# the output conductance, so half the terminated nodes' cells go off. The
+# OTAs' excess phase is then half as large against the cut-off, and VL's own
+# cell comes on to take the loss that the phase offsets at 1 MHz. An off cell
+# still loads its node with its own admittance.
+GNEG_ON_HALF = {V1: 2, VL: 1, V3: 1}
 
 
 # ------------------------------------------------------------------------------
@@ -363,22 +373,30 @@ def fit_two_port(f, h11, h12, h21, h22, at_hz=1e6):
 # ------------------------------------------------------------------------------
 
 class Passives(NamedTuple):
-    c1:     float   # one half of C1, F
-    c_l:    float   # one half of the floating C_L
-    c_lg:   float   # C_L's grounded part a side
-    c2:     float   # bridge a side
-    c_well: float   # one well diode at vcm, F
-    g_neg:  float   # one gneg cell, S (negative)
-    c_neg:  float   # one gneg cell, F
-    c3:     float   # one half of C3, F
-    c_wire: float = WIRE_F
-    c_load: float = LOAD_F
+    c1:        float   # one half of C1, F
+    c_l:       float   # one half of the floating C_L
+    c_lg:      float   # C_L's grounded part a side
+    c2:        float   # bridge a side
+    c_well:    float   # one well diode at vcm, F
+    g_neg:     float   # one gneg cell, S (negative)
+    c_neg:     float   # one gneg cell, F
+    c3:        float   # one half of C3, F
+    c_wire:    float = WIRE_F
+    c_load:    float = LOAD_F
+    g_neg_off: float = 0.0   # one gneg cell with its tail off, S
+    c_neg_off: float = 0.0   # the same, F
+
+
+def gneg_on(full):
+    """gneg cells on at each node."""
+    return GNEG_ON_FULL if full else GNEG_ON_HALF
 
 
 class Ladder(NamedTuple):
     otas:     tuple     # TwoPort of each of the ladder's OTAs, in OTAS order
     load:     TwoPort   # the next stage's OTA, for its input admittance
     passives: Passives
+    full:     bool = True   # both OTA halves on (1 MHz mode)
 
 
 def node_matrix(lad, f):
@@ -411,9 +429,10 @@ def node_matrix(lad, f):
     y[V1, V3] -= s * p.c2 / 2.0
     y[V3, V1] -= s * p.c2 / 2.0
 
-    # negative conductance
+    # negative conductance, cells on and off
     for node, count in GNEG_CELLS.items():
-        y[node, node] += count * (p.g_neg + s * p.c_neg)
+        on = gneg_on(lad.full)[node]
+        y[node, node] += on * (p.g_neg + s * p.c_neg) + (count - on) * (p.g_neg_off + s * p.c_neg_off)
 
     # load: the next OTA, its wells and the bench capacitor
     y[V3, V3] += y_in(lad.load, f) + s * p.c_well / 2.0 + s * p.c_load / 2.0

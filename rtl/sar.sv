@@ -11,12 +11,14 @@ module sar #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       bw,
   input  logic       cmp,
   output logic [5:0] code,
   output logic       chop,
   output logic       strobe_en,
   output logic       done,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       bw_q
 );
 
   localparam logic [5:0] RESET_CODE  = 6'd20;
@@ -48,6 +50,17 @@ module sar #(
     else        sync <= {sync[0], 1'b1};
 
   assign core_rst_n = sync[1];
+
+  // ------------------------------------------------------------------------------
+  // Bandwidth mode
+  // ------------------------------------------------------------------------------
+  // bw_q loads bw only while the synchroniser holds the core in reset, so the
+  // edge that releases the core takes the last sample and a new mode needs a
+  // new reset. The load one edge earlier may meet a late release of rst_n and
+  // is overwritten a cycle later.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)           bw_q <= 1'b0;
+    else if (!core_rst_n) bw_q <= bw;
 
   // ------------------------------------------------------------------------------
   // Decision and average

@@ -18,6 +18,10 @@ It also carries mult = N, which the kit's mismatch expressions read as the
 device's area factor (sigma over the square root of l w mult), so that the
 merged device spreads as N independent fingers would together.
 
+A device whose four terminals sit on one net (a shorted dummy) is left out: it
+carries no current, and its junctions join that net to itself. LVS drops the
+same devices.
+
 MIM capacitors keep their nets and sizes, and are numbered on from the merged
 devices so that no two instances share a name. Capacitors pass unchanged, and
 any other line is an error.
@@ -73,6 +77,8 @@ def merge(devices):
     """Sets of parallel devices, in the order their first finger appears."""
     sets = collections.OrderedDict()
     for dev in devices:
+        if dev["d"] == dev["g"] == dev["s"] == dev["b"]:
+            continue
         key = (dev["model"], dev["w"], dev["l"], dev["g"], dev["b"],
                frozenset((dev["d"], dev["s"])))
         sets.setdefault(key, []).append(dev)
@@ -133,7 +139,8 @@ def main(path):
     out += [" ".join([f"X{len(merged) + i}"] + fields) for i, fields in enumerate(mims)]
     out += rest + [".ends"]
     print("\n".join(out))
-    print(f"merge_parallel.py: {len(devices)} devices as {len(merged)} instances, "
+    print(f"merge_parallel.py: {len(devices)} devices as {len(merged)} instances "
+          f"with the shorted dummies left out, "
           f"{len(mims)} MIM capacitors", file=sys.stderr)
 
 

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 # usage: run_deck.sh [--extracted] DECK PROCESS TEMP VDD [RESCAP]
 # Prints the deck's "name = number" lines. The run folder keeps the log.
-# --extracted simulates the OTA's extraction (make pex) in place of its
+# --extracted simulates the OTA half's extraction (make pex) in place of its
 # schematic, as sign-off does.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -19,9 +19,9 @@ mkdir -p "$run"
 cells=("$root"/build/xschem/*.spice)
 test -s "${cells[0]}" || { echo "run_deck.sh: no cell netlists, run make netlist" >&2; exit 1; }
 if [ $view = extracted ]; then
-  test -s "$root/build/pex/ota.spice" || { echo "run_deck.sh: no build/pex/ota.spice, run make pex" >&2; exit 1; }
+  test -s "$root/build/pex/ota_half.spice" || { echo "run_deck.sh: no build/pex/ota_half.spice, run make pex" >&2; exit 1; }
   for i in "${!cells[@]}"; do
-    [ "$(basename "${cells[$i]}")" = ota.spice ] && cells[$i]=$root/build/pex/ota.spice
+    [ "$(basename "${cells[$i]}")" = ota_half.spice ] && cells[$i]=$root/build/pex/ota_half.spice
   done
 fi
 

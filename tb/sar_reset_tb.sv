@@ -13,12 +13,14 @@ module sar_reset_tb;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
+  logic       bw    = 1'bx;
   logic       cmp   = 1'b0;
   logic [5:0] code;
   logic       chop;
   logic       strobe_en;
   logic       done;
   logic       cal_fail;
+  logic       bw_q;
 
   bit watching        = 1'b0;
   bit comparator_on   = 1'b0;
@@ -36,8 +38,8 @@ module sar_reset_tb;
       cmp <= chop ? !(code > TARGET) : (code > TARGET);
 
   task automatic sample();
-    logic [9:0] outputs;
-    outputs = {code, chop, strobe_en, done, cal_fail};
+    logic [10:0] outputs;
+    outputs = {code, chop, strobe_en, done, cal_fail, bw_q};
     foreach (outputs[i])
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
   endtask
@@ -64,29 +66,40 @@ module sar_reset_tb;
     // flops start unknown and are not counted until the first reset
     repeat (2) @(posedge clk);
 
-    // reset with cmp driven, then with cmp unknown
+    // reset with cmp driven, then with cmp unknown, and bw unknown until just
+    // before the release
     assert_reset();
     repeat (4) @(negedge clk) cmp = ~cmp;
     cmp = 1'bx;
-    repeat (4) @(posedge clk);
+    repeat (3) @(posedge clk);
+    @(negedge clk) bw = 1'b1;
+    @(posedge clk);
 
-    // The comparator output stays unknown until its first strobe.
+    // The comparator output stays unknown until its first strobe. bw is
+    // sampled by then and may float.
     release_reset();
     @(posedge strobe_en);
     comparator_on = 1'b1;
+    bw = 1'bx;
     repeat (RUN_EDGES) @(posedge clk);
 
-    // reset after done with cmp unknown, again during pass A, then a full run
+    // reset after done with cmp and bw unknown, again during pass A, then a
+    // full run
     assert_reset();
     comparator_on = 1'b0;
     cmp = 1'bx;
-    repeat (3) @(posedge clk);
+    repeat (2) @(posedge clk);
+    @(negedge clk) bw = 1'b0;
+    @(posedge clk);
     release_reset();
     @(posedge strobe_en);
     comparator_on = 1'b1;
+    bw = 1'bx;
     repeat (20) @(posedge clk);
     assert_reset();
-    repeat (3) @(posedge clk);
+    repeat (2) @(posedge clk);
+    @(negedge clk) bw = 1'b1;
+    @(posedge clk);
     release_reset();
     repeat (RUN_EDGES) @(posedge clk);
 

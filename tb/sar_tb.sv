@@ -15,18 +15,21 @@ module sar_tb #(
   localparam int  HOLD_EDGES     = 8;
   localparam int  RESET_CODE     = 20;
   localparam int  FIRST_TRIAL    = 32;
+  localparam int  BW_STRIDE      = 5;
   localparam real HALF_PERIOD    = 125.0;
 
   typedef enum {MODEL, STUCK_LOW, STUCK_HIGH} comparator_t;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
+  logic       bw    = 1'b0;
   logic       cmp   = 1'b0;
   logic [5:0] code;
   logic       chop;
   logic       strobe_en;
   logic       done;
   logic       cal_fail;
+  logic       bw_q;
 
   comparator_t kind      = MODEL;
   real         target    = 0.0;
@@ -67,9 +70,9 @@ module sar_tb #(
   task automatic check_reset(input string when);
     check(code === 6'(RESET_CODE),
           $sformatf("%s: code %0d, expected the reset code", when, code));
-    check({chop, strobe_en, done, cal_fail} === 4'b0000,
-          $sformatf("%s: chop, strobe_en, done, cal_fail = %b", when,
-                    {chop, strobe_en, done, cal_fail}));
+    check({chop, strobe_en, done, cal_fail, bw_q} === 5'b00000,
+          $sformatf("%s: chop, strobe_en, done, cal_fail, bw_q = %b", when,
+                    {chop, strobe_en, done, cal_fail, bw_q}));
   endtask
 
   // Every output is a flop, so it may move only at a rising edge or when reset
@@ -77,7 +80,7 @@ module sar_tb #(
   always @(posedge clk) edge_time = $realtime;
   always @(negedge rst_n) reset_time = $realtime;
 
-  always @(code, chop, strobe_en, done, cal_fail)
+  always @(code, chop, strobe_en, done, cal_fail, bw_q)
     if (watching)
       check($realtime == edge_time || $realtime == reset_time,
             $sformatf("outputs moved between clock edges at %0t", $realtime));
@@ -92,13 +95,19 @@ module sar_tb #(
   // ------------------------------------------------------------------------------
   // One calibration run
   // ------------------------------------------------------------------------------
+  // bw is bw_first through the release and the first edge, then bw_last. With
+  // bw_toggle set it flips every BW_STRIDE edges from the first trial on, which
+  // bw_q and the search must ignore.
   task automatic run_case(input string       name,
                           input comparator_t kind_in,
                           input real         target_in,
                           input real         offset_in,
                           input int          expected_code,
                           input bit          expected_fail,
-                          input real         release_delay);
+                          input real         release_delay,
+                          input bit          bw_first  = 1'b0,
+                          input bit          bw_last   = 1'b0,
+                          input bit          bw_toggle = 1'b0);
     int         model_a;
     int         model_b;
     int         seen_a;
@@ -132,6 +141,7 @@ module sar_tb #(
     @(posedge clk);
     #40;
     cmp   = (kind_in == STUCK_HIGH);
+    bw    = bw_first;
     rst_n = 1'b0;
     #1 check_reset("asynchronous assert");
     repeat (3) begin
@@ -165,6 +175,8 @@ module sar_tb #(
             $sformatf("done = %b after edge %0d", done, n));
       check(cal_fail === (n >= DONE_EDGE && expected_fail),
             $sformatf("cal_fail = %b after edge %0d", cal_fail, n));
+      check(bw_q === ((n == 1) ? bw_first : bw_last),
+            $sformatf("bw_q = %b after edge %0d", bw_q, n));
 
       if (n < FIRST_EDGE)
         check(code === 6'(RESET_CODE),
@@ -183,6 +195,11 @@ module sar_tb #(
                         code, expected_code, n));
 
       previous = code;
+
+      if (n == 1)
+        bw = bw_last;
+      if (bw_toggle && n >= FIRST_EDGE && n % BW_STRIDE == 0)
+        bw = ~bw;
     end
 
     check(seen_a == model_a, $sformatf("pass A gave %0d, expected %0d", seen_a, model_a));
@@ -212,8 +229,13 @@ module sar_tb #(
     #20 rst_n = 1'b0;
     #1 watching = 1'b1;
 
-    //        name                     comparator  target  offset  code  fail  release
+    //        name                     comparator  target  offset  code  fail  release  bw
     run_case("mid_target",             MODEL,      37.4,    0.0,    37,   0,    10.0);
+    run_case("bw_toggled_low",         MODEL,      37.4,    0.0,    37,   0,    10.0,   0, 0, 1);
+    run_case("bw_high_at_reset",       MODEL,      37.4,    0.0,    37,   0,    10.0,   1, 1, 0);
+    run_case("bw_toggled_high",        MODEL,      37.4,    0.0,    37,   0,   230.0,   1, 1, 1);
+    run_case("bw_rises_after_edge_1",  MODEL,      37.4,    0.0,    37,   0,    60.0,   0, 1, 0);
+    run_case("bw_falls_after_edge_1",  MODEL,      37.4,    0.0,    37,   0,    60.0,   1, 0, 0);
     run_case("above_16",               MODEL,      16.3,    1.2,    16,   0,    60.0);
     run_case("just_above_16",          MODEL,      16.05,  -0.7,    16,   0,   124.0);
     run_case("above_32",               MODEL,      32.2,   -2.6,    32,   0,   126.0);

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import subprocess
 import sys
 
 import pytest
@@ -131,3 +132,60 @@ def test_pending_reason_is_cut_at_its_first_sentence():
     text = ("0.262 V at cold_high (Sec. 9; make sim), against 0.25 V. Four attempts "
             "each miss the pair margin")
     assert datasheet.first_clauses(text) == "0.262 V at cold_high (Sec. 9; make sim), against 0.25 V"
+
+
+# ------------------------------------------------------------------------------
+# Modes and pins
+# ------------------------------------------------------------------------------
+
+def test_pins_follow_the_chip_ports():
+    ports = datasheet.subckt_lines(ROOT / "spice" / "chip.spice", "chip")[0][2:]
+    assert [name for name, _, _ in datasheet.PINS] == ports
+    assert "bw" in ports
+
+
+def test_bw_timing_is_read_from_the_constraints():
+    setup, hold, stages = datasheet.bw_timing()
+    assert (setup, hold, stages) == (125.0, 0.0, 2)
+
+
+def test_every_row_of_the_500khz_benches_goes_to_its_table():
+    _, rows = datasheet.read_specification(ROOT / datasheet.CONFIG)
+    for row in rows:
+        if row.bench in ("chip_bw", "model_bw"):
+            assert datasheet.bw_row(row), row.name
+        if row.bench in ("chip", "model"):
+            assert not datasheet.bw_row(row), row.name
+
+
+@pytest.mark.parametrize("hz, text", [(1e6, "1 MHz"), (500e3, "500 kHz"), (1.5e6, "1.5 MHz"),
+                                      (50e3, "50 kHz")])
+def test_frequency_text(hz, text):
+    assert datasheet.frequency(hz) == text
+
+
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+
+def recorded(run):
+    return datasheet.Recorded("crossings", "item", "1", "", "extracted", run)
+
+
+def test_recorded_run_before_the_halves_is_named():
+    first = subprocess.run(["git", "rev-list", "--max-parents=0", "HEAD"], cwd=ROOT, check=True,
+                           capture_output=True, text=True).stdout.split()[0][:7]
+    note = datasheet.circuit_note([recorded(f"make crossings on commit {first}"),
+                                   recorded(f"make crossings BW=1 on commit {first}")])
+    assert f"commit {first} were made on the circuit before" in note
+
+
+@pytest.mark.parametrize("run", ["interpolated from the runs above",
+                                 "make crossings BW=1 on the working tree on top of commit 28c0244"])
+def test_recorded_run_without_a_commit_of_its_own_gets_no_note(run):
+    assert datasheet.circuit_note([recorded(run)]) == ""
+
+
+def test_recorded_run_of_an_unknown_commit_fails():
+    with pytest.raises(DatasheetError, match="not in this repository"):
+        datasheet.circuit_note([recorded("make crossings on commit 0000000")])

@@ -44,15 +44,17 @@ def test_finite_gain_lowers_the_cutoff():
 
 
 def test_hold_capacitor_is_that_of_the_calibrator():
-    sides, wires = set(), {}
+    sides, quarters, wires = set(), set(), {}
     for line in (ROOT / "spice" / "calibrator.spice").read_text().splitlines():
         words = line.split()
-        if words[:1] in (["xcha"], ["xchb"]):
+        if words[:1] in (["xcha"], ["xchb"], ["xchc"], ["xchd"]):
             values = dict(w.split("=") for w in words if "=" in w)
             sides |= {float(values["w"]), float(values["l"])}
+            quarters.add(words[0])
         if words[:1] in (["cwhp"], ["cwhn"]):
             wires[words[0]] = words[3]
     assert sides == {model.HOLD_SIDE_UM}
+    assert quarters == {"xcha", "xchb", "xchc", "xchd"}
     assert wires == {"cwhp": "30f", "cwhn": "30f"}
     assert model.HOLD_WIRE_F == 30e-15
 
@@ -69,6 +71,41 @@ def test_capacitor_sides_are_those_of_the_netlist():
     assert sides["xcla"] == sides["xclb"] == model.CAPACITOR_SIDES_UM["c_l"]
     assert sides["xclgp"] == sides["xclgn"] == model.CAPACITOR_SIDES_UM["c_l_ground"]
     assert sides["xcbp"] == sides["xcbn"] == model.CAPACITOR_SIDES_UM["c2"]
+
+
+def test_half_mode_moves_the_gneg_cells():
+    ideal = model.ideal_ladder(40e-6)
+    lossy = ideal._replace(passives=ideal.passives._replace(g_neg=-1e-6, g_neg_off=-1e-9))
+    full = model.node_matrix(lossy, 1e3).real
+    half = model.node_matrix(lossy._replace(full=False), 1e3).real
+    step = -1e-6 + 1e-9
+    assert full[model.V1, model.V1] - half[model.V1, model.V1] == pytest.approx(2 * step)
+    assert full[model.V3, model.V3] - half[model.V3, model.V3] == pytest.approx(step)
+    assert half[model.VL, model.VL] - full[model.VL, model.VL] == pytest.approx(step)
+
+
+def test_gneg_cells_are_those_of_the_netlist():
+    tails = {}
+    for line in (ROOT / "spice" / "filter_core.spice").read_text().splitlines():
+        words = line.split()
+        if words[-1:] == ["gneg"]:
+            tails[(words[1], words[2])] = tails.get((words[1], words[2]), []) + [words[3]]
+    nodes = {model.V1: ("v1p", "v1n"), model.VL: ("vlp", "vln"), model.V3: ("outp", "outn")}
+    for node, pins in nodes.items():
+        cells = tails.get(pins, [])
+        assert len(cells) == model.GNEG_CELLS[node]
+        assert cells.count("nbias") + cells.count("nbh") == model.GNEG_ON_FULL[node]
+        assert cells.count("nbias") + cells.count("nbw") == model.GNEG_ON_HALF[node]
+
+
+def test_half_mode_holds_half_b_of_the_switched_capacitors_off(monkeypatch):
+    lines = {}
+    for bw in (False, True):
+        monkeypatch.setattr(bench, "BW", bw)
+        lines[bw] = [line for line in bench.switched_capacitors(1.8, 0, "bp", "bn").splitlines()
+                     if line.startswith("xsc ")][0].split()
+    assert lines[False][9:13] == lines[False][5:9] == ["phi1", "phi1b", "phi2", "phi2b"]
+    assert lines[True][9:13] == ["0", "vdd", "0", "vdd"]
 
 
 # ------------------------------------------------------------------------------
@@ -258,7 +295,7 @@ def test_missing_codes_fail(tmp_path):
 def test_missing_ac_file_fails(tmp_path):
     output = "".join(f"op_row {c} 1.2 0.5 0.5\ngm_row {c} 4e-05\nreplica_row {c} 5e-06 4.8e-06\n"
                      for c in range(64))
-    nodes = "".join(f"node_row {c} 1.2 1.2\n" for c in range(64))
+    nodes = "".join(f"node_row {c} 1.2 1.2 1.2\n" for c in range(64))
     output += "".join(f"cm_row {c} {p} {s} 4e-05\n" for c in bench.CHARACTERISED
                       for p in (0, 1) for s in (-0.03, 0.03))
     output += "".join(f"sweep_row {c} {v:g} {4e-5 * v:g} 0.05 0.05\n"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {sc_resistor  Two switched MIM halves of opposite orientation} -400 -560 0 0 0.5 0.5 {}
 T {Half A: top plate to ap in phi1, to bn in phi2} -40 -420 0 0 0.3 0.3 {}
-T {Half B: top plate to an in phi1, to bp in phi2} 660 -420 0 0 0.3 0.3 {}
+T {Half B: top plate to an in q1, to bp in q2; q1, q2 are phi1, phi2 in the 1 MHz mode and held low in the 500 kHz mode} 660 -420 0 0 0.3 0.3 {}
 T {Parasitic estimates} -40 300 0 0 0.3 0.3 {}
 T {lvt gates: PMOS 10/0.35 gives about 0.8 kohm at 1.2 V slow-cold, so each 4.9 pF half
 has a time constant near 10 ns. NMOS 4/0.15 as in the chopper} -40 -500 0 0 0.2 0.2 {}
@@ -18,6 +18,10 @@ C {devices/ipin.sym} -200 -140 0 0 {name=p5 lab=phi1}
 C {devices/ipin.sym} -200 -100 0 0 {name=p6 lab=phi1b}
 C {devices/ipin.sym} -200 -60 0 0 {name=p7 lab=phi2}
 C {devices/ipin.sym} -200 -20 0 0 {name=p8 lab=phi2b}
+C {devices/ipin.sym} -200 20 0 0 {name=p13 lab=q1}
+C {devices/ipin.sym} -200 60 0 0 {name=p14 lab=q1b}
+C {devices/ipin.sym} -200 100 0 0 {name=p15 lab=q2}
+C {devices/ipin.sym} -200 140 0 0 {name=p16 lab=q2b}
 C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=Ma_top_phi1_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -66,42 +70,42 @@ C {devices/lab_pin.sym} 480 -70 0 1 {name=l34 lab=bota}
 T {four 1.23 pF squares, (24.66 + 0.15) um squared at 2 fF/um2;
 c0 is the top plate, c1 the met3 bottom plate} 400 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mb_top_phi1_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l35 lab=phi1}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l35 lab=q1}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l36 lab=an}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l37 lab=topb}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l38 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=Mb_top_phi1_p W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l39 lab=phi1b}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l39 lab=q1b}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l40 lab=an}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l41 lab=topb}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l42 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=Mb_bottom_phi1_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=l43 lab=phi1}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l43 lab=q1}
 C {devices/lab_pin.sym} 720 -180 0 1 {name=l44 lab=ap}
 C {devices/lab_pin.sym} 720 -120 0 1 {name=l45 lab=botb}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l46 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -150 0 0 {name=Mb_bottom_phi1_p W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l47 lab=phi1b}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l47 lab=q1b}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l48 lab=ap}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l49 lab=botb}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=Mb_top_phi2_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l51 lab=phi2}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l51 lab=q2}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l52 lab=bp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l53 lab=topb}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mb_top_phi2_p W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l55 lab=phi2b}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l55 lab=q2b}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l56 lab=bp}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l57 lab=topb}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l58 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=Mb_bottom_phi2_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 680 150 0 0 {name=l59 lab=phi2}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l59 lab=q2}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l60 lab=bn}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l61 lab=botb}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=Mb_bottom_phi2_p W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l63 lab=phi2b}
+C {devices/lab_pin.sym} 880 150 0 0 {name=l63 lab=q2b}
 C {devices/lab_pin.sym} 920 120 0 1 {name=l64 lab=bn}
 C {devices/lab_pin.sym} 920 180 0 1 {name=l65 lab=botb}
 C {devices/lab_pin.sym} 920 150 0 1 {name=l66 lab=vdd}

@@ -19,6 +19,8 @@ B 5 -82.5 57.5 -77.5 62.5 {name=senn dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vcm dir=in}
 B 5 -22.5 -82.5 -17.5 -77.5 {name=pbias dir=in}
 B 5 -22.5 77.5 -17.5 82.5 {name=nbias dir=in}
+B 5 -2.5 77.5 2.5 82.5 {name=en dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=z dir=inout}
 B 5 17.5 -82.5 22.5 -77.5 {name=vdd dir=inout}
 B 5 17.5 77.5 22.5 82.5 {name=vss dir=inout}
 L 4 -80 -40 -60 -40 {}

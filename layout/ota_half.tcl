@@ -1,50 +1,62 @@
 # ==============================================================================
-# ota.tcl  Magic layout of the gate-and-bulk-driven OTA
+# ota_half.tcl  Magic layout of one half of the OTA
 # ==============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#   layout/ota.tcl   writes build/layout/ota.mag and ota.gds
+#   layout/ota_half.tcl   writes build/layout/ota_half.mag and ota_half.gds
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 # w and l in um. A device is drawn as groups of two fingers of w / fingers
 # that share the middle contact, or with fingers 1 as one finger, whose outer
-# terminal faces the nearer end of its row.
-#      name  model           w     l   fingers  drain  gate   source  bulk
+# terminal faces the nearer end of its row. MQA is listed with drain and source
+# exchanged, so that it shares mq with MQB in the middle of their row.
+#      name  model           w     l    fingers  drain  gate   source  bulk
 set devices {
-       MF1   nfet_01v8       20    2   4        vdd    inp    g1      vss
-       MF2   nfet_01v8       20    2   4        vdd    inn    g2      vss
-       MS1   nfet_01v8       6     2   4        g1     nbias  vss     vss
-       MS2   nfet_01v8       6     2   4        g2     nbias  vss     vss
-       MT    pfet_01v8       104   2   8        tail   pbias  vdd     vdd
-       MP1   pfet_01v8_lvt   28    2   4        d1     g1     tail    inn
-       MP2   pfet_01v8_lvt   28    2   4        d2     g2     tail    inp
-       MD1   nfet_01v8_lvt   48    1   4        d1     d1     r1      vss
-       MD2   nfet_01v8_lvt   48    1   4        d2     d2     r2      vss
-       MO1   nfet_01v8_lvt   48    1   4        outp   d1     s1      vss
-       MO2   nfet_01v8_lvt   48    1   4        outn   d2     s2      vss
-       MR1A  nfet_01v8       4.2   1.75 2        r1     vcm    vss     vss
-       MR1B  nfet_01v8       4.2   1.75 2        r1     vcm    vss     vss
-       MR2A  nfet_01v8       4.2   1.75 2        r2     vcm    vss     vss
-       MR2B  nfet_01v8       4.2   1.75 2        r2     vcm    vss     vss
-       MC1A  nfet_01v8       4.2   1.75 2        s1     senp   vss     vss
-       MC1B  nfet_01v8       4.2   1.75 2        s1     senn   vss     vss
-       MC2A  nfet_01v8       4.2   1.75 2        s2     senp   vss     vss
-       MC2B  nfet_01v8       4.2   1.75 2        s2     senn   vss     vss
-       ML1   pfet_01v8       65    2   4        outp   pbias  vdd     vdd
-       ML2   pfet_01v8       65    2   4        outn   pbias  vdd     vdd
-       MK1   nfet_01v8       2     1   2        outp   z      vss     vss
-       MK2   nfet_01v8       2     1   2        outn   z      vss     vss
-       MQ    nfet_01v8       0.6   16  1        pq     vcm    vss     vss
-       TA1   nfet_01v8       1     16  1        ta     senp   vss     vss
-       TA2   nfet_01v8       1     16  1        ta     senn   vss     vss
-       TB1   nfet_01v8       1     16  1        tb     vcm    vss     vss
-       TB2   nfet_01v8       1     16  1        tb     vcm    vss     vss
-       MA    nfet_01v8       12    3   4        na     na     ta      vss
-       MB    nfet_01v8       12    3   4        z      na     tb      vss
-       MPA   pfet_01v8_lvt   12    20  1        na     pq     vdd     vdd
-       MPZ   pfet_01v8_lvt   12    20  1        z      pq     vdd     vdd
-       MPQ   pfet_01v8_lvt   12    20  2        pq     pq     vdd     vdd
+       MF1   nfet_01v8       10    2    4        vdd    inp    g1      vss
+       MF2   nfet_01v8       10    2    4        vdd    inn    g2      vss
+       MS1   nfet_01v8       3     2    4        g1     nb     vss     vss
+       MS2   nfet_01v8       3     2    4        g2     nb     vss     vss
+       MT    pfet_01v8       52    2    8        tail   pb     vdd     vdd
+       MP1   pfet_01v8_lvt   14    2    4        d1     g1     tail    inn
+       MP2   pfet_01v8_lvt   14    2    4        d2     g2     tail    inp
+       MD1   nfet_01v8_lvt   24    1    4        d1     d1     r1      vss
+       MD2   nfet_01v8_lvt   24    1    4        d2     d2     r2      vss
+       MO1   nfet_01v8_lvt   24    1    4        outp   d1     s1      vss
+       MO2   nfet_01v8_lvt   24    1    4        outn   d2     s2      vss
+       MR1A  nfet_01v8       2.1   1.75 2        r1     vcm    vss     vss
+       MR1B  nfet_01v8       2.1   1.75 2        r1     vcm    vss     vss
+       MR2A  nfet_01v8       2.1   1.75 2        r2     vcm    vss     vss
+       MR2B  nfet_01v8       2.1   1.75 2        r2     vcm    vss     vss
+       MC1A  nfet_01v8       2.1   1.75 2        s1     senp   vss     vss
+       MC1B  nfet_01v8       2.1   1.75 2        s1     senn   vss     vss
+       MC2A  nfet_01v8       2.1   1.75 2        s2     senp   vss     vss
+       MC2B  nfet_01v8       2.1   1.75 2        s2     senn   vss     vss
+       ML1   pfet_01v8       32.5  2    4        outp   pb     vdd     vdd
+       ML2   pfet_01v8       32.5  2    4        outn   pb     vdd     vdd
+       MK1   nfet_01v8       1     1    2        outp   z      sk      vss
+       MK2   nfet_01v8       1     1    2        outn   z      sk      vss
+       MQA   nfet_01v8       0.5   13.35 1       mq     vcm    pq      vss
+       MQB   nfet_01v8       0.5   13.35 1       mq     vcm    sq      vss
+       TA1   nfet_01v8       0.5   16   1        ta     senp   vss     vss
+       TA2   nfet_01v8       0.5   16   1        ta     senn   vss     vss
+       TB1   nfet_01v8       0.5   16   1        tb     vcm    vss     vss
+       TB2   nfet_01v8       0.5   16   1        tb     vcm    vss     vss
+       MA    nfet_01v8       6     3    4        na     na     ta      vss
+       MB    nfet_01v8       6     3    4        z      na     tb      vss
+       MPA   pfet_01v8_lvt   6     20   1        na     pq     vdd     vdd
+       MPZ   pfet_01v8_lvt   6     20   1        z      pq     vdd     vdd
+       MPQ   pfet_01v8_lvt   6     20   2        pq     pq     vdd     vdd
+       MXP   pfet_01v8       1     0.5  1        pb     enb    pbias   vdd
+       MXPU  pfet_01v8       1     0.5  1        pb     en     vdd     vdd
+       MXIP  pfet_01v8       1     0.15 1        enb    en     vdd     vdd
+       MXN   nfet_01v8       1     0.5  1        nbias  en     nb      vss
+       MXPN  nfet_01v8       1     0.5  1        pbias  en     pb      vss
+       MXNP  pfet_01v8       1     0.5  1        nbias  enb    nb      vdd
+       MXND  nfet_01v8       1     0.5  1        nb     enb    vss     vss
+       MXQ   nfet_01v8       1     0.5  1        sq     en     vss     vss
+       MXK   nfet_01v8       2     0.15 1        sk     en     vss     vss
+       MXIN  nfet_01v8       1     0.15 1        enb    en     vss     vss
 }
 
 foreach {name model w l fingers drain gate source bulk} $devices {
@@ -68,7 +80,8 @@ set mim_offset      12.25
 
 # The m3 columns that join the rows. Each net of a pair has its mirror image,
 # and a single net has a column on each side. The loop's columns start below
-# the CMFB rows and reuse the x of columns that end above them.
+# the CMFB rows and reuse the x of columns that end above them. The switch's
+# nets take one column each, at x left free by the others over their length.
 #      net    x      width
 set columns {
        inn   -1.5   0.4
@@ -103,13 +116,21 @@ set columns {
        pq     7.5   0.4
        z    -11.5   0.4
        z     11.5   0.4
+       pb    12.5   0.4
+       nb   -12.5   0.4
+       pbias -11.5  0.4
+       nbias  11.5  0.4
+       en    -6.5   0.4
+       enb    6.5   0.4
+       sq     0.0   0.4
+       sk    -4.5   0.4
 }
 
 # Miller capacitors, beside the columns on both sides
 #      name  top    bottom  size  side
 set capacitors {
-       CC1   outp   z       9.85  -1
-       CC2   outn   z       9.85   1
+       CC1   outp   z       6.92  -1
+       CC2   outn   z       6.92   1
 }
 
 set layer_of {
@@ -157,8 +178,10 @@ proc track {net y x1 x2 {rail ""}} {
     lappend tracks [list $net $y $x1 $x2 [expr {$rail ne ""}]]
 }
 
-# poly contact with its stack up to m2, at a gate's end
+# poly contact with its stack up to m2, at a gate's end. The poly pad
+# encloses the contact where the gate is shorter than it.
 proc gate_stack {x y} {
+    square poly $x $y 0.33
     square pc   $x $y 0.17
     square li   $x $y 0.33
     square mcon $x $y 0.17
@@ -304,6 +327,13 @@ proc row {tokens top options} {
     }
 
     # source and drain contacts, each on an m1 strip to its track
+    # A row with a gate shorter than 0.5 um has contacts as close as 0.44 um,
+    # so its strips narrow to 0.23 um to keep the m1 spacing, with a pad of
+    # 0.32 um under each via1.
+    set strap 0.18
+    foreach gate $gates {
+        if {[lindex $gate 1] < 0.5} {set strap 0.115}
+    }
     set reach {}
     foreach contact $contacts {
         lassign $contact x net width
@@ -313,15 +343,17 @@ proc row {tokens top options} {
             [expr {$x + 0.085}] [expr {$y1 - 0.06}]
         rect li   [expr {$x - 0.085}] [expr {$y0 - 0.02}] [expr {$x + 0.085}] [expr {$y1 + 0.02}]
         rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
-        rect m1   [expr {$x - 0.18}] $y0 [expr {$x + 0.18}] $y1
+        rect m1   [expr {$x - $strap}] $y0 [expr {$x + $strap}] $y1
         if {![dict exists $level $net]} {error "no track for $net in row $tokens"}
         set y [dict get $level $net]
         if {$y > $y1} {
-            rect m1 [expr {$x - 0.18}] $y1 [expr {$x + 0.18}] [expr {$y + 0.2}]
+            rect m1 [expr {$x - $strap}] $y1 [expr {$x + $strap}] [expr {$y + 0.2}]
         } else {
-            rect m1 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] $y0
+            rect m1 [expr {$x - $strap}] [expr {$y - 0.2}] [expr {$x + $strap}] $y0
         }
         if {$net ni [list $rail_above $rail_below]} {
+            rect m1 [expr {$x - max($strap, 0.16)}] [expr {$y - 0.2}] \
+                [expr {$x + max($strap, 0.16)}] [expr {$y + 0.2}]
             square via1 $x $y 0.26
             dict lappend reach $net $x
         }
@@ -394,6 +426,8 @@ proc row {tokens top options} {
                     set right [expr {max($right, [lindex $xs end] + 0.35)}]
                 }
                 track $net [dict get $levels $net] $left $right $tap
+                set well_left  [expr {min($well_left, $left)}]
+                set well_right [expr {max($well_right, $right)}]
             } else {
                 set xs [lsort -real [dict get $reach $net]]
                 track $net [dict get $levels $net] [expr {[lindex $xs 0] - 0.35}] \
@@ -402,7 +436,7 @@ proc row {tokens top options} {
         }
     }
 
-    # n-well over the pMOS, its taps and rails
+    # n-well over the pMOS, its taps and rails, however far a rail stretches
     if {$tap eq "ntap"} {
         set well_top [expr {$rail_above ne "" ? [dict get $level_above $rail_above] + 0.205 : $y_top}]
         set well_bottom [expr {$rail_below ne "" ? [dict get $level_below $rail_below] - 0.205 : $y0}]
@@ -418,7 +452,7 @@ proc row {tokens top options} {
 # ------------------------------------------------------------------------------
 drc off
 snap internal
-load ota -silent
+load ota_half -silent
 select top cell
 erase *
 set tracks {}
@@ -428,7 +462,7 @@ set y 0.0
 # output loads and tail in the vdd well
 set y [row {dummy ML1 ML2 MT MT MT MT ML2 ML1 dummy} $y [dict create \
     span [list -$half_width $half_width] above {tail outn outp} rail_above vdd \
-    below {pbias} rail_below vdd]]
+    below {pb} rail_below vdd]]
 set y [expr {$y - $row_gap}]
 
 # input pair, one n-well each, mirrored
@@ -446,7 +480,17 @@ set y [row {dummy:vss MF1 MF2 MF2 MF1 dummy:vss} $y [dict create \
     rail_below vss]]
 set y [expr {$y - $row_gap}]
 set y [row {dummy MS1 MS2 MS2 MS1 dummy} $y [dict create \
-    span [list -$half_width $half_width] above {nbias} below {g1 g2} rail_below vss]]
+    span [list -$half_width $half_width] above {nb} below {g1 g2} rail_below vss]]
+set y [expr {$y - $row_gap}]
+
+# switch of the half, pMOS in a vdd well of its own
+set y [row {MXIP MXPU MXP MXNP} $y [dict create \
+    span [list -$half_width $half_width] above {pb pbias nbias nb} rail_above vdd \
+    below {enb en}]]
+set y [expr {$y - $row_gap}]
+set y [row {MXIN MXND MXN MXPN MXQ MXK} $y [dict create \
+    span [list -$half_width $half_width] above {nbias nb pbias pb sq sk} rail_above vss \
+    below {enb en}]]
 set y [expr {$y - $row_gap}]
 
 # mirrors, common centroid
@@ -463,9 +507,11 @@ set y [row {dummy MC1A MC2B MC2A MC1B dummy} $y [dict create \
     span [list -$half_width $half_width] above {senp senn} below {s1 s2} rail_below vss]]
 set y [expr {$y - $row_gap}]
 
-# CM sinks, mirrored, and the detector's current source
-set y [row {dummy MK1 MQ MK2 dummy} $y [dict create \
-    span [list -$half_width $half_width] above {z vcm} below {outp outn pq} rail_below vss]]
+# CM sinks, mirrored, and the detector's current source, MQA and MQB in series
+set y [row {dummy:vss MK1 MQA MQB MK2 dummy:vss} $y [dict create \
+    span [list -$half_width $half_width] above {z vcm} below {mq outp outn pq sq sk} \
+    rail_below vss]]
+set cap_level [lindex [lsearch -all -inline -index 0 $tracks z] end 1]
 set y [expr {$y - $row_gap}]
 
 # detector triodes, A and B pairs crossed over two rows
@@ -510,12 +556,12 @@ foreach {net x width} $columns {
 # ------------------------------------------------------------------------------
 # Miller capacitors
 # ------------------------------------------------------------------------------
-# Each capacitor is centred on the first z track, that of the sink row, where
+# Each capacitor is centred on the z track of the sink row, where
 # its output column ends and the z column starts. The m3 bottom plate runs into
 # the z column, and an m4 strip takes the top plate to the output column.
 # mim_offset keeps the capm 1.35 um from the vss column, because Magic asks
 # 1.34 um to unrelated m3 (capm.11).
-set level [lindex [lsearch -inline -index 0 $tracks z] 1]
+set level $cap_level
 foreach {name top bottom size side} $capacitors {
     foreach {net x width} $columns {
         if {$net eq $top} {set top_x $x}
@@ -550,7 +596,7 @@ foreach {name top bottom size side} $capacitors {
 # Nets with a column are labelled on m3 at its top, the others on their m2
 # track at the left end.
 set index 0
-foreach net {inp inn outp outn senp senn vcm pbias nbias vdd vss} {
+foreach net {inp inn outp outn senp senn vcm pbias nbias en z vdd vss} {
     incr index
     if {[info exists column_top($net)]} {
         lassign $column_top($net) x y
@@ -570,7 +616,7 @@ foreach net {inp inn outp outn senp senn vcm pbias nbias vdd vss} {
 # inner nets, labelled but not ports
 # The extracted netlist then keeps the schematic's names, so a bench can probe
 # a node such as tail on the layout as it does on the schematic.
-foreach net {tail g1 g2 d1 d2 r1 r2 s1 s2 pq na z ta tb} {
+foreach net {tail g1 g2 d1 d2 r1 r2 s1 s2 pq na ta tb pb nb enb sq sk} {
     lassign $column_top($net) x y
     square m3 $x $y 0.4
     label $net c metal3
@@ -586,13 +632,13 @@ drc on
 drc check
 drc catchup
 set errors [drc list count total]
-puts [format "ota: %.2f x %.2f um, %d Magic DRC errors" \
+puts [format "ota_half: %.2f x %.2f um, %d Magic DRC errors" \
     [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}] \
     [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}] $errors]
 # The GDS is written first because saving under a path renames the cell to it.
 file mkdir build/layout
-gds write build/layout/ota.gds
-save build/layout/ota.mag
+gds write build/layout/ota_half.gds
+save build/layout/ota_half.mag
 
 # Magic exits 0 after a script error, so only a clean run reaches quit.
 if {$errors > 0} {

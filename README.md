@@ -10,13 +10,17 @@ taking half of a 250 mV reference, is balanced against a switched-capacitor
 resistor clocked at 4 MHz. A two-pass successive-approximation search then
 sets one 6-bit code that scales the bias current of all ten OTAs, so the
 cut-off follows a capacitor ratio and the clock. It runs from 1.62 to 1.98 V and -40 to 85 C.
+A pin, bw, halves the cut-off to 500 kHz: every OTA is drawn as two identical
+halves, and with bw high one half of each, with half of the switched and hold
+capacitors, is switched off, so Gm halves at the same current density and the
+same code calibrates both modes.
 
 ## 1. Block diagram
 
 ```
- inp,inn ──► [ filter_core: 8 x ota, 6 x gneg, MIM, well diodes ] ──► outp,outn
-                        ▲ pbias, nbias
- ibias ───► [ bias_dac ] ◄── code[5:0] ── [ sar (SystemVerilog) ] ◄── rst_n
+ inp,inn ──► [ filter_core: 8 x ota (2 halves), 7 x gneg, MIM, well diodes ] ──► outp,outn
+                        ▲ pbias, nbias         ▲ full = not bw_q, to the ladder and the replica
+ ibias ───► [ bias_dac ] ◄── code[5:0] ── [ sar (SystemVerilog) ] ◄── rst_n, bw
                         │                     ▲ cmp   │ chop, strobe_en
  refp,refn (sense) ─► [ chopper ] ─► [ 2 x replica ota ] ─► [ C_h ] ─► [ strongarm ]
  frefp,frefn (force) ► [ chopper ] ─► [ sc_resistor ] ──┘              ▲
@@ -33,11 +37,17 @@ NMOS sinks on both outputs through Miller capacitors. Its pull-down does not
 depend on the pair's current, so the ladder has one operating point and comes
 back from either rail. A small cross-coupled NMOS cell (gneg) on each
 OTA output of the two terminated nodes cancels about half of that output's
-conductance, which holds the pass-band gain. The OTA is drawn in Magic by
-layout/ota.tcl (doc/layout.md), and every bench simulates its extraction. The
-other leaf cells are xschem schematics in xschem/, and the levels
-above them (filter_core, filter, calibrator, chip) are hand-written SPICE in
-spice/. The search logic is rtl/sar.sv, cosimulated in ngspice through d_cosim
+conductance, which holds the pass-band gain. Each OTA is two identical
+halves (the cell ota_half), each with its own switch: with its enable low a
+half's tail, loads, followers and common-mode loop are off, and the two
+halves share the loop's error node so that its phase margin holds in either
+mode. In the 500 kHz mode half of the gneg cells on V1 and V3 go off with the
+OTAs' output conductance, and one more cell on VL comes on, because the OTAs'
+excess phase is half as large against the lower cut-off. The OTA's half is
+drawn in Magic by layout/ota_half.tcl (doc/layout.md), and every bench
+simulates its extraction. The other leaf cells are xschem schematics in
+xschem/, and the levels above them (ota, filter_core, filter, calibrator,
+chip) are hand-written SPICE in spice/. The search logic is rtl/sar.sv, cosimulated in ngspice through d_cosim
 on Icarus.
 
 ## 2. Results
@@ -125,8 +135,8 @@ cosimulation build, the layout and its extraction).
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40` | chip bench outside sign-off at any kit corner (VDD=1.62 and RESCAP=high set the supply and the MIM corner); uses the extracted OTA once `make pex` has run |
-| `make layout && make pex` | draws the OTA in Magic (build/layout) and extracts it, capacitance only, without Magic's linear n-well term (build/pex) |
+| `make sim CORNER=ss TEMP=-40` | chip bench outside sign-off at any kit corner (VDD=1.62 and RESCAP=high set the supply and the MIM corner, BW=1 the 500 kHz mode); uses the extracted OTA once `make pex` has run |
+| `make layout && make pex` | draws the OTA's half in Magic (build/layout) and extracts it, capacitance only, without Magic's linear n-well term (build/pex) |
 | `make model CORNER=ss` | fits the error-and-noise model at one corner and prints its parameters, their residuals, the calibration's trials, THD against tone amplitude and the model's figures beside a transistor AC of the filter |
 | `make yield DRAWS=200` | draws each OTA's local Gm error, the bias DAC's error once a chip, capacitor and offset errors with the spreads of 30-sample transistor mismatch runs of the two OTA benches, calibrates each draw through the model at typical, and prints the share within 4% and 2% |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from the last `signoff run signoff/filter.toml` in build/signoff and the recorded runs in doc/recorded.csv |
@@ -138,14 +148,16 @@ Other targets:
 | `make test` | pytest, the logic's benches, and `signoff run` on signoff/ota.toml and signoff/filter.toml, whole |
 | `make sar-flow` | the search logic through the stock OpenROAD flow (flow/, output in build/flow) at the slow and fast Liberty corners with a 5% derate |
 | `make margin` | the pair's saturation margin against code at the five locked corners (schematic, device probes) |
-| `make crossings` | the chip bench, cm_recover and cm_static once at each of 13 crossing corners, one run at a time, and one table |
-| `make mismatch SAMPLES=30` | the chip bench over fixed mismatch seeds at typical, each seed's codes and cal_fail, and the spread of the calibrated and uncalibrated cut-off and of the two passes |
+| `make crossings` | the chip bench, cm_recover and cm_static once at each of 13 crossing corners, one run at a time, and one table (BW=1: the 500 kHz mode) |
+| `make mismatch SAMPLES=30` | the chip bench over fixed mismatch seeds at typical, each seed's codes and cal_fail, and the spread of the calibrated and uncalibrated cut-off and of the two passes (BW=1: the chip_bw bench) |
 | `make -j3 r1` | the chip bench at typical with the force pins driven through 10, 100 and 300 ohm |
 | `make offsets SAMPLES=30` | the comparator's and the replica's input-referred offsets apart, over fixed mismatch seeds at typical, and the cal_fail threshold they give |
 
-`make cmfb`, `make steps` (hold-voltage settling and clock duty) and
-`make pending` complete the list. `benches/chip.py` also takes `--tone-mvpp`,
-`--ibias-ua`, `--vcm` and `--ramp-us` for runs beyond the corners.
+`make cmfb`, `make steps` (hold-voltage settling and clock duty, BW=1 for the
+500 kHz mode) and `make pending` complete the list. `benches/chip.py` also
+takes `--bw`, `--tone-mvpp`, `--ibias-ua`, `--vcm` and `--ramp-us` for runs
+beyond the corners, and `make model` and `make yield` take BW=1 or print both
+modes.
 
 ## 4. Required tools
 

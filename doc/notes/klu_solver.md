@@ -1,4 +1,4 @@
-# KLU solver slower than the default on the chip bench
+# KLU solver on the chip bench
 
 ## Seen
 To bring one chip run nearer the plan's 4 to 7 CPU-minutes, `.options klu`
@@ -17,3 +17,10 @@ This is a reading of the result, not a measured breakdown.
 ## Fix
 None: the option was taken out again, and the chip run's CPU time stays in
 signoff/pending (chip_cpu_time, ci_time).
+
+## Later
+With the OTA drawn as two halves (issue of the 500 kHz mode) the chip deck
+holds about three times the transistors. On the first 14 us of run 1 at
+typical (working tree on top of 28c0244), KLU took 86 s of CPU time against
+110 s for the default solver, and 78 s with the extraction's coupling
+capacitors under 0.1 fF left out. Run 1 of the chip bench now sets KLU.
