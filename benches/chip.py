@@ -228,8 +228,8 @@ xchip inp inn outp outn vcm ibias refp refn frefp frefn clk rst_n bw done cal_fa
 * The load OTA and its bias run from vddload, so that i(vdd) is the chip's
 * current alone. Its well diodes hang on outp, outn and draw from no supply.
 xload outp outn loadp loadn loadp loadn vcm lpbias lnbias vddload vddload 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xlbp lpbias lpbias vddload vddload sky130_fd_pr__pfet_01v8 w=64 l=2

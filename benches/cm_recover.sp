@@ -37,8 +37,8 @@ rsign sign inn 1k
 xcore inp inn outp outn v1p v1n vlp vln v1p v1n vlp vln outp outn
 + vcm pbias nbias full vdd vss filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd vdd vss ota
-dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 .ends loadedfilter

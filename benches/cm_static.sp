@@ -31,8 +31,8 @@ rsign vcm inn 1k
 xcore inp inn outp outn v1p v1n vlp vln v1p v1n vlp vln outp outn
 + vcm pbias nbias full vdd 0 filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd vdd 0 ota
-dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dloadp 0 outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 
 .csparam vsupply = {vdd}
 

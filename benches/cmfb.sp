@@ -38,8 +38,8 @@ rinn vcm inn 1k
 xcore inp inn outp outn v1p v1n vlp vln s1p s1n slp sln s3p s3n vcm pbias nbias
 + full vdd vss filter_core
 xload outp outn loadp loadn loadp loadn vcm pbias nbias vdd vdd vss ota
-dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dloadp vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dloadn vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 .ends loadedcore
@@ -69,10 +69,10 @@ xrepb vcm rn hp hn srp srn vcm pbias nbias full vdd 0 ota
 xbr hp hn srp srn test breaker
 rrp vcm rp 1k
 rrn vcm rn 1k
-dwrap 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwran 0 rp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwrbp 0 rn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwrbn 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dwrap 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwran 0 rp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwrbp 0 rn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwrbn 0 vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 xcha hp hn sky130_fd_pr__cap_mim_m3_1 w=49.71 l=49.71 m=1
 xchb hn hp sky130_fd_pr__cap_mim_m3_1 w=49.71 l=49.71 m=1
 xchc hp tc sky130_fd_pr__cap_mim_m3_1 w=49.71 l=49.71 m=1

@@ -29,8 +29,8 @@ vsigp sigp 0 dc 1.2 ac 0.5
 vsign sign 0 dc 1.2 ac -0.5
 rsigp sigp inp 1k
 rsign sign inn 1k
-dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dwp 0 inp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwn 0 inn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 vfull full 0 {vdd}
 xdut inp inn outp outn outp outn vcm pbias nbias full vdd 0 ota
 voutp outp 0 dc 1.2 ac 0

@@ -13,40 +13,40 @@
 # exchanged, so that it shares mq with MQB in the middle of their row.
 #      name  model           w     l    fingers  drain  gate   source  bulk
 set devices {
-       MF1   nfet_01v8       10    2    4        vdd    inp    g1      vss
-       MF2   nfet_01v8       10    2    4        vdd    inn    g2      vss
-       MS1   nfet_01v8       3     2    4        g1     nb     vss     vss
-       MS2   nfet_01v8       3     2    4        g2     nb     vss     vss
-       MT    pfet_01v8       52    2    8        tail   pb     vdd     vdd
-       MP1   pfet_01v8_lvt   14    2    4        d1     g1     tail    inn
-       MP2   pfet_01v8_lvt   14    2    4        d2     g2     tail    inp
-       MD1   nfet_01v8_lvt   24    1    4        d1     d1     r1      vss
-       MD2   nfet_01v8_lvt   24    1    4        d2     d2     r2      vss
-       MO1   nfet_01v8_lvt   24    1    4        outp   d1     s1      vss
-       MO2   nfet_01v8_lvt   24    1    4        outn   d2     s2      vss
-       MR1A  nfet_01v8       2.1   1.75 2        r1     vcm    vss     vss
-       MR1B  nfet_01v8       2.1   1.75 2        r1     vcm    vss     vss
-       MR2A  nfet_01v8       2.1   1.75 2        r2     vcm    vss     vss
-       MR2B  nfet_01v8       2.1   1.75 2        r2     vcm    vss     vss
-       MC1A  nfet_01v8       2.1   1.75 2        s1     senp   vss     vss
-       MC1B  nfet_01v8       2.1   1.75 2        s1     senn   vss     vss
-       MC2A  nfet_01v8       2.1   1.75 2        s2     senp   vss     vss
-       MC2B  nfet_01v8       2.1   1.75 2        s2     senn   vss     vss
-       ML1   pfet_01v8       32.5  2    4        outp   pb     vdd     vdd
-       ML2   pfet_01v8       32.5  2    4        outn   pb     vdd     vdd
-       MK1   nfet_01v8       1     1    2        outp   z      sk      vss
-       MK2   nfet_01v8       1     1    2        outn   z      sk      vss
-       MQA   nfet_01v8       0.5   13.35 1       mq     vcm    pq      vss
-       MQB   nfet_01v8       0.5   13.35 1       mq     vcm    sq      vss
+       MF1   nfet_01v8       10    2    2        vdd    inp    g1      vss
+       MF2   nfet_01v8       10    2    2        vdd    inn    g2      vss
+       MS1   nfet_01v8       3     2    2        g1     nb     vss     vss
+       MS2   nfet_01v8       3     2    2        g2     nb     vss     vss
+       MT    pfet_01v8       52    2    4        tail   pb     vdd     vdd
+       MP1   pfet_01v8_lvt   14    2    2        d1     g1     tail    inn
+       MP2   pfet_01v8_lvt   14    2    2        d2     g2     tail    inp
+       MD1   nfet_01v8_lvt   24    1    2        d1     d1     r1      vss
+       MD2   nfet_01v8_lvt   24    1    2        d2     d2     r2      vss
+       MO1   nfet_01v8_lvt   24    1    2        outp   d1     s1      vss
+       MO2   nfet_01v8_lvt   24    1    2        outn   d2     s2      vss
+       MR1A  nfet_01v8       2.1   1.75 1        r1     vcm    vss     vss
+       MR1B  nfet_01v8       2.1   1.75 1        r1     vcm    vss     vss
+       MR2A  nfet_01v8       2.1   1.75 1        r2     vcm    vss     vss
+       MR2B  nfet_01v8       2.1   1.75 1        r2     vcm    vss     vss
+       MC1A  nfet_01v8       2.1   1.75 1        s1     senp   vss     vss
+       MC1B  nfet_01v8       2.1   1.75 1        s1     senn   vss     vss
+       MC2A  nfet_01v8       2.1   1.75 1        s2     senp   vss     vss
+       MC2B  nfet_01v8       2.1   1.75 1        s2     senn   vss     vss
+       ML1   pfet_01v8       32.5  2    2        outp   pb     vdd     vdd
+       ML2   pfet_01v8       32.5  2    2        outn   pb     vdd     vdd
+       MK1   nfet_01v8       1     1    1        outp   z      sk      vss
+       MK2   nfet_01v8       1     1    1        outn   z      sk      vss
+       MQA   nfet_01v8       0.6   16   1        mq     vcm    pq      vss
+       MQB   nfet_01v8       0.6   16   1        mq     vcm    sq      vss
        TA1   nfet_01v8       0.5   16   1        ta     senp   vss     vss
        TA2   nfet_01v8       0.5   16   1        ta     senn   vss     vss
        TB1   nfet_01v8       0.5   16   1        tb     vcm    vss     vss
        TB2   nfet_01v8       0.5   16   1        tb     vcm    vss     vss
-       MA    nfet_01v8       6     3    4        na     na     ta      vss
-       MB    nfet_01v8       6     3    4        z      na     tb      vss
+       MA    nfet_01v8       6     3    2        na     na     ta      vss
+       MB    nfet_01v8       6     3    2        z      na     tb      vss
        MPA   pfet_01v8_lvt   6     20   1        na     pq     vdd     vdd
        MPZ   pfet_01v8_lvt   6     20   1        z      pq     vdd     vdd
-       MPQ   pfet_01v8_lvt   6     20   2        pq     pq     vdd     vdd
+       MPQ   pfet_01v8_lvt   6     20   1        pq     pq     vdd     vdd
        MXP   pfet_01v8       1     0.5  1        pb     enb    pbias   vdd
        MXPU  pfet_01v8       1     0.5  1        pb     en     vdd     vdd
        MXIP  pfet_01v8       1     0.15 1        enb    en     vdd     vdd
@@ -460,26 +460,26 @@ set tracks {}
 set y 0.0
 
 # output loads and tail in the vdd well
-set y [row {dummy ML1 ML2 MT MT MT MT ML2 ML1 dummy} $y [dict create \
+set y [row {dummy ML1 MT MT ML2 dummy} $y [dict create \
     span [list -$half_width $half_width] above {tail outn outp} rail_above vdd \
     below {pb} rail_below vdd]]
 set y [expr {$y - $row_gap}]
 
 # input pair, one n-well each, mirrored
-row {dummy:inn MP1 MP1 dummy:inn} $y [dict create \
+row {dummy:inn MP1 dummy:inn} $y [dict create \
     center -$pair_center span [list -$half_width -$pair_offset] \
     above {tail} below {d1 g1 inn} taps inn]
-set pair_bottom [row {dummy:inp MP2 MP2 dummy:inp} $y [dict create \
+set pair_bottom [row {dummy:inp MP2 dummy:inp} $y [dict create \
     center $pair_center span [list $pair_offset $half_width] \
     above {tail} below {d2 g2 inp} taps inp]]
 set y [expr {$pair_bottom - $row_gap}]
 
 # level-shift followers and their sinks
-set y [row {dummy:vss MF1 MF2 MF2 MF1 dummy:vss} $y [dict create \
+set y [row {dummy:vss MF1 MF2 dummy:vss} $y [dict create \
     outer d span [list -$half_width $half_width] above {inp inn} below {vdd g1 g2} \
     rail_below vss]]
 set y [expr {$y - $row_gap}]
-set y [row {dummy MS1 MS2 MS2 MS1 dummy} $y [dict create \
+set y [row {dummy MS1 MS2 dummy} $y [dict create \
     span [list -$half_width $half_width] above {nb} below {g1 g2} rail_below vss]]
 set y [expr {$y - $row_gap}]
 
@@ -493,10 +493,10 @@ set y [row {MXIN MXND MXN MXPN MXQ MXK} $y [dict create \
     below {enb en}]]
 set y [expr {$y - $row_gap}]
 
-# mirrors, common centroid
-set y [row {dummy:vss MO1 MD1 MD2 MO2 MO2 MD2 MD1 MO1 dummy:vss} $y [dict create \
-    span [list -$half_width $half_width] above {d1 d2 outp outn} below {r1 r2 s1 s2} \
-    rail_below vss]]
+# mirrors, mirrored about the axis
+set y [row {dummy:vss MO1 MD1 MD2 MO2 dummy:vss} $y [dict create \
+    span [list -$half_width $half_width] above {d1 d2 outp outn} rail_above vss \
+    below {r1 r2 s1 s2} rail_below vss]]
 set y [expr {$y - $row_gap}]
 
 # CMFB reference and sense triodes
@@ -523,7 +523,7 @@ set y [row {dummy TB2 TA2 dummy} $y [dict create dummy_length 1 \
 set y [expr {$y - $row_gap}]
 
 # detector diode and its mirror
-set y [row {dummy:vss MA MA MB MB dummy:vss} $y [dict create \
+set y [row {dummy:vss MA MB dummy:vss} $y [dict create \
     span [list -$half_width $half_width] above {ta tb} below {na z} rail_below vss]]
 set y [expr {$y - $row_gap}]
 

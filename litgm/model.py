@@ -27,8 +27,8 @@ CAPACITOR_SIDES_UM = {"c1": 45.26, "c_l": 35.83, "c_l_ground": 19.84, "c2": 24.3
 HOLD_SIDE_UM      = 49.71      # each quarter of C_h in spice/calibrator.spice
 HOLD_WIRE_F       = 30e-15     # estimated wire load a side of the hold nodes
 
-WELL_AREA_UM2     = 134.25     # two halves' drawn pair wells on one input, one ps2nw diode
-WELL_PERIMETER_UM = 85.0
+WELL_AREA_UM2     = 188.56     # two halves' drawn pair wells on one input, one ps2nw diode
+WELL_PERIMETER_UM = 80.68
 WIRE_F            = 20e-15     # estimated wire load a side of each node
 LOAD_F            = 0.5e-12    # bench load a side, beside a load OTA and its wells
 SOURCE_OHMS       = 1e3        # signal source a side

@@ -26,10 +26,10 @@ xchforce frefp frefn fp fn chop chopb vdd vss chopper
 * the large-signal term of the balance falls to a quarter of one OTA at 250 mV.
 xrepa rp vcm hp hn hp hn vcm pbias nbias full vdd vss ota
 xrepb vcm rn hp hn hp hn vcm pbias nbias full vdd vss ota
-dwrap vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwran vss rp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwrbp vss rn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dwrbn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dwrap vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwran vss rp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwrbp vss rn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dwrbn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor resistor and hold capacitor

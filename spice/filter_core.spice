@@ -92,24 +92,24 @@ xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.30 l=24.30 m=1
 * Well diodes
 * ------------------------------------------------------------------------------
 * One for each OTA input, standing for the two halves' pair wells on it (each
-* drawn 67.13 um2 with a perimeter of 42.50 um). Each OTA's wells sit on its
+* drawn 94.28 um2 with a perimeter of 40.34 um). Each OTA's wells sit on its
 * two inputs.
-dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
-dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=134.25 pj=85.0
+dw1p vss inp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw1n vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw1cp vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw1cn vss vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw2p vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw2n vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw3p vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw3n vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw4p vss v1p sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw4n vss v1n sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw5p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw5n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw6p vss vlp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw6n vss vln sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw7p vss outn sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
+dw7n vss outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -169,19 +169,19 @@ C {devices/lab_pin.sym} 1020 -170 0 1 {name=l83 lab=outn}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l84 lab=vdd}
 
 T {CM detector current, from vcm} 1300 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MQA W=0.5 L=13.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MQA W=0.6 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l101 lab=vcm}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l102 lab=pq}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l103 lab=mq}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MQB W=0.5 L=13.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MQB W=0.6 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l153 lab=vcm}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l154 lab=mq}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l155 lab=sq}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l156 lab=vss}
-T {gate at vcm as TB1, TB2 and 0.3 of their W/L; two in series as one 0.5/26.7, since the kit bins L to 20: 0.16 Vov across them at every corner} 1340 -160 0 0 0.2 0.2 {}
+T {gate at vcm as TB1, TB2 and 0.3 of their W/L; two in series, each as the whole OTA's one, since the kit bins L to 20: 0.16 Vov across them at every corner} 1340 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MPQ W=6 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l105 lab=pq}
