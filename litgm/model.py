@@ -21,8 +21,8 @@ from litgm import ladder, measure
 # ------------------------------------------------------------------------------
 # Capacitor squares of spice/filter_core.spice (cap_mim_m3_1, side in um). The
 # floating capacitors are two halves with opposite bottom plates.
-CAPACITOR_SIDES_UM = {"c1": 45.26, "c_l": 35.83, "c_l_ground": 19.84, "c2": 24.30,
-                      "c3": 45.71}
+CAPACITOR_SIDES_UM = {"c1": 45.67, "c_l": 36.15, "c_l_ground": 20.02, "c2": 24.52,
+                      "c3": 46.12}
 
 HOLD_SIDE_UM      = 49.71      # each quarter of C_h in spice/calibrator.spice
 HOLD_WIRE_F       = 30e-15     # estimated wire load a side of the hold nodes

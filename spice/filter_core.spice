@@ -4,9 +4,9 @@
 * Integrating nodes V1 (v1p, v1n), VL (vlp, vln) and V3 (outp, outn). The sense
 * nets of each node's OTAs are ports so that the cmfb bench can break the loops.
 * Capacitors are trimmed so that the replica balances the switched capacitors
-* at typical near code 20, where the ladder's cut-off lies within 0.3% of
-* nominal in both modes (Recorded runs, Sec. 37, extracted OTA halves). The
-* trim took 3% off every capacitor for the halves' added node capacitance.
+* at typical near code 20 in both modes (Recorded runs, Sec. 37, extracted OTA
+* halves). Every capacitor is 1.3% smaller than on the whole OTA, 3% less
+* for the first drawing of the halves and 1.8% back for the second.
 
 .subckt filter_core inp inn outp outn v1p v1n vlp vln s1p s1n slp sln s3p s3n
 + vcm pbias nbias full vdd vss
@@ -68,25 +68,25 @@ xfulln fullb full vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * Capacitors, cap_mim_m3_1, 2 fF/um2 on (w + 0.15)(l + 0.15)
 * ------------------------------------------------------------------------------
 * Floating capacitors are two halves with opposite bottom plates.
-* C1, 8.25 pF. Each OTA output adds 0.33 pF a side of Miller capacitor and CM
+* C1, 8.40 pF. Each OTA output adds 0.33 pF a side of Miller capacitor and CM
 * detector gate, which the sizes allow for. V1 carries four OTA outputs and
 * V3 two.
-xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=45.26 l=45.26 m=1
-xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=45.26 l=45.26 m=1
+xc1a v1p v1n sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67 m=1
+xc1b v1n v1p sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67 m=1
 
-* C_L, 5.18 pF floating plus 0.80 pF a side to ground for the CM loop of VL
-xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=35.83 l=35.83 m=1
-xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=35.83 l=35.83 m=1
-xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=19.84 l=19.84 m=1
-xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=19.84 l=19.84 m=1
+* C_L, 5.27 pF floating plus 0.81 pF a side to ground for the CM loop of VL
+xcla vlp vln sky130_fd_pr__cap_mim_m3_1 w=36.15 l=36.15 m=1
+xclb vln vlp sky130_fd_pr__cap_mim_m3_1 w=36.15 l=36.15 m=1
+xclgp vlp vss sky130_fd_pr__cap_mim_m3_1 w=20.02 l=20.02 m=1
+xclgn vln vss sky130_fd_pr__cap_mim_m3_1 w=20.02 l=20.02 m=1
 
-* C3, 8.41 pF
-xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=45.71 l=45.71 m=1
-xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=45.71 l=45.71 m=1
+* C3, 8.56 pF
+xc3a outp outn sky130_fd_pr__cap_mim_m3_1 w=46.12 l=46.12 m=1
+xc3b outn outp sky130_fd_pr__cap_mim_m3_1 w=46.12 l=46.12 m=1
 
-* bridge C2, 2 x 0.60 pF a side
-xcbp v1p outp sky130_fd_pr__cap_mim_m3_1 w=24.30 l=24.30 m=1
-xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.30 l=24.30 m=1
+* bridge C2, 2 x 0.61 pF a side
+xcbp v1p outp sky130_fd_pr__cap_mim_m3_1 w=24.52 l=24.52 m=1
+xcbn outn v1n sky130_fd_pr__cap_mim_m3_1 w=24.52 l=24.52 m=1
 
 * ------------------------------------------------------------------------------
 * Well diodes

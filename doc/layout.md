@@ -5,9 +5,9 @@
 The OTA is built from two identical halves, and only the half (ota_half) is
 drawn. The level above, spice/ota.spice, places two instances and ties the
 first half's enable on. The half is drawn in Magic on the sky130A kit by one
-script, layout/ota_half.tcl, as a flat cell of 44.50 um by 125.89 um
-(5601.9 um2). It holds every device of the schematic at half the width of the
-whole OTA: the gate-and-bulk-driven stage with its triode CMFB, the
+script, layout/ota_half.tcl, as a flat cell of 44.50 um by 154.66 um
+(6882.4 um2). It holds every device of the schematic at half the width of the
+whole OTA, drawn with the whole OTA's finger widths and half its fingers: the gate-and-bulk-driven stage with its triode CMFB, the
 common-mode loop with its two Miller capacitors in MIM, and the half's switch
 of ten small devices. `make layout` runs the script and writes
 build/layout/ota_half.mag and ota_half.gds. `make pex` extracts the cell with
@@ -18,7 +18,7 @@ The device sizes sit in one table at the top of the script, one line a device,
 with the number of fingers. A device is drawn as groups of two fingers that
 share their middle contact, and neighbouring groups whose outer contacts carry
 the same net share diffusion. Where the nets or the finger widths differ, a new
-diffusion island starts 0.4 um away. The long devices of the loop (L = 13.35 um
+diffusion island starts 0.4 um away. The long devices of the loop (L = 16 um
 to 20 um) and the switch devices are drawn as one finger, whose outer terminal
 faces the nearer end of the row, so that two of them fit side by side.
 Diffusion, poly, contacts and metal are painted directly by the script.
@@ -36,9 +36,16 @@ gates, m4 carries only the top plates and their straps, and m5 is free.
 ![OTA half layout](ota_layout.png)
 
 The picture was made by `make doc/ota_layout.png` from build/layout/ota_half.gds,
-on the working tree on top of 28c0244.
+on commit ca95be7.
 
 ## 2. Floorplan
+
+A first drawing kept the whole OTA's finger counts at half the finger width.
+Its narrower fingers moved the static common mode at cold_high (vcm 1.25 V,
+code 0) to 20.8 mV from vcm, against 4.6 mV on the schematic, mostly through
+the loads, the tail, the mirrors and the CMFB triodes
+(doc/notes/half_finger_width.md). The half now keeps the whole OTA's finger
+widths with half as many fingers, which gives 5.7 mV there.
 
 The rows are listed below from the top of the cell down. Devices are named from
 left to right. Each name stands for one group of two fingers, or for one finger
@@ -46,22 +53,22 @@ where the finger size is marked as such, and "dummy" for one dummy finger.
 
 | Row | Order | Finger W x L (um) | Tracks above | Tracks below |
 |---|---|---|---|---|
-| Loads and tail, vdd n-well | dummy ML1 ML2 MT MT MT MT ML2 ML1 dummy | ML 8.125 x 2, MT 6.5 x 2 | tail outn outp, vdd tap | pb, vdd tap |
-| Input pair, left n-well | dummy MP1 MP1 dummy | 3.5 x 2 | tail | d1 g1 inn |
-| Input pair, right n-well | dummy MP2 MP2 dummy | 3.5 x 2 | tail | d2 g2 inp |
-| Level-shift followers | dummy MF1 MF2 MF2 MF1 dummy | 2.5 x 2 | inp inn | vdd g1 g2, vss tap |
-| Follower sinks | dummy MS1 MS2 MS2 MS1 dummy | 0.75 x 2 | nb | g1 g2, vss tap |
+| Loads and tail, vdd n-well | dummy ML1 MT MT ML2 dummy | ML 16.25 x 2, MT 13 x 2 | tail outn outp, vdd tap | pb, vdd tap |
+| Input pair, left n-well | dummy MP1 dummy | 7 x 2 | tail | d1 g1 inn |
+| Input pair, right n-well | dummy MP2 dummy | 7 x 2 | tail | d2 g2 inp |
+| Level-shift followers | dummy MF1 MF2 dummy | 5 x 2 | inp inn | vdd g1 g2, vss tap |
+| Follower sinks | dummy MS1 MS2 dummy | 1.5 x 2 | nb | g1 g2, vss tap |
 | Switch, pMOS, vdd n-well | MXIP MXPU MXP MXNP | 1 x 0.15 (MXIP), 1 x 0.5, one finger | pb pbias nbias nb, vdd tap | enb en |
 | Switch, nMOS | MXIN MXND MXN MXPN MXQ MXK | 1 x 0.15 (MXIN), 2 x 0.15 (MXK), 1 x 0.5, one finger | nbias nb pbias pb sq sk, vss tap | enb en |
-| Mirrors | dummy MO1 MD1 MD2 MO2 MO2 MD2 MD1 MO1 dummy | 6 x 1 | d1 d2 outp outn | r1 r2 s1 s2, vss tap |
-| CMFB references | dummy MR1A MR2B MR2A MR1B dummy | 1.05 x 1.75 | vcm | r1 r2, vss tap |
-| CMFB sense | dummy MC1A MC2B MC2A MC1B dummy | 1.05 x 1.75 | senp senn | s1 s2, vss tap |
-| CM sinks and detector source | dummy MK1 MQA MQB MK2 dummy | MK 0.5 x 1, MQA and MQB 0.5 x 13.35 one finger | z vcm | mq outp outn pq sq sk, vss tap |
+| Mirrors | dummy MO1 MD1 MD2 MO2 dummy | 12 x 1 | d1 d2 outp outn, vss tap | r1 r2 s1 s2, vss tap |
+| CMFB references | dummy MR1A MR2B MR2A MR1B dummy | 2.1 x 1.75 one finger | vcm | r1 r2, vss tap |
+| CMFB sense | dummy MC1A MC2B MC2A MC1B dummy | 2.1 x 1.75 one finger | senp senn | s1 s2, vss tap |
+| CM sinks and detector source | dummy MK1 MQA MQB MK2 dummy | MK 1 x 1, MQA and MQB 0.6 x 16, one finger each | z vcm | mq outp outn pq sq sk, vss tap |
 | Detector triodes, first row | dummy TA1 TB1 dummy | 0.5 x 16 one finger | senp vcm | ta tb, vss tap |
 | Detector triodes, second row | dummy TB2 TA2 dummy | 0.5 x 16 one finger | vcm senn | ta tb, vss tap |
-| Detector diode and mirror | dummy MA MA MB MB dummy | 1.5 x 3 | ta tb | na z, vss tap |
+| Detector diode and mirror | dummy MA MB dummy | 3 x 3 | ta tb | na z, vss tap |
 | pq mirror outputs, vdd n-well | dummy MPA MPZ dummy | 6 x 20 one finger | na z | pq, vdd tap |
-| pq mirror input, vdd n-well | dummy MPQ dummy | 3 x 20 | pq | vdd tap |
+| pq mirror input, vdd n-well | dummy MPQ dummy | 6 x 20 one finger | pq | vdd tap |
 
 The dummies take their neighbour's finger size, except in the three rows of
 L = 16 um and L = 20 um, where they are 1 um long. A full-length pair of dummies
@@ -147,16 +154,17 @@ cell's vertical axis at x = 0. The two switch rows are not, because they carry
 only the bias and enable nets and match nothing. The two pair devices sit in
 two identical n-wells that are mirror images about that axis, each with an
 n-tap column at both ends strapped to its bulk net (inn for MP1, inp for MP2).
-The loads, followers, sinks and mirrors are common-centroid about the axis, and
-so are the two CMFB rows net by net (r1, r2, s1 and s2).
+The loads, followers, sinks and mirrors are one group of two fingers a device,
+mirrored about the axis, and the two CMFB rows are common-centroid net by net
+(r1, r2, s1 and s2).
 
 The common-mode loop is matched as follows.
 
 | Devices | Arrangement |
 |---|---|
 | MPA, MPZ | one finger each, mirrored about the axis, with the drains (na, z) towards it on islands of their own |
-| MPQ | two fingers of 3 um, mirrored about the axis with pq in the middle |
-| MA, MB | four fingers each, MA left and MB right, mirrored |
+| MPQ | one finger of 6 um on the axis |
+| MA, MB | two fingers each, MA left and MB right, mirrored |
 | TA1, TA2, TB1, TB2 | crossed over two rows (TA1 and TB2 left, TB1 and TA2 right), so both pairs share the centroid on the axis between the rows |
 | MK1, MK2 | mirrored, MK1 on the outp side (left), each with sk on its outer contacts |
 | MQA, MQB | one finger each, mirrored about the axis between MK1 and MK2, sharing mq on the axis (pq left, sq right) |
@@ -231,16 +239,18 @@ run time in a temporary folder, in which the n-well area capacitance to the
 substrate (0.12 fF/um2, with no perimeter term) is set to zero. The diode then
 counts the well once, with its bias and corner dependence. Each input of the
 OTA carries one pair well of each half, so every ps2nw instance on an OTA input
-must have twice the area and perimeter of the drawn well below (134.25 um2 and
-85.00 um, as in benches/ota_lone.sp).
+must have twice the area and perimeter of the drawn well below (188.56 um2 and
+80.68 um, as in benches/ota_lone.sp).
 
 | Quantity | inn well | inp well |
 |---|---|---|
-| Drawn size (um) | 17.39 x 3.86 | 17.39 x 3.86 |
-| Area (um2) | 67.13 | 67.13 |
-| Perimeter (um) | 42.50 | 42.50 |
+| Drawn size (um) | 12.81 x 7.36 | 12.81 x 7.36 |
+| Area (um2) | 94.28 | 94.28 |
+| Perimeter (um) | 40.34 | 40.34 |
 
-The project's extraction was compared with Magic's extraction under the kit's
+The comparison below and the capacitances of Sec. 7 are from the first drawing,
+with the whole OTA's finger counts (commit f68cade), and were not remade for the
+present one. The project's extraction was compared with Magic's extraction under the kit's
 own technology file, written by `signoff extract` from a copy of the sign-off
 configuration without its `extracted` key, on the same working tree. The
 netlist of `make pex` lacks 8.06 fF from each of inn and inp to vss and

@@ -1834,3 +1834,37 @@ clean-clone CI of that commit, d640921 (`CI=true HOME=$(mktemp -d) bash
 .ci/run`, started at 21:05), exited 0 with SIGNOFF PASS ota and SIGNOFF PASS
 filter in 1006 s wall (16 min 46 s) and 6610 + 96 s of CPU time, 111.8
 CPU-minutes, and printed signoff/pending.
+
+## 37. The 500 kHz mode
+
+A pin bw selects a cut-off of 500 kHz. Every ladder and replica OTA is two
+identical halves (xschem/ota_half.sch, drawn by layout/ota_half.tcl, placed
+twice by spice/ota.spice), and in the 500 kHz mode the second half of each is
+off, with half B of C_sc (its phases gated by full) and the switched pair of
+C_h's quarters. Runs below are on the extracted half unless said otherwise.
+
+### 37.1 Steps to the circuit
+
+Each step below was run on the working tree on top of 28c0244, in this order.
+
+| Step | Run | Result |
+|---|---|---|
+| Half cell at half width, one PMOS passing pbias | scripts/run_deck.sh benches/ota.sp tt 27 1.8 (schematic) | Gm at code 63 45.1 uS against 58.8 uS for the whole OTA; pb 40 mV above pbias (doc/notes/half_bias_pass_gate.md) |
+| Both bias switches as transmission gates | the same | Gm 26.97 / 39.33 / 58.92 uS at codes 0, 20, 63 against 26.92 / 39.27 / 58.79 for the whole OTA; ratio of the modes 0.500 at the three codes, and 0.500 at fs 85 C 1.62 V and sf -40 C 1.98 V |
+| MQ as one 0.42/22.4 or 0.5/26.7 device | the same | refused by the kit (no model bin beyond L = 20 um); MQ became two devices in series |
+| Each half pulling its own z low when off | scripts/run_deck.sh benches/cmfb.sp at five corners (schematic) | worst phase margin in the 500 kHz mode 49.8 degrees at cold_high, 55.4 at typical (doc/notes/bw_cm_loop_margin.md) |
+| z shared by the halves, sinks cut at their sources | the same | 68.6 degrees at cold_high, 74.8 at typical, 73.5 at slow_cold; extracted, 80.4 at fast_hot and 89.4 at hot_low (1 MHz mode: 62.6, 67.2, 67.2, 73.5, 83.8) |
+| First chip runs, both modes | python3 benches/chip.py [--bw] at typical | code 20 in both; cut-off -2.79% (1 MHz) and -8.69% (500 kHz), ripple 0.78 and 1.18 dB |
+| gneg cells and capacitors, by AC at the held code 20 | copies of run 2 of those runs with filter_core varied | 500 kHz mode with no extra cell: -8.69%, 1.18 dB; with one cell on VL in that mode only: -2.47%, 0.80 dB (1 MHz: -2.79%, 0.78 dB); then every ladder capacitor 3% smaller: +0.09% and 0.49 dB (1 MHz), +0.29% and 0.52 dB (500 kHz) (doc/notes/bw_excess_phase.md) |
+| Chip runs with the trim | python3 benches/chip.py [--bw] at typical | 1 MHz: code 20, +0.09%, ripple 0.49 dB, THD -52.38 dB, 133 uV, 1.05 mA, 501 CPU-s; 500 kHz: code 20, +0.29%, 0.52 dB, THD -50.04 dB, 147 uV, 0.57 mA, 581 CPU-s |
+| Finger widths of the whole OTA | scripts/run_deck.sh --extracted on a one-point copy of benches/cm_static.sp at cold_high, vcm 1.25 V, code 0 | static common mode 20.8 mV from vcm with the first drawing, 5.7 mV with the whole OTA's finger widths (doc/notes/half_finger_width.md, commit ca95be7) |
+
+The OTA in halves holds about three times the transistors of the whole OTA
+in the chip deck. On the first 14 us of run 1 at typical, the CPU time was
+133 s with the first extraction, 110 s with Magic's shorted dummies left out,
+100 s with coupling capacitors under 0.1 fF also left out, and 78 s with KLU as
+well (86 s KLU alone). A larger reltol of 2e-3 gave 85 s but was not taken,
+because it changes every figure's accuracy; method = gear took 176 s, and a
+larger largest step took the same time. The tone is now measured over one
+period in both modes (10 us at 100 kHz, 20 us at 50 kHz), which shortens run
+1 to 66 us at 1 MHz and 76 us at 500 kHz.
