@@ -52,80 +52,84 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 905ffd8 on
-2026-12-25 (.ci/run with an empty HOME, started at 20:25 and done in 14
-minutes 59 seconds on this 8-core machine with nothing else running, 5802 s
-user and 88 s system, 98.2 CPU-minutes in all; the spec group of
-`signoff run signoff/filter.toml` took 732 s). It ended SIGNOFF PASS ota and
-SIGNOFF PASS filter: every row of the specification and every project row
-passed at the five locked corners and at the ten mismatch seeds. The faults
-check caught all four planted faults (a DAC bit at half weight, a well tap
-left out of the layout, pass B's decision left uninverted in the logic, half
-of the switched capacitor drawn with three squares instead of four). The chip
-bench simulates the whole circuit, logic included, with the OTA extracted
-from its Magic layout and every other cell from its schematic; the layout
-check (DRC, LVS, extraction) covers the OTA alone. doc/datasheet.md,
-generated from this run by `make datasheet`, gives every row at every corner.
+Every figure below is from the clean-clone CI run of commit 2e22cd2 on
+2026-12-26 (.ci/run with an empty HOME, started at 01:24 with low-priority runs
+beside it; 2735 s wall, 15792 s user and 169 s system, 266 CPU-minutes). It
+ended SIGNOFF PASS ota and SIGNOFF FAIL filter, and exited 2: every row of the
+1 MHz mode and every project row passed at the five corners and the ten
+mismatch seeds, and the faults check caught all five planted faults (a DAC bit
+at half weight, a well tap left out of the layout, pass B's decision left
+uninverted, half of the switched capacitor with three squares, and one OTA
+half left on in the 500 kHz mode), but the chip_bw bench stopped at fast_hot
+at its own check of the noise run (signoff/pending, filter:spec:bw_*), so ten
+rows of the 500 kHz mode have no value there. The chip benches simulate the whole circuit, logic included, with
+the OTA's half extracted from its Magic layout and every other cell from its
+schematic; the layout check (DRC, LVS, extraction) covers the half alone.
+doc/datasheet.md was not remade from this run, because
+scripts/datasheet.py refuses a run with a bench that stopped: it still gives
+the 1 MHz circuit of commit 905ffd8, the whole OTA before the halves.
+
+In the 1 MHz mode (bw low):
 
 | Figure (chip bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
 |---|---|---|---|---|---|
 | process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
-| calibrated code | 20 | 20 | 17 | 44 | 17 |
-| cut-off error, calibrated (%) | -0.47 | -0.55 | +0.18 | -2.09 | +0.02 |
-| cut-off error at code 20 (%) | -0.47 | -0.55 | +4.46 | -23.18 | +4.30 |
+| calibrated code | 20 | 20 | 16 | 44 | 17 |
+| cut-off error, calibrated (%) | -0.00 | -0.05 | -0.87 | -1.57 | +0.57 |
+| cut-off error at code 20 (%) | -0.00 | -0.05 | +4.90 | -22.78 | +4.87 |
 | gain at 100 kHz (dB) | -6.73 | -6.86 | -6.67 | -6.85 | -6.74 |
-| pass-band ripple (dB) | 0.54 | 0.54 | 0.54 | 0.65 | 0.50 |
-| attenuation, 3 to 30 MHz (dB) | 39.9 | 39.7 | 40.0 | 39.7 | 39.8 |
-| notch (MHz) | 3.18 | 3.22 | 3.18 | 3.19 | 3.22 |
-| THD, 300 mVpp (dB) | -52.2 | -50.8 | -53.3 | -51.7 | -50.3 |
+| pass-band ripple (dB) | 0.50 | 0.50 | 0.66 | 0.61 | 0.46 |
+| attenuation, 3 to 30 MHz (dB) | 40.0 | 39.8 | 40.1 | 39.8 | 39.9 |
+| notch (MHz) | 3.21 | 3.24 | 3.16 | 3.21 | 3.24 |
+| THD, 300 mVpp (dB) | -52.3 | -50.9 | -53.4 | -51.8 | -50.3 |
 | output noise (uV rms, clock stopped) | 134 | 113 | 153 | 143 | 115 |
-| supply current (mA) | 1.01 | 0.94 | 1.00 | 1.45 | 0.98 |
-| start-up (us) | 1.16 | 1.60 | 1.29 | 1.93 | 1.58 |
+| supply current (mA) | 1.02 | 0.93 | 0.99 | 1.46 | 0.98 |
+| start-up (us) | 1.40 | 1.58 | 1.42 | 2.06 | 1.41 |
 | search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
-| ladder junction, forward (V) | -0.020 | 0.087 | -0.126 | -0.173 | 0.158 |
-| replica junction, forward (V) | 0.028 | 0.134 | -0.073 | -0.121 | 0.204 |
+| ladder junction, forward (V) | -0.020 | 0.087 | -0.127 | -0.173 | 0.158 |
+| replica junction, forward (V) | 0.028 | 0.136 | -0.073 | -0.123 | 0.204 |
 
 Over the ten fixed mismatch seeds of the fc_error_mismatch row at typical,
-the calibrated cut-off error has a mean of -0.67%, a standard deviation of
-1.65% and its worst at +3.06% (seed 7), and cal_fail is asserted at none.
-The two passes of the search lie up to 13 codes apart, inside the threshold
-of 25 codes that the comparator's and the replica's offsets set (doc/runs.md,
-Secs. 29 and 35). The CMFB loops keep at least 64.0 degrees of phase margin
-(cold_high). The node common mode comes back to within 4.6 mV of vcm 10 us
-after every integrating node starts at either rail, at codes 0, 20 and 63
-(cm_recover), and the static common mode lies within 5.8 mV of vcm at every
-code with vcm at 1.15, 1.2 and 1.25 V (cm_static). The OTA bench, on the
-extracted OTA, gives Gm at code 63 from 51.0 uS (hot_low, 16% over the need)
-to 70.2 uS, and a least Gm step between codes of 0.58% (hot_low). The
-error-and-noise model (litgm/model.py), fitted at each corner by the model
-bench, agrees with a transistor AC of the filter within 0.21% at every code
-compared, and its own search puts the cut-off at its replica's balance
-between -2.16% (hot_low) and +0.65%. The search logic went through the stock
-OpenROAD flow with no route violation, 19.98 ns of setup slack (set by the
-reset input's 20 ns bound) and 0.146 ns of hold slack at the slow and fast
-corners with a 5% derate.
+the calibrated cut-off error has a mean of -0.47%, a standard deviation of
+0.91% and its worst at -2.30%, and cal_fail is asserted at none; the two passes
+lie up to 10 codes apart.
 
-Outside CI, on the circuit of commit 2a5f45b (doc/runs.md, Secs. 31 to 33):
-all 13 crossings start from either rail and meet every locked row, with the
-cut-off from -3.00 to +0.76% and THD at -49.50 dB at worst. The 30-seed
-mismatch run at typical put every seed within 4% (mean -0.94%, sd 1.15%,
-worst +3.06%) with no cal_fail, the two passes up to 13 codes apart (sd 5.32
-codes). The model's calibrated cut-off lies within 1% of the chip bench's at
-the five corners and 11 of the 13 crossings. Every locked row holds with
-ibias from 9 to 11 uA and vcm from 1.15 to 1.25 V at the corners that bind
-them. THD reaches -40 dB at 741 mVpp at typical and about 632 mVpp at
-cold_high, a dynamic range of 58.9 dB over the noise of .noise and a figure
-of merit P / (N fc DR) of 0.79 fJ at typical. The model's yield over 200
-draws with one DAC a chip (make yield) puts 100% of parts within 4% and 88.5%
-within 2%, worst -4.00%. One chip run at typical takes about 260 CPU-seconds.
+In the 500 kHz mode (bw high, every frequency of the bench halved: a 50 kHz
+tone, ripple to 500 kHz, attenuation from 1.5 MHz, noise to 500 kHz):
+
+| Figure (chip_bw bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
+|---|---|---|---|---|---|
+| process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
+| calibrated code | 20 | 20 | not run | 43 | 17 |
+| cut-off error, calibrated (%) | +0.52 | +0.57 | not run | -0.93 | +1.99 |
+| cut-off error at code 20 (%) | +0.52 | +0.57 | not run | -22.24 | +6.42 |
+| gain at 50 kHz (dB) | -6.58 | -6.71 | not run | -6.68 | -6.58 |
+| pass-band ripple (dB) | 0.50 | 0.46 | not run | 0.58 | 0.46 |
+| attenuation, 1.5 to 30 MHz (dB) | 40.4 | 40.2 | not run | 40.2 | 40.3 |
+| notch (MHz) | 1.61 | 1.62 | not run | 1.60 | 1.62 |
+| THD, 300 mVpp (dB) | -50.0 | -48.9 | not run | -49.9 | -48.2 |
+| output noise (uV rms, clock stopped) | 149 | 127 | not run | 161 | 129 |
+| supply current (mA) | 0.56 | 0.51 | not run | 0.77 | 0.54 |
+| start-up (us) | 1.39 | 1.58 | not run | 2.04 | 1.41 |
+| search settled (us) | 36.9 | 36.9 | not run | 36.9 | 36.9 |
+| ladder junction, forward (V) | -0.020 | 0.087 | not run | -0.174 | 0.158 |
+| replica junction, forward (V) | 0.028 | 0.135 | not run | -0.124 | 0.203 |
+
+The OTA bench puts Gm in the 500 kHz mode at 0.500 of Gm in the 1 MHz mode at
+codes 0, 20 and 63 at the five corners. The model bench agrees with a
+transistor AC of the filter within 0.21% in both modes, and the model's own
+search lands within 0.73% of the chip bench's cut-off at the five corners at
+1 MHz and at four corners at 500 kHz (1.28% apart at typical). Outside CI, the
+crossings and the 30-seed mismatch run of the 500 kHz mode did not finish in
+this session (doc/runs.md, Secs. 37.3 and 37.4); the 1 MHz crossings, the
+30-seed run, the ranges, the linearity and the yield of doc/runs.md, Sec. 33
+are from the whole OTA of commit 2a5f45b and were not rerun on the halves.
 
 Missed, as signoff/pending lists them with their attempts: the 0.20 V
 junction target of the five-corner plan (the replica reaches 0.204 V at
-cold_high), the cut-off within 2% of the stretch row at hot_low (-2.09%) and
-at three slow-hot crossings (down to -3.00%), the static common mode over 30
-seeds (23 of 30 within 10 mV at code 20, worst 13.9 mV, doc/runs.md,
-Sec. 35), and the model's calibrated cut-off at the two ff 85 C
-crossings (-1.35% and +1.98% from the chip's).
+cold_high), the cut-off within 2% at the 1 MHz crossings of the whole OTA,
+the static common mode over 30 seeds and the model's calibrated cut-off at
+two crossings, both last run on the whole OTA.
 
 ## 3. Using it
 

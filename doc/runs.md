@@ -1868,3 +1868,89 @@ because it changes every figure's accuracy; method = gear took 176 s, and a
 larger largest step took the same time. The tone is now measured over one
 period in both modes (10 us at 100 kHz, 20 us at 50 kHz), which shortens run
 1 to 66 us at 1 MHz and 76 us at 500 kHz.
+
+### 37.2 Clean-clone CI of ca95be7, stopped
+
+`.ci/run` on a clean clone of commit ca95be7 (the redrawn halves, capacitors
+3% under the whole OTA's) was started at 00:21 beside the crossings of
+Sec. 37.3 and stopped at 01:23, after SIGNOFF PASS ota and the chip, model,
+cmfb, cm_recover and ota benches of the filter. At 1 MHz it put the calibrated
+cut-off at +1.73% (typical), +1.70% (slow_cold), +0.83% (fast_hot), +0.16%
+(hot_low) and +2.32% (cold_high), the ten seeds between -0.61% and +2.66%, THD
+at -50.31 dB or below and the replica's junction at 0.204 V (cold_high). In the
+500 kHz mode typical and slow_cold gave +2.18% and +2.24%, and the model bench
+put the model's cut-off at its balance at +4.49% at cold_high, past the 4% of
+bw_model_cutoff. The whole cut-off sat about 1.6% high, because the redrawn
+half adds less node capacitance than the first drawing for which the
+capacitors had been trimmed. The capacitors were made 1.8% larger (commit
+2e22cd2). The OTA bench gave a Gm ratio of 0.500 between the modes at codes 0,
+20 and 63 at the five corners, and cmfb at least 76.7 degrees at 1 MHz and
+83.5 degrees at 500 kHz.
+
+### 37.3 Crossings in the 500 kHz mode (make crossings BW=1), not completed
+
+`benches/samples.py crossings --bw` ran in four `--only` groups. Four
+crossings finished on commit ca95be7, whose capacitors were 1.8% smaller than
+the final ones (so their cut-off reads about 1.6% high against the final
+circuit). The table gives them as printed.
+
+| Crossing | code | cut-off (%) | ripple (dB) | THD (dB) | ladder / replica junction (V) | noise (uV) | worst_cm_bw / recover_bw / static_cm_bw (mV) |
+|---|---|---|---|---|---|---|---|
+| ss 85 C 1.62 V, high MIM | 40 | +0.92 | 0.43 | -51.44 | -0.001 / 0.046 | 162.1 | 4.48 / 2.49 / 3.67 |
+| fs -40 C 1.62 V | 13 | +1.01 | 0.42 | -48.76 | -0.101 / -0.047 | 124.7 | 3.14 / 0.50 / 4.25 |
+| sf -40 C 1.62 V | 12 | +1.30 | 0.45 | -47.53 | 0.149 / 0.196 | 129.9 | 4.97 / 0.40 / 6.33 |
+| sf 85 C 1.98 V | 26 | +2.78 | 0.54 | -51.21 | 0.060 / 0.104 | 155.9 | 4.18 / 1.04 / 5.01 |
+
+The other nine did not finish in this session. On the first drawing of the
+halves (working tree before ca95be7), ff -40 C 1.98 V with low MIM stopped at
+the bench's own check of the noise run: the gain that .noise implies was
+-10.04 dB at 1 kHz against the AC's -6.55 dB. A rerun of that run 3 with an
+operating point printed first gave the same ladder node voltages as run 2
+(within 0.1 uV) and the same -10.04 dB with and without `.options sparse`; the
+cause was not found. On that drawing the sf -40 C crossings also gave 21 and
+31 mV of static common mode in both modes, which led to the redrawing of
+Sec. 37.1. The runs that were under way when the capacitors changed (01:23)
+were stopped and started again on commit 2e22cd2 at a low priority beside the
+CI of Sec. 37.6, and stopped at the session's end. By then four chip runs had
+finished on 2e22cd2, each calibrating with every figure printed: ff -40 C
+1.98 V low MIM at code 3 and +0.25% (so the noise check that stopped it on the
+first drawing passed here), ss -40 C 1.62 V low MIM at code 6 and -0.32%, sf
+-40 C 1.98 V at code 10 and +1.56%, and fs 85 C 1.62 V at code 31 and -1.17%
+with its common-mode decks done (static 3.54 mV in the 500 kHz mode). The
+common-mode decks of the first three and the remaining five crossings did not
+run.
+
+### 37.4 Mismatch over 30 seeds in the 500 kHz mode, not completed
+
+`make mismatch BW=1 SAMPLES=30 JOBS=4` was started three times: on the first
+drawing (stopped when the drawing changed), on ca95be7 (stopped when the
+capacitors changed) and on 2e22cd2 at a low priority beside the CI; its nominal run and seeds 1 to 3 had not finished when the session
+ended, and it was stopped. The ten seeds of the CI's
+fc_error_mismatch row cover the 1 MHz mode only.
+
+### 37.5 Hold settling in the 500 kHz mode (make steps BW=1)
+
+`make steps BW=1` at ss -40 C 1.62 V and at sf -40 C 1.98 V (the header's
+default MIM corner for each), on the first drawing of the halves, gave an LSB
+of 2.92 and 3.34 mV and a residual at strobe 12 of 0.028 and 0.090 LSB with
+a 50% clock (0.030 and 0.083 LSB at 60%). With half of C_sc on half of C_h the
+hold node settles within a tenth of an LSB by the strobe, as N3 of the design
+review asks.
+
+### 37.6 Clean-clone CI of 2e22cd2
+
+`.ci/run` on a clean clone of commit 2e22cd2, empty HOME, started at 01:24 on
+2026-12-26 with the runs of Secs. 37.3 and 37.4 beside it at a low priority
+(autogroup nice 19), took 2735 s wall and 15792 + 169 s of CPU time, 266
+CPU-minutes, and exited 2. SIGNOFF PASS ota. SIGNOFF FAIL filter: 36 of the
+46 spec items passed and the faults check caught all five planted faults,
+bw_half_left_on among them (Gm ratio 1.0). The ten items that failed are the
+rows of chip_bw at fast_hot, where the bench stopped at its check of the noise
+run: the gain that .noise implies at 1 kHz was -7.47 dB against the AC's
+-6.38 dB. The figures of both modes at the five corners are in the README's
+results. At 1 MHz the calibrated cut-off lies from -1.57% (hot_low) to +0.57%,
+the ten seeds from -2.30% to +1.06% with a mean of -0.47% and an sd of 0.91%,
+the passes up to 10 codes apart, and the replica's junction reaches 0.204 V at
+cold_high. At 500 kHz the four corners that ran lie from -0.93% to +1.99%,
+with THD at -48.2 dB or below. The datasheet could not be made from this run,
+because its generator refuses a bench that stopped.
