@@ -429,8 +429,9 @@ in doc/runs.md, Sec. 37.
        0.500 of Gm at 1 MHz at codes 0, 20 and 63 (OTA bench, no mismatch),
        and both modes calibrate to code 20 at typical.
      - ota_gm_ratio rows and the bw_* rows of chip_bw at the five corners in
-       CI; make crossings BW=1 and make mismatch BW=1 SAMPLES=30 (doc/runs.md,
-       Sec. 37); the bw_half_left_on fault.
+       CI (fast_hot stopped at the bench's noise check, doc/runs.md,
+       Sec. 37.6); make crossings BW=1 and make mismatch BW=1 SAMPLES=30, not
+       completed (Secs. 37.3 and 37.4); the bw_half_left_on fault.
    * - N2
      - With C_sc's halves in antiphase, keeping one half would leave an
        uncancelled ramp at the strobe, about -11% of Gm.
@@ -438,8 +439,8 @@ in doc/runs.md, Sec. 37.
      - Both halves charge in phi1 and dump in phi2. Half B's phases pass
        through a NAND gate with full, so in the 500 kHz mode half A alone
        switches, on the same phases as at 1 MHz.
-     - bw_fc_error at typical in CI (chip_bw); the model bench in the
-       500 kHz mode (bw_model_agreement, bw_model_cutoff).
+     - bw_fc_error at typical in CI (chip_bw, +0.52%); the model bench in the
+       500 kHz mode (bw_model_agreement, bw_model_cutoff) at the five corners.
    * - N3
      - With half of C_sc and all of C_h each dump moves the hold voltage 0.80
        of the way instead of 0.67, and 12 cycles leave about 7% of the
@@ -448,6 +449,7 @@ in doc/runs.md, Sec. 37.
      - C_h is four 5 pF quarters, and the second pair hangs on transmission
        gates that open with full low, so C_h halves with C_sc and each dump
        moves the hold voltage as at 1 MHz.
-     - chip_bw at slow_cold and cold_high in CI (code_a against code_b,
-       wrong_decisions); make steps BW=1 (doc/runs.md, Sec. 37).
+     - chip_bw at slow_cold and cold_high in CI (code_a and code_b equal at
+       both); make steps BW=1 at ss -40 C and sf -40 C (residual at strobe 12
+       at most 0.09 LSB, doc/runs.md, Sec. 37.5).
 
