@@ -56,8 +56,8 @@ Every figure below is from the clean-clone CI run of commit 2e22cd2 on
 2026-12-26 (.ci/run with an empty HOME, started at 01:24 with low-priority runs
 beside it; 2735 s wall, 15792 s user and 169 s system, 266 CPU-minutes). It
 ended SIGNOFF PASS ota and SIGNOFF FAIL filter, and exited 2: every row of the
-1 MHz mode and every project row passed at the five corners and the ten
-mismatch seeds, and the faults check caught all five planted faults (a DAC bit
+1 MHz mode passed at the five corners and the ten mismatch seeds, as did every
+project row outside chip_bw's run at fast_hot, and the faults check caught all five planted faults (a DAC bit
 at half weight, a well tap left out of the layout, pass B's decision left
 uninverted, half of the switched capacitor with three squares, and one OTA
 half left on in the 500 kHz mode), but the chip_bw bench stopped at fast_hot
