@@ -1956,7 +1956,7 @@ with THD at -48.2 dB or below. The datasheet could not be made from this run,
 because its generator refuses a bench that stopped.
 
 After the CI, run 3 of chip_bw at fast_hot was run again alone, from a copy
-of its run folder (same deck, header, cells and node file): five times as it
+of its run folder (same deck, header, cells and node file): four times as it
 stood, once with OMP_NUM_THREADS=1 and once with an empty environment. Every
 run gave -6.38 dB at 1 kHz from the noise spectra, equal to the AC, against
 the -7.47 dB that the CI's own run 3 wrote (its noise_code.dat holds 1.115 uV
