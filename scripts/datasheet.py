@@ -1609,10 +1609,7 @@ the {slow.name} mode.
         if not mode.chip:
             text += "\n" + absent(mode)
             continue
-        curves = {}
-        for corner, run in mode.chip.items():
-            data = measure.read_wrdata(run / "ac_code.dat")
-            curves[corner] = (data.scale, data.vectors[0])
+        curves = corner_curves(mode, "ac_code.dat")
         netlist, words, source = caption(mode)
         name = f"response{'_bw' if mode.bw else ''}.png"
         plot_response(folder / name, curves, source, mode.name)
@@ -1707,10 +1704,7 @@ circuit.
         if not mode.chip:
             text += "\n" + absent(mode)
             continue
-        curves = {}
-        for corner, run in mode.chip.items():
-            data = measure.read_wrdata(run / "noise_code.dat", kinds="rr")
-            curves[corner] = (data.scale, data.vectors[0])
+        curves = corner_curves(mode, "noise_code.dat", kinds="rr")
         netlist, words, source = caption(mode)
         name = f"noise{'_bw' if mode.bw else ''}.png"
         plot_noise(folder / name, curves, source, mode.name)
@@ -1720,6 +1714,16 @@ circuit.
 ![Output noise density at the corners, {mode.name} mode]({link}/{name})
 """
     return text.rstrip("\n")
+
+
+def corner_curves(mode, file_name, kinds="r"):
+    """The first vector of a chip run's wrdata file against its scale, each
+    corner of the mode."""
+    curves = {}
+    for corner, run in mode.chip.items():
+        data = measure.read_wrdata(run / file_name, kinds=kinds)
+        curves[corner] = (data.scale, data.vectors[0])
+    return curves
 
 
 def gm_ratio_text(curves, fast, slow):
