@@ -52,9 +52,9 @@ SAME_STATE_DB = 1.0               # AC, tone and noise gains that agree this wel
 # The tone is measured over one period in either mode, which keeps run 1 short.
 MODES = {
     False: {"cutoff_hz": 1e6, "tone_hz": 100e3, "tone_periods": 1, "pass_hz": (1e3, 1e6),
-            "stop_hz": (3e6, 30e6), "noise_hz": (1e4, 1e6), "ac_hz": (1e3, 30e6)},
+            "stop_hz": (3e6, 30e6), "noise_hz": (1e4, 1e6)},
     True:  {"cutoff_hz": 500e3, "tone_hz": 50e3, "tone_periods": 1, "pass_hz": (1e3, 500e3),
-            "stop_hz": (1.5e6, 30e6), "noise_hz": (1e4, 500e3), "ac_hz": (1e3, 30e6)},
+            "stop_hz": (1.5e6, 30e6), "noise_hz": (1e4, 500e3)},
 }
 BW = False
 
