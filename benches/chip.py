@@ -418,7 +418,11 @@ def run3_deck(header, netlist, vdd, code, nodes):
 
 {nodeset_lines(nodes)}
 
-.options sparse
+* gmin ten times the default: with the off halves' nodes held only by
+* leakage, the default left .noise's operating point ill-conditioned at ff
+* 85 C in the 500 kHz mode, and its gain 3.4 dB under the AC's
+* (doc/notes/noise_gmin.md). The AC gain moves by 0.0001 dB.
+.options sparse gmin=1e-11
 .control
 set wr_singlescale
 set numdgt=12
