@@ -51,6 +51,8 @@ xlow l3p l3n l1p l1n llp lln vcm pbias nbias full vdd 0 loadedfilter
 
 .csparam vsupply = {vdd}
 
+* As in cm_static.sp: the same figures, in less time (doc/notes/deck_solver_options.md).
+.options noopiter klu
 .control
 option noinit
 foreach full 1 0

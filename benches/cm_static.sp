@@ -36,6 +36,10 @@ dloadn 0 outp sky130_fd_pr__model__parasitic__diode_ps2nw area=188.56 pj=80.68
 
 .csparam vsupply = {vdd}
 
+* Every operating point here fails the direct Newton run and ends in gmin
+* stepping, so noopiter goes there at once; with KLU each one takes half the
+* time, with the same figures to the last digit (doc/notes/deck_solver_options.md).
+.options noopiter klu
 .control
 option noinit
 foreach full 1 0
