@@ -52,22 +52,19 @@ on Icarus.
 
 ## 2. Results
 
-Every figure below is from the clean-clone CI run of commit 2e22cd2 on
-2026-12-26 (.ci/run with an empty HOME, started at 01:24 with low-priority runs
-beside it; 2735 s wall, 15792 s user and 169 s system, 266 CPU-minutes). It
-ended SIGNOFF PASS ota and SIGNOFF FAIL filter, and exited 2: every row of the
-1 MHz mode passed at the five corners and the ten mismatch seeds, as did every
-project row outside chip_bw's run at fast_hot, and the faults check caught all five planted faults (a DAC bit
-at half weight, a well tap left out of the layout, pass B's decision left
-uninverted, half of the switched capacitor with three squares, and one OTA
-half left on in the 500 kHz mode), but the chip_bw bench stopped at fast_hot
-at its own check of the noise run (signoff/pending, filter:spec:bw_*), so ten
-rows of the 500 kHz mode have no value there. The chip benches simulate the whole circuit, logic included, with
-the OTA's half extracted from its Magic layout and every other cell from its
-schematic; the layout check (DRC, LVS, extraction) covers the half alone.
-doc/datasheet.md was not remade from this run, because
-scripts/datasheet.py refuses a run with a bench that stopped: it still gives
-the 1 MHz circuit of commit 905ffd8, the whole OTA before the halves.
+Every figure below is from the clean-clone CI run of commit 57d37b9 on
+2026-12-26 (.ci/run with an empty HOME, started at 13:21, with other runs of
+this project beside it for its first 40 minutes; 4536 s wall, 26811 s user
+and 271 s system, 451 CPU-minutes). It ended SIGNOFF PASS ota and SIGNOFF
+PASS filter, and exited 0: all 46 spec items of the filter passed, the rows
+of both modes at the five corners and the ten mismatch seeds among them, and
+the faults check caught all five planted faults (a DAC bit at half weight, a
+well tap left out of the layout, pass B's decision left uninverted, half of
+the switched capacitor with three squares, and one OTA half left on in the
+500 kHz mode). The chip benches simulate the whole circuit, logic included,
+with the OTA's half extracted from its Magic layout and every other cell from
+its schematic; the layout check (DRC, LVS, extraction) covers the half alone.
+doc/datasheet.md is made from this run by scripts/datasheet.py.
 
 In the 1 MHz mode (bw low):
 
@@ -100,26 +97,28 @@ tone, ripple to 500 kHz, attenuation from 1.5 MHz, noise to 500 kHz):
 | Figure (chip_bw bench) | typical | slow_cold | fast_hot | hot_low | cold_high |
 |---|---|---|---|---|---|
 | process, temperature, supply, MIM | tt 27 C 1.8 V | ss -40 C 1.62 V high | ff 85 C 1.98 V low | fs 85 C 1.62 V high | sf -40 C 1.98 V high |
-| calibrated code | 20 | 20 | not run | 43 | 17 |
-| cut-off error, calibrated (%) | +0.52 | +0.57 | not run | -0.93 | +1.99 |
-| cut-off error at code 20 (%) | +0.52 | +0.57 | not run | -22.24 | +6.42 |
-| gain at 50 kHz (dB) | -6.58 | -6.71 | not run | -6.68 | -6.58 |
-| pass-band ripple (dB) | 0.50 | 0.46 | not run | 0.58 | 0.46 |
-| attenuation, 1.5 to 30 MHz (dB) | 40.4 | 40.2 | not run | 40.2 | 40.3 |
-| notch (MHz) | 1.61 | 1.62 | not run | 1.60 | 1.62 |
-| THD, 300 mVpp (dB) | -50.0 | -48.9 | not run | -49.9 | -48.2 |
-| output noise (uV rms, clock stopped) | 149 | 127 | not run | 161 | 129 |
-| supply current (mA) | 0.56 | 0.51 | not run | 0.77 | 0.54 |
-| start-up (us) | 1.39 | 1.58 | not run | 2.04 | 1.41 |
-| search settled (us) | 36.9 | 36.9 | not run | 36.9 | 36.9 |
-| ladder junction, forward (V) | -0.020 | 0.087 | not run | -0.174 | 0.158 |
-| replica junction, forward (V) | 0.028 | 0.135 | not run | -0.124 | 0.203 |
+| calibrated code | 20 | 20 | 17 | 43 | 17 |
+| cut-off error, calibrated (%) | +0.52 | +0.57 | +0.62 | -0.93 | +1.99 |
+| cut-off error at code 20 (%) | +0.52 | +0.57 | +5.01 | -22.24 | +6.42 |
+| gain at 50 kHz (dB) | -6.58 | -6.71 | -6.50 | -6.68 | -6.58 |
+| pass-band ripple (dB) | 0.50 | 0.46 | 0.56 | 0.58 | 0.46 |
+| attenuation, 1.5 to 30 MHz (dB) | 40.4 | 40.2 | 40.7 | 40.2 | 40.3 |
+| notch (MHz) | 1.61 | 1.62 | 1.60 | 1.60 | 1.62 |
+| THD, 300 mVpp (dB) | -50.0 | -48.9 | -51.0 | -49.9 | -48.2 |
+| output noise (uV rms, clock stopped) | 149 | 127 | 167 | 161 | 129 |
+| supply current (mA) | 0.56 | 0.51 | 0.54 | 0.77 | 0.54 |
+| start-up (us) | 1.39 | 1.58 | 1.42 | 2.04 | 1.41 |
+| search settled (us) | 36.9 | 36.9 | 36.9 | 36.9 | 36.9 |
+| ladder junction, forward (V) | -0.020 | 0.087 | -0.126 | -0.174 | 0.158 |
+| replica junction, forward (V) | 0.028 | 0.135 | -0.073 | -0.124 | 0.203 |
 
 The OTA bench puts Gm in the 500 kHz mode at 0.500 of Gm in the 1 MHz mode at
 codes 0, 20 and 63 at the five corners. The model bench agrees with a
 transistor AC of the filter within 0.21% in both modes, and the model's own
 search lands within 0.73% of the chip bench's cut-off at the five corners at
-1 MHz and at four corners at 500 kHz (1.28% apart at typical). Outside CI, the
+1 MHz and at three corners at 500 kHz (1.29% apart at typical and 1.31% at
+fast_hot, one code apart where the model's balance point lies within 0.2 of a
+code under the chip's code). Outside CI, the
 crossings and the 30-seed mismatch run of the 500 kHz mode did not finish in
 this session (doc/runs.md, Secs. 37.3 and 37.4); the 1 MHz crossings, the
 30-seed run, the ranges, the linearity and the yield of doc/runs.md, Sec. 33

@@ -1962,3 +1962,69 @@ run gave -6.38 dB at 1 kHz from the noise spectra, equal to the AC, against
 the -7.47 dB that the CI's own run 3 wrote (its noise_code.dat holds 1.115 uV
 and 2.635 uV at 1 kHz where the reruns give 1.216 uV and 2.535 uV). The
 failure did not reproduce and its cause was not found.
+
+## 38. The 500 kHz mode finished
+
+### 38.1 The noise run's check at fast_hot
+
+`python3 benches/chip.py --corner ff --temp 85 --vdd 1.98 --rescap low --bw`
+on commit 70162cf (2026-12-26, alone) calibrated at code 15 and stopped at
+the check of run 3: -9.76 dB at 1 kHz from the noise spectra against the
+AC's -6.39 dB. It took 27 min 4 s of CPU time, 23.5 min of it in run 1.
+Unlike the CI's failure of Sec. 37.6, this one repeated. Variants of its run
+3 (doc/notes/noise_gmin.md) showed that the first .noise of a process gave
+-9.76 dB after an op or an AC as well, that a second .noise gave -6.39 dB,
+that an op printed first matched run 2's node by node, and that the answer
+moved with the convergence path (-8.02 dB with reltol=1e-5, -6.39 dB with
+vntol=1e-9 or without the .nodeset lines). With gmin=1e-11 every variant at
+the default reltol gave -6.39279 dB, 0.0001 dB from the AC. Run 3 now sets
+gmin=1e-11 (commit 6ac2172); the check and its 1 dB are unchanged.
+
+### 38.2 CPU time
+
+Each of these benches was run once at typical with `signoff sim
+signoff/filter.toml BENCH --corner typical --samples 0`, seven at once on
+commit 70162cf (CPU seconds, user): ota 3, model 89, model_bw 116, cmfb 102,
+cm_recover 150, cal_offsets 215 and cm_static 541. cal_offsets is not read
+by any row, and `signoff run` leaves such a bench out. cm_static's 384
+operating points each needed gmin stepping after a failed direct Newton
+run. Attempts:
+
+| Attempt | Run | Result |
+|---|---|---|
+| `.options noopiter klu` in cm_static.sp | the same signoff sim, beside five chip runs | 312 s, every printed figure equal; kept (doc/notes/deck_solver_options.md) |
+| the same in cm_recover.sp | the same | 63 s, every printed figure equal; kept |
+| the same in cmfb.sp | the same | 153 s, phase at unity gain moved in the seventh digit; not kept |
+| dc sweeps of vcm and code bit 0 in cm_static.sp | scripts/run_deck.sh --extracted on a copy, tt 27 C 1.8 V | gmin stepping at every point of the sweep too; not kept |
+| itl4=30 in run 1 | first 14 us of run 1 at ff 85 C 1.98 V, 1 MHz mode, beside other runs | 29380 iterations, 1281 of 5849 time points rejected, as with the default: the rejections come from the truncation error, not from Newton runs; not kept |
+| method=gear in run 1 | the same | 46676 iterations, 2743 rejected, 290 s against 179 s; not kept |
+
+The chip bench's run 1 stays as it was. At ff 85 C a chip run takes about
+2.8 times the CPU time of one at typical (27 against 9.7 CPU-minutes in the
+500 kHz mode, Sec. 37.1).
+
+### 38.3 Clean-clone CI of 57d37b9
+
+`.ci/run` on a clean clone of commit 57d37b9, empty HOME, started at 13:21 on
+2026-12-26, took 4536 s wall and 26811 + 271 s of CPU time, 451 CPU-minutes,
+and exited 0 with SIGNOFF PASS ota and SIGNOFF PASS filter: 46 of 46 spec
+items in 4151 s, and the faults check's four items (the five planted faults)
+in 351 s. For its first 40 minutes the 30-seed run of Sec. 38.5 and three
+groups of the crossings of Sec. 38.4 ran beside it at autogroup nice 19, up
+to 20 runnable processes on the 8 cores. They were stopped at 14:01; the
+crossings started again at 14:18 at the same priority, on the three cores
+that the CI's last benches left idle, and the 30-seed run after the CI. The
+CPU time is therefore not that of the CI alone, and no run of
+the CI alone was made in this session; the CI of 2e22cd2 (Sec. 37.6), with
+fewer runs beside it, took 266 CPU-minutes before the savings of Sec. 38.2.
+
+In the 1 MHz mode every figure equals that of Sec. 37.6. In the 500 kHz mode
+fast_hot now calibrates at code 17 (passes 16 and 17) to +0.62%, with 0.56 dB
+of ripple, 40.7 dB of attenuation, THD -51.0 dB, 167 uV of noise and 0.54 mA;
+the other four corners give the figures of Sec. 37.6 (noise 149, 127, 161 and
+129 uV, as before). Over both modes the calibrated cut-off lies from -1.57%
+to +1.99%. The bw THD stretch row (-50 dB) is missed at slow_cold (-48.87),
+hot_low (-49.93) and cold_high (-48.18 dB); it gates nothing. The model's
+search lands one code under the chip's at typical (19 against 20, 1.29%
+apart) and at fast_hot (16 against 17, 1.31%), where its balance points are
+codes 19.91 and 16.80.
