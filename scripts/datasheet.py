@@ -101,7 +101,7 @@ PINS = [
     ("clk",      "input",  "Clock of the switched capacitors, comparator and search logic"),
     ("rst_n",    "input",  "Reset, active low. Calibration starts at its release"),
     ("bw",       "input",  "Bandwidth mode, low for the 1 MHz cut-off and high for 500 kHz, "
-                           "taken at the release of rst_n"),
+                           "taken at the release of rst_n, so that a change takes a new reset"),
     ("done",     "output", "Asserted when the calibrated code is set"),
     ("cal_fail", "output", "Asserted with done when the passes disagree or one ends at a rail"),
     ("code0",    "output", "Calibrated code, bit 0 (least significant)"),
@@ -550,6 +550,7 @@ class Conditions(NamedTuple):
     tone_hz:    float
     tone_vpp:   float
     release_s:  float
+    load_f:     float      # capacitor on each of outp and outn beside the load OTA's input
 
 
 def deck_conditions(deck):
@@ -561,6 +562,13 @@ def deck_conditions(deck):
     tone_n = source_arguments(elements, "vsign", deck)
     reset = source_arguments(elements, "vrst", deck)
     force = {final_value(elements, name, deck) for name in ("rforcep", "rforcen")}
+    load = {spice_number(elements[name].split()[3], deck)
+            for name in ("cloadp", "cloadn") if name in elements}
+    load_ota = elements.get("xload", "").split()
+    if len(load) != 1 or len(load_ota) < 2 or load_ota[-1].lower() != "ota" \
+            or load_ota[1:3] != ["outp", "outn"]:
+        raise DatasheetError(f"{deck}: the output load (xload on outp and outn, cloadp and "
+                             "cloadn) is not as the chip bench writes it")
     if clock[0] != "pulse" or len(clock[1]) < 7:
         raise DatasheetError(f"{deck}: vclk is not a pulse source")
     if tone_p[0] != "sin" or tone_n[0] != "sin" or tone_p[1][2] != tone_n[1][2]:
@@ -578,7 +586,7 @@ def deck_conditions(deck):
     return Conditions(vdd, final_value(elements, "vcmsrc", deck),
                       final_value(elements, "ibias", deck), refp - refn, 1 / clock[1][6],
                       clock[1][2], force.pop(), tone_p[1][2],
-                      2 * (abs(tone_p[1][1]) + abs(tone_n[1][1])), release)
+                      2 * (abs(tone_p[1][1]) + abs(tone_n[1][1])), release, load.pop())
 
 
 def saved_names(deck, data_name):
@@ -1251,6 +1259,8 @@ def section_conditions(inputs):
          ends.get(("ibias", "most"), ""), "uA"),
         ("Clock, clk", "", number(c.clock_hz / 1e6), "", "MHz"),
         ("Reference, refp to refn and frefp to frefn", "", number(c.reference * 1e3), "", "mV"),
+        ("Load on each of outp and outn", "", f"one OTA input and {number(c.load_f * 1e12)} pF",
+         "", ""),
     ]
     text = f"""## 3. Operating conditions
 
@@ -1262,6 +1272,12 @@ locked row at the corners that bind them (Sec. 3.1); a blank is a range not
 run.
 
 {table(["Parameter", "Min", "Typ", "Max", "Unit"], rows)}
+
+Every figure of this datasheet holds with the load above, the chip bench's: the
+input of one more OTA (its followers' gates and its pair's well diodes) and
+{number(c.load_f * 1e12)} pF on each output. Capacitance added on outp and outn is not
+calibrated out, because the replica does not carry the load, and it lowers
+the cut-off.
 
 The specification's corners are listed below. Every row of Sec. 4 is judged at
 each of them unless the row names fewer.
@@ -1464,6 +1480,13 @@ to the mean of the two results, rounded up, and done is asserted. cal_fail is
 asserted with done when the results differ by more than {spread} codes or when
 either pass ends at code 0 or {TOP_CODE}. The two passes take {2 * CODE_BITS * cycles} clock cycles
 ({number(search_us)} us at {number(c.clock_hz / 1e6)} MHz).
+
+The code is set once, at the release of rst_n, and held until the next reset.
+Gm, and with it the cut-off, then moves with temperature, so the cut-off
+figures hold at the temperature of the last calibration: every figure of
+Sec. 4 is from a calibration made at that corner. rst_n must be pulsed again
+after the die temperature has changed, and the filter's output is not valid
+during the {number(search_us)} us search.
 
 The search is the same in both modes. In the {slow.name} mode the replica runs on
 one half of each of its OTAs, the switched capacitors on half of C_sc and the

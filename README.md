@@ -10,7 +10,16 @@ taking half of a 250 mV reference, is balanced against a switched-capacitor
 resistor clocked at 4 MHz. A two-pass successive-approximation search then
 sets one 6-bit code that scales the bias current of all ten OTAs, so the
 cut-off follows a capacitor ratio and the clock. It runs from 1.62 to 1.98 V and -40 to 85 C.
-A pin, bw, halves the cut-off to 500 kHz: every OTA is drawn as two identical
+The code is set once, at the release of rst_n, and held until the next reset.
+Gm, and with it the cut-off, then moves with temperature, so the cut-off
+figures hold at the temperature of the last calibration. rst_n must be pulsed
+again after the die temperature has changed, and the filter's output is not
+valid during the 36 us search. The figures hold with the chip bench's load on
+each of outp and outn, one OTA input and 0.5 pF; capacitance added there is
+not calibrated out, because the replica does not carry the load, and it lowers
+the cut-off.
+A pin, bw, halves the cut-off to 500 kHz. It is taken at the release of
+rst_n, so a change takes a new reset. Every OTA is drawn as two identical
 halves, and with bw high one half of each, with half of the switched and hold
 capacitors, is switched off, so Gm halves at the same current density and the
 same code calibrates both modes.
