@@ -2028,3 +2028,18 @@ hot_low (-49.93) and cold_high (-48.18 dB); it gates nothing. The model's
 search lands one code under the chip's at typical (19 against 20, 1.29%
 apart) and at fast_hot (16 against 17, 1.31%), where its balance points are
 codes 19.91 and 16.80.
+
+### 38.5 Mismatch over 30 seeds in the 500 kHz mode, stopped
+
+`make mismatch BW=1 SAMPLES=30 JOBS=5` on commit 6c89d3f, started at 14:39
+after the CI beside the crossings of Sec. 38.4: the nominal run calibrated at
+code 20 (22 minutes of wall time, nine runs on the eight cores), and seeds 1
+to 4 each stopped at the chip bench's check that run 1's and run 2's
+operating points drew the same mismatch (seed 1: offsets 11.466 and 11.525
+mV). The run was stopped at 15:11 with no seed finished. Run 1's operating
+point is taken in reset, where the logic's bw_q is still 0 and every OTA half
+is on; run 2's is in the 500 kHz mode. Run 2's deck on a copy of seed 1's
+folder, with its first operating point solved with bw low, gave -5.321 mV,
+so the decks differ under mismatch beyond the mode; the cause was not found
+and the bench was left as the CI passed it (doc/notes/bw_offset_check.md).
+An earlier start at 13:19 beside the CI was stopped at 14:01 (Sec. 38.3).
