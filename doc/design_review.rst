@@ -429,9 +429,9 @@ in doc/runs.md, Sec. 37.
        0.500 of Gm at 1 MHz at codes 0, 20 and 63 (OTA bench, no mismatch),
        and both modes calibrate to code 20 at typical.
      - ota_gm_ratio rows and the bw_* rows of chip_bw at the five corners in
-       CI (fast_hot stopped at the bench's noise check, doc/runs.md,
-       Sec. 37.6); make crossings BW=1 and make mismatch BW=1 SAMPLES=30, not
-       completed (Secs. 37.3 and 37.4); the bw_half_left_on fault.
+       CI (doc/runs.md, Sec. 38.3); make crossings BW=1 at the 13 crossings
+       (Sec. 38.4); make mismatch BW=1 SAMPLES=30, stopped at the bench's
+       offset check (Sec. 38.5); the bw_half_left_on fault.
    * - N2
      - With C_sc's halves in antiphase, keeping one half would leave an
        uncancelled ramp at the strobe, about -11% of Gm.
