@@ -73,7 +73,9 @@ the switched capacitor with three squares, and one OTA half left on in the
 500 kHz mode). The chip benches simulate the whole circuit, logic included,
 with the OTA's half extracted from its Magic layout and every other cell from
 its schematic; the layout check (DRC, LVS, extraction) covers the half alone.
-doc/datasheet.md is made from this run by scripts/datasheet.py.
+doc/datasheet.md is made from this run by scripts/datasheet.py. A second
+clean-clone CI, of commit 5b4f817 (the same circuit and benches) run alone,
+took 4165 s wall and 427 CPU-minutes and exited 0 with the same verdicts.
 
 In the 1 MHz mode (bw low):
 
@@ -144,8 +146,7 @@ cold_high), the cut-off within 2% at the 1 MHz crossings of the whole OTA and
 at one 500 kHz crossing, the static common mode over 30 seeds (last run on
 the whole OTA), the model's calibrated cut-off at typical and fast_hot in the
 500 kHz mode and at two crossings of the whole OTA, the 500 kHz mode's 30-seed
-run, and CI's CPU time (451 CPU-minutes in the run above, with other runs
-beside it, against 200).
+run, and CI's CPU time (427 CPU-minutes alone, against 200).
 
 ## 3. Using it
 

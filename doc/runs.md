@@ -2081,3 +2081,11 @@ folder, with its first operating point solved with bw low, gave -5.321 mV,
 so the decks differ under mismatch beyond the mode; the cause was not found
 and the bench was left as the CI passed it (doc/notes/bw_offset_check.md).
 An earlier start at 13:19 beside the CI was stopped at 14:01 (Sec. 38.3).
+
+### 38.6 Clean-clone CI of 5b4f817, alone
+
+`.ci/run` on a clean clone of commit 5b4f817 (the circuit, benches and decks
+of 57d37b9, with the documents, the datasheet generator and its output of
+this session), empty HOME, started at 15:39 on 2026-12-26 with no other run
+of the project on the machine, took 4165 s wall and 25354 + 241 s of CPU time,
+427 CPU-minutes, and exited 0: SIGNOFF PASS ota and SIGNOFF PASS filter, 46 of 46 spec items; the faults check caught all five planted faults.
