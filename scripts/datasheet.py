@@ -562,8 +562,7 @@ def deck_conditions(deck):
     tone_n = source_arguments(elements, "vsign", deck)
     reset = source_arguments(elements, "vrst", deck)
     force = {final_value(elements, name, deck) for name in ("rforcep", "rforcen")}
-    load = {spice_number(elements[name].split()[3], deck)
-            for name in ("cloadp", "cloadn") if name in elements}
+    load = {final_value(elements, name, deck) for name in ("cloadp", "cloadn")}
     load_ota = elements.get("xload", "").split()
     if len(load) != 1 or len(load_ota) < 2 or load_ota[-1].lower() != "ota" \
             or load_ota[1:3] != ["outp", "outn"]:
